@@ -1,0 +1,43 @@
+PYTHON := build/venv/bin/python
+BENCHES := system linearity noise tempco compliance startup iq loop
+
+.PHONY: all typical test unit signoff tables sizing rtl venv clean
+
+all: typical
+
+typical: venv tables rtl
+	signoff sim signoff/alec.toml $(BENCHES) --corner typical
+
+test: unit signoff
+
+unit: venv tables rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv tables rtl
+	signoff run signoff/alec.toml
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+tables: build/gmid/.done
+
+build/gmid/.done: alec/gmid.py alec/kit.py | venv
+	$(PYTHON) -m alec.gmid --out build/gmid
+	touch $@
+
+sizing: tables
+	$(PYTHON) -m alec.sizing
+
+rtl: build/rtl/alec_decoder_cosim.vvp
+
+build/rtl/alec_decoder_cosim.vvp: rtl/alec_decoder.sv benches/alec_decoder_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/alec_decoder_cosim.sv rtl/alec_decoder.sv
+
+clean:
+	rm -rf build

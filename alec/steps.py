@@ -1,0 +1,112 @@
+"""Figures of a stepped-code transient: full scale, codes off the line, and step settling."""
+
+import math
+
+WINDOW_S = 0.2e-6
+FINAL_WINDOW_S = 0.5e-6
+LEVEL_RATIO = 0.5
+
+
+def read_schedule(path):
+    """(time, code) rows of a d_source file whose eight columns are code[7] to code[0]."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if len(words) != 9 or not words[0].endswith(("u", "n")):
+                raise ValueError(f"{path}:{number}: expected a time and eight states, got {line.strip()!r}")
+            scale = 1e-6 if words[0].endswith("u") else 1e-9
+            time = float(words[0][:-1]) * scale
+            if any(word not in ("0s", "1s") for word in words[1:]):
+                raise ValueError(f"{path}:{number}: states must be 0s or 1s")
+            code = int("".join(word[0] for word in words[1:]), 2)
+            if rows and time <= rows[-1][0]:
+                raise ValueError(f"{path}:{number}: time does not increase")
+            rows.append((time, code))
+    if not rows:
+        raise ValueError(f"{path}: no codes")
+    return rows
+
+
+def read_trace(path):
+    """Time, current and reset level from wrdata rows of i(vsense) and v(rst_n)."""
+    times, currents, resets = [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
+                raise ValueError(f"{path}:{number}: expected time, current, time, reset")
+            if times and values[0] < times[-1]:
+                raise ValueError(f"{path}:{number}: time goes back")
+            times.append(values[0])
+            currents.append(values[1])
+            resets.append(values[3])
+    if len(times) < 100:
+        raise ValueError(f"{path}: only {len(times)} points")
+    return times, currents, resets
+
+
+def mean(times, values, start, stop):
+    """Time average of a piecewise-linear trace over [start, stop]."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the trace")
+    area = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        value_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        value_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        area += (value_left + value_right) / 2 * (right - left)
+    return area / (stop - start)
+
+
+def intervals(schedule, times, resets):
+    """(start, stop, code) of each held code; a reset asserted after release ends the codes and holds 0."""
+    high = max(resets)
+    released = next((time for time, level in zip(times, resets) if level > LEVEL_RATIO * high), None)
+    if released is None:
+        raise ValueError("reset is never released")
+    asserted = next((time for time, level in zip(times, resets) if time > released and level < LEVEL_RATIO * high),
+                    None)
+    ends = [time for time, _ in schedule[1:]] + [asserted or times[-1]]
+    found = [(start, stop, code) for (start, code), stop in zip(schedule, ends)]
+    if asserted is not None:
+        found.append((asserted, times[-1], 0))
+    return found
+
+
+def figures(schedule, trace):
+    times, currents, resets = trace
+    held = intervals(schedule, times, resets)
+    samples = [(code, mean(times, currents, stop - WINDOW_S, stop)) for start, stop, code in held]
+    zero = next(value for code, value in samples if code == 0)
+    full = [value for code, value in samples if code == 255]
+    if not full:
+        raise ValueError("code 255 is never held")
+    lsb = (full[-1] - zero) / 255
+    if not lsb > 0:
+        raise ValueError("full scale does not exceed zero scale")
+    errors = sum(abs(value - zero - code * lsb) > lsb for code, value in samples)
+    for (code, value), (previous_code, previous_value) in zip(samples[1:], samples):
+        if code != previous_code and (value - previous_value) * (code - previous_code) <= 0:
+            errors += 1
+    settle = 0.0
+    for index in range(1, len(held)):
+        start, stop, code = held[index]
+        if {code, held[index - 1][2]} != {0, 255}:
+            continue
+        final = mean(times, currents, stop - FINAL_WINDOW_S, stop)
+        outside = [time for time, value in zip(times, currents) if start <= time <= stop and abs(value - final) > lsb]
+        settle = max(settle, (outside[-1] - start) if outside else 0.0)
+    return {"fs_ma": full[-1] * 1e3, "code_errors": errors, "step_settle_us": settle * 1e6,
+            "zero_ua": zero * 1e6, "codes_checked": len(samples)}

@@ -1,0 +1,29 @@
+ALEC quiescent supply current at code 255, array current taken apart
+
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/alec_array.sp
+.include $ROOT/spice/alec.sp
+
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 10u {vddl})
+xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+xlaser vdd sense vcsel
+vsense sense out 0
+
+.option reltol=1e-4
+
+.control
+tran 100n 250u
+let supply = -i(vdd) - i(vddl) - i(vsense)
+meas tran iq avg supply from = 200u to = 250u
+meas tran array avg i(vsense) from = 200u to = 250u
+meas tran logic avg i(vddl) from = 200u to = 250u
+let iq_ua = iq * 1e6
+let array_ma = array * 1e3
+let vddl_ua = -logic * 1e6
+echo "iq_ua = $&iq_ua"
+echo "array_ma = $&array_ma"
+echo "vddl_ua = $&vddl_ua"
+.endc
+.end

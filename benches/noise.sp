@@ -1,0 +1,38 @@
+ALEC output current noise at code 255
+
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/alec_array.sp
+.include $ROOT/spice/alec.sp
+
+vdd vdd 0 dc {vdd} ac 1
+vddl vddl 0 {vddl}
+xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+
+* laser current read through a 0 V source, as 1 V per ampere
+xlaser vdd sense vcsel
+vsense sense out 0
+hsense isense 0 vsense 1
+btemp tsense 0 v=temper
+
+.control
+op
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+  echo "error: core branch outside its running window"
+end
+let fs_ma = i(vsense) * 1e3
+echo "fs_ma = $&fs_ma"
+
+noise v(isense) vdd dec 20 1k 20Meg
+setplot noise2
+let integrated_ua = onoise_total * 1e6
+echo "integrated_ua = $&integrated_ua"
+
+noise v(isense) vdd lin 1 1Meg 1Meg 1
+setplot noise3
+let density_pa = onoise_spectrum * 1e12
+echo "density_pa = $&density_pa"
+print all > noise_devices.txt
+.endc
+.end

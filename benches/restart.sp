@@ -1,0 +1,56 @@
+ALEC recovery at steady supply from the core's two dead states, code 255
+
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/alec_array.sp
+.include $ROOT/spice/alec.sp
+
+.param low_state = 0
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+xlaser vdd sense vcsel
+vsense sense out 0
+btemp tsense 0 v=temper
+
+* zero current, or tops at 0.5 V with the npns nearly off; held for the initial point, then released
+.ic v(xdut.ta)={0.5 * low_state} v(xdut.xcore.tb)={0.5 * low_state} v(xdut.xcore.rb)={0.5 * low_state}
++ v(xdut.ng)={0.5 * low_state} v(xdut.pg)={vdd - 0.5 * low_state}
+
+.option reltol=1e-4
+
+.control
+save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp)
+op
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+  echo "error: core branch outside its running window"
+end
+let final = i(vsense)
+set final = "$&final"
+
+tran 100n 250u
+let start_ua = i(vsense)[0] * 1e6
+let error = abs(i(vsense) / $final - 1)
+meas tran recover when error = 0.01 cross = last
+let dead_us = recover * 1e6
+if error[length(error) - 1] > 0.01
+  let dead_us = 250
+end
+echo "dead_start_ua = $&start_ua"
+echo "dead_us = $&dead_us"
+
+alterparam low_state = 1
+reset
+tran 100n 250u
+let start_ua = i(vsense)[0] * 1e6
+let error = abs(i(vsense) / $final - 1)
+meas tran recover when error = 0.01 cross = last
+let low_us = recover * 1e6
+if error[length(error) - 1] > 0.01
+  let low_us = 250
+end
+echo "low_start_ua = $&start_ua"
+echo "low_us = $&low_us"
+.endc
+.end

@@ -1,0 +1,74 @@
+ALEC start-up after a 10 us supply ramp at code 255, and power-up with vddl absent, late and first
+
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/alec_array.sp
+.include $ROOT/spice/alec.sp
+
+.param ramp_start = 0
+.param logic_start = 0
+.param logic_on = 1
+.param code_on = 1
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_start + 10u} {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 {logic_start} 0 {logic_start + 10u} {logic_on * vddl})
+bline level 0 v = v(vddl) * {code_on}
+xlines level t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+xlaser vdd sense vcsel
+vsense sense out 0
+btemp tsense 0 v=temper
+
+.option reltol=1e-4
+
+.control
+save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
+op
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+  echo "error: core branch outside its running window"
+end
+let final = i(vsense)
+set final = "$&final"
+let final_ma = final * 1e3
+echo "final_ma = $&final_ma"
+
+tran 100n 300u
+let vce_max_v = vecmax(v(xdut.ta))
+if vecmax(v(xdut.xcore.rb)) > vce_max_v
+  let vce_max_v = vecmax(v(xdut.xcore.rb))
+end
+if vecmax(v(xdut.xstart.vref)) > vce_max_v
+  let vce_max_v = vecmax(v(xdut.xstart.vref))
+end
+echo "vce_max_v = $&vce_max_v"
+let error = abs(i(vsense) / $final - 1)
+meas tran settle when error = 0.01 cross = last
+let settle_us = settle * 1e6
+if error[length(error) - 1] > 0.01
+  let settle_us = 300
+end
+echo "settle_us = $&settle_us"
+
+* power-up at code 0 with vddl absent, 100 us late, and first
+alterparam code_on = 0
+alterparam logic_on = 0
+reset
+tran 100n 250u
+let off_absent_ua = vecmax(i(vsense)) * 1e6
+set off_absent_ua = "$&off_absent_ua"
+alterparam logic_on = 1
+alterparam logic_start = 110u
+reset
+tran 100n 250u
+let off_late_ua = vecmax(i(vsense)) * 1e6
+set off_late_ua = "$&off_late_ua"
+alterparam ramp_start = 30u
+alterparam logic_start = 0
+reset
+tran 100n 250u
+let off_first_ua = vecmax(i(vsense)) * 1e6
+set off_first_ua = "$&off_first_ua"
+echo "off_absent_ua = $off_absent_ua"
+echo "off_late_ua = $off_late_ua"
+echo "off_first_ua = $off_first_ua"
+.endc
+.end

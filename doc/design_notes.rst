@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while the first schematic was built, with its cause and the fix that
+was taken. Figures are from schematic simulations of the run named in the entry.
+
+Reference core and start-up
+---------------------------
+
+Loop gain read +35 dB
+   The first loop bench broke the loop at a net that also carried the gate of the branch A diode,
+   so the diode's own local feedback was cut. The diode now has its gate on ``ngd`` and only the
+   branch B device sits on ``ng``, which is where the loop bench breaks it.
+
+Loop formula gave a wrong answer on a known network
+   A recalled return-ratio formula gave 0.75 on a test network whose loop gain is 0.5. The loop
+   bench uses Middlebrook's double injection, 1/(1 - T) = 1/(1 - Tv) + 1/(1 - Ti), which gave 0.5
+   on that network, with a bilateral resistor at the break as well.
+
+PTAT drop outside the running window at fast_hot
+   With the NMOS pair at L = 1 um, the drain voltages of the two devices differ by 0.4 to 1.1 V and
+   the resulting offset put the PTAT drop at 1.23 times VT ln 4 at fast_hot, with ``iref`` moving
+   by 1.8% over the supply range. The pair is now L = 2 um, W = 160 um, which gives 1.04 to 1.12
+   and 0.9%, with gm/ID of 18.8 or more. The same offset is why R1/R2 is 0.097 rather than 0.08.
+
+Transient start-up stalled in the npn13G2 models
+   Four of twelve start-up transients stopped with "timestep too small" at npn turn-on while the
+   kit's self-heating network was on, whatever reltol, itl4, abstol, vntol or method was used.
+   Every npn13G2 carries ``selft=0``. Each device dissipates under 3 uW, so its temperature rise is
+   under 0.05 K and ``iref`` moves by 0.03%.
+
+Start-up chattered on a 1 ms ramp
+   Between 1.4 and 1.6 V of supply, stopping the injection dropped ``ta`` by 26 mV, more than the
+   19 mV of hysteresis, so the detector toggled until the solver stalled. The comparison diode is
+   now two units and takes three times its bias while the core is down, which gives 36 mV of
+   hysteresis.
+
+Solver stalls at release
+   Gear integration still stalled on the detector's bias line and then on the comparator tail.
+   A 0.15 pF capacitor holds the bias line, and the comparator pair has its bulk on ``vdd``.
+
+Timer too short
+   The first ``byp`` timer released after 21 us. The charging PMOS is now 40 um long, for about
+   40 us.
+
+Bias generator and gate filter
+------------------------------
+
+Filter corner at 670 Hz
+   The 255 sink gates add about 7 pF to ``vgn``, and rhigh with its heads drew 2.19 MOhm rather
+   than 2.0. R_f was shortened to 1.87 MOhm, for 787, 495 and 1322 Hz at typical, slow_cold and
+   fast_hot.
+
+Compliance missed with 0.1 V of sink margin
+   With the sinks about 0.1 V above saturation the full-scale shift from 0.9 to 2.5 V at ``out``
+   was 0.58, 0.50 and 0.63 LSB on an array stand-in, because the sink's output conductance near
+   saturation sets the unit's output resistance. The triode device of the cascode bias is now
+   0.7 um wide, which puts the sinks 0.16 to 0.25 V above saturation and the shift at 0.38 to
+   0.45 LSB. The cost is a thin cascode margin at fast_hot.
+
+Operating point inside .noise did not converge
+   The operating point of the noise analysis failed with "too many iterations" although the
+   plain operating point converged through gmin stepping. The noise input source needs an AC
+   value, and with it the whole-circuit noise bench converges.
+
+Benches and measurements
+------------------------
+
+Table current density does not scale to wide devices in weak inversion
+   A gm/ID table made at W = 10 um predicted 11.7 uA for a 160 um, 8-finger NMOS at gm/ID of 20,
+   and the device gave 10.6 uA. The tables set the first size, and the core pair's width was then
+   set by simulation. The table test uses widths near the table's own.
+
+Inner node names of a port
+   The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port
+   of the core and takes the parent's net name. Benches probe ``xdut.ta``.
+
+Vectors do not cross plots
+   In the start-up and restart benches the operating-point current, kept as a vector, was not
+   visible after the transient, so every settling measure failed. The value is kept as a string
+   variable instead.
+
+System bench too slow with an analog clock
+   With the 50 MHz clock as an analog pulse into a bridge and a 1 ns print step, the system bench
+   ran for more than 8 minutes. The clock is now digital (it only reaches the decoder), and the
+   print step is 10 ns, which bounds the largest time step. The run then takes about 2 minutes.

@@ -1,0 +1,15 @@
+.subckt alec vdd vddl vss out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+xcore vdd vss iref pg pc ng ng ta alec_core
+xstart vdd vss ng ta pg pc byp alec_startup
+xbias vdd vss iref pg pc byp vgn vcn alec_bias
+xarray vdd vddl vss vgn vcn out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec_array
+
+* estimated wire loads between blocks
+cw_iref iref vss 50f
+cw_pg pg vss 50f
+cw_pc pc vss 50f
+cw_ng ng vss 30f
+cw_byp byp vss 30f
+cw_vgn vgn vss 100f
+cw_vcn vcn vss 100f
+.ends

@@ -1,0 +1,41 @@
+.subckt alec_core vdd vss iref pg pc ngd ng ta
+
+* branch sources
+xmpa sa pg vdd vdd sg13_hv_pmos w=8u l=2u ; pmos unit, 10 uA, vsd 0.43 V against vdsat 0.24 V at slow_cold
+xmca ngd pc sa vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode, gm/id near 9
+xmpb sb pg vdd vdd sg13_hv_pmos w=8u l=2u ; pmos unit, diode through its cascode
+xmcb pg pc sb vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
+
+* reference output
+xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=8u l=2u ; two units for 20 uA
+xmcr1 iref pc sr1 vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
+xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=8u l=2u ; unit
+xmcr2 iref pc sr2 vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
+
+* nmos pair
+* l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4
+xmna ngd ngd ta vss sg13_hv_nmos w=160u l=2u ng=8 ; weak inversion, gm/id 22 at typical and 19 at fast_hot
+xmnb pg ng tb vss sg13_hv_nmos w=160u l=2u ng=8 ; matched to xmna, 320 um2 for low offset
+
+* npn pair
+* self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
+xq1 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA, 37% of branch a
+xq2a rb rb vss vss npn13G2 Nx=1 selft=0 ; four separate units for the 1:4 area ratio
+xq2b rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2c rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2d rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+
+* ptat and vbe resistors
+xr1 tb rb vss rppd w=1u l=41.5u ; 10.9 kohm, ptat drop 39 mV at 3.7 uA
+xr2a ta vss vss rppd w=1u l=430u ; 112 kohm, r1/r2 = 0.097 for flat iref at 27 C
+xr2b tb vss vss rppd w=1u l=430u ; matched to xr2a
+
+* cascode bias
+xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; quarter unit, 2.7 uA, no cascode so it starts with pg alone
+xmnk nk nk vss vss sg13_hv_nmos w=2u l=2u ; mirror input
+xmnc pc nk vss vss sg13_hv_nmos w=2u l=2u ; 1:1 sink for the pc diode
+xmpd pc pc vdd vdd sg13_hv_pmos w=1u l=4u ; vsg 1.5 V, leaves 0.4 V or more across each source unit
+
+* dominant pole
+xcp pg vdd cap_cmim w=40u l=40u ; 2.4 pF, loop gain rolls off from 2.5 MHz ahead of the pair's gate pole
+.ends

@@ -1,0 +1,49 @@
+.subckt alec_startup vdd vss ng ta pg pc byp
+
+* always-on bias
+* the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
+xmpb sb sb vdd vdd sg13_hv_pmos w=1u l=4u ; bias diode, 0.46 uA at typical
+xrb sb vref vss rhigh w=0.5u l=50u b=21 ; 3.3 Mohm sets the bias from vdd
+xqr1 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, two units so 0.5 uA reads as 0.25 uA per unit
+xqr2 vref vref vss vss npn13G2 Nx=1 selft=0 ; second unit
+xcsb sb vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the bias line through switching edges
+
+* hysteresis current
+* while the core is down the diode carries four times the bias, so release needs about 10% of the branch current in q1 and re-entry only about 2.5%
+xmph sh sb vdd vdd sg13_hv_pmos w=3u l=4u ; three bias units, 36 mV of hysteresis
+xmphs vref run sh vdd sg13_hv_pmos w=1u l=0.5u ; switch, off once the core runs
+
+* comparator
+xmpt cm sb vdd vdd sg13_hv_pmos w=1u l=4u ; tail, one bias unit
+xmp1 co ta cm vdd sg13_hv_pmos w=4u l=2u ; 8 um2 per side for a few mV of offset
+xmp2 cd vref cm vdd sg13_hv_pmos w=4u l=2u ; matched to xmp1
+xmn1 cd cd vss vss sg13_hv_nmos w=1u l=4u ; mirror load
+xmn2 co cd vss vss sg13_hv_nmos w=1u l=4u ; mirror load
+
+* gain stage
+xmp3 cs sb vdd vdd sg13_hv_pmos w=1u l=4u ; one bias unit, off in the running state
+xmn3 cs co vss vss sg13_hv_nmos w=1u l=1u ; four times the mirror strength
+
+* run and dead lines
+xmp4 dead cs vdd vdd sg13_hv_pmos w=1u l=0.5u ; logic
+xmn4 dead cs vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic
+xmp5 run dead vdd vdd sg13_hv_pmos w=1u l=0.5u ; logic
+xmn5 run dead vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic
+
+* injection into the gate line
+xmpi si sb vdd vdd sg13_hv_pmos w=4u l=4u ; four bias units, about 2 uA
+xmpis ng run si vdd sg13_hv_pmos w=1u l=0.5u ; switch, off once the core runs
+
+* bypass timer
+xmpm ct pg vdd vdd sg13_hv_pmos w=0.5u l=40u ; about 30 nA from the core gate line
+xmnd ct dead vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds ct discharged while the core is down
+xct ct vss cap_cmim w=26u l=26u ; 1 pF, byp falls about 40 us after release
+
+* byp driver
+xmp6 tn ct vdd vdd sg13_hv_pmos w=0.5u l=10u ; long channel limits crossing current on the slow ramp
+xmn6 tn ct vss vss sg13_hv_nmos w=0.5u l=10u ; long channel
+xmp7 tp tn vdd vdd sg13_hv_pmos w=1u l=0.5u ; logic
+xmn7 tp tn vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic
+xmp8 byp tp vdd vdd sg13_hv_pmos w=2u l=0.5u ; drives the bypass switch gate
+xmn8 byp tp vss vss sg13_hv_nmos w=1u l=0.5u ; driver
+.ends
