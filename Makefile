@@ -1,19 +1,19 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup iq loop
 
-.PHONY: all typical test unit signoff tables sizing rtl venv clean
+.PHONY: all typical test unit signoff tables sizing rtl stimulus venv clean
 
 all: typical
 
-typical: venv tables rtl
+typical: venv tables rtl stimulus
 	signoff sim signoff/alec.toml $(BENCHES) --corner typical
 
 test: unit signoff
 
-unit: venv tables rtl
+unit: venv tables rtl stimulus
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv tables rtl
+signoff: venv tables rtl stimulus
 	signoff run signoff/alec.toml
 
 venv: build/venv/.done
@@ -32,6 +32,11 @@ build/gmid/.done: alec/gmid.py alec/kit.py | venv
 
 sizing: tables
 	$(PYTHON) -m alec.sizing
+
+stimulus: build/benches/linearity_codes.txt
+
+build/benches/linearity_codes.txt: alec/steps.py | venv
+	$(PYTHON) -m alec.steps $@
 
 rtl: build/rtl/alec_decoder_cosim.vvp
 

@@ -29,6 +29,34 @@ def read_sweep(path):
     return currents
 
 
+def read_staircase(path):
+    """Currents of codes 0 to 255 from wrdata rows of time, code, time, current, each code read at the
+    last time point that it holds."""
+    last = {}
+    previous_code, previous_time = -1, -math.inf
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
+                raise ValueError(f"{path}:{number}: expected time, code, time, current")
+            time, level, _, current = values
+            code = round(level)
+            if abs(level - code) > 1e-6 or time < previous_time or code < previous_code:
+                raise ValueError(f"{path}:{number}: code {level:g} at {time:g} s is out of order")
+            last[code] = current
+            previous_code, previous_time = code, time
+    missing = [code for code in range(CODES) if code not in last]
+    if missing:
+        raise ValueError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
+    return [last[code] for code in range(CODES)]
+
+
 def errors(currents):
     """DNL of codes 1 to 255 and INL of codes 0 to 255, in LSB of the end-point line."""
     if len(currents) != CODES:

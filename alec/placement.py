@@ -4,8 +4,9 @@ The 16 x 16 matrix is split into four quadrants that mirror each other about
 both centre lines, so every cell (i, j) of a quadrant stands for a group of
 four positions placed symmetrically about the array centre, and a linear
 gradient cancels in every group. The cells are then shared among the segments
-so that each segment has the same mean square distance from the centre along
-rows and along columns, which cancels a quadratic gradient as well.
+so that every segment has nearly the same mean square distance from the
+centre along rows and along columns, which also cancels most of a quadratic
+gradient.
 """
 
 import sys

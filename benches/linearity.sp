@@ -1,4 +1,4 @@
-ALEC static transfer over all 256 codes into the laser load
+ALEC static transfer over all 256 codes into the laser load, one code a period
 
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
@@ -11,18 +11,21 @@ xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper
 
-* swept code, split into lines as the decoder would
-vcode code 0 0
-xlines vddl code t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 swept_lines
+* decoded lines of codes 1 to 255 and then 0, 60 ns each with 1 ns edges, through the drivers' 1 kOhm;
+* a dc sweep of the codes falls back to gmin stepping at nearly every latch flip, so the codes are
+* stepped in time and each is read at the end of its period
+.include $ROOT/build/benches/linearity_codes.inc
+xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 db2 db1 db0
++ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
+.option klu trtol=50
 
 .control
-dc vcode 0 255 1
+save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+tran 5n 17.3u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if vecmin(ptat) < 0.8 or vecmax(ptat) > 1.2 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
 end
 wrdata linearity.dat i(vsense)
-let fs_ma = i(vsense)[255] * 1e3
-echo "fs_ma = $&fs_ma"
 .endc
 .end

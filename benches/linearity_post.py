@@ -2,13 +2,23 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from alec import linearity  # noqa: E402
+from alec import linearity, steps  # noqa: E402
+
+SCHEDULE = ROOT / "build" / "benches" / "linearity_codes.txt"
+WINDOW_S = 4e-9
 
 
 def main():
-    result = linearity.figures(linearity.read_sweep(Path(os.environ["SIGNOFF_DIR"]) / "linearity.dat"))
+    schedule = steps.read_schedule(SCHEDULE)
+    end_s = steps.record_end(SCHEDULE)
+    times, currents = steps.read_current(Path(os.environ["SIGNOFF_DIR"]) / "linearity.dat")
+    held = dict(steps.held_currents(schedule, times, currents, end_s, WINDOW_S))
+    if sorted(held) != list(range(linearity.CODES)):
+        raise ValueError("the schedule does not hold every code once")
+    result = linearity.figures([held[code] for code in range(linearity.CODES)])
     for name in ("dnl_lsb", "inl_lsb", "dnl_signed_lsb", "inl_signed_lsb", "lsb_ua"):
         print(f"{name} = {result[name]:.6g}")
 

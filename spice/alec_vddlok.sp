@@ -10,6 +10,6 @@ xmhold sense vddl hold vss sg13_hv_nmos w=0.7u l=4u ng=1 ; adds to xmsense once 
 xmhen hold lok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * output
-xmlp lok sense vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
+xmlp lok sense vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 ; drives the lok gates of 19 level shifters
 xmln lok sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends

@@ -44,3 +44,36 @@ def test_bad_input_fails(name, words):
 def test_flat_curve_fails():
     with pytest.raises(ValueError):
         linearity.errors([1e-6] * 256)
+
+
+def staircase(path, currents, step=60e-9, points=4):
+    rows = []
+    for code, current in enumerate(currents):
+        for index in range(points):
+            time = code * step + index * step / points
+            settling = current if index else (currents[code - 1] if code else current)
+            rows.append(f" {time:.9e} {code:d} {time:.9e} {settling:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_staircase_reads_each_code_at_the_end_of_its_period(tmp_path):
+    currents = linearity.read_sweep(CASES / "step.dat")
+    read = linearity.read_staircase(staircase(tmp_path / "linearity.dat", currents))
+    assert read == pytest.approx(currents, rel=1e-8)
+    assert linearity.figures(read)["dnl_signed_lsb"] == pytest.approx(1.4 / (255.4 / 255) - 1, abs=1e-6)
+
+
+def test_staircase_with_a_missing_code_fails(tmp_path):
+    path = staircase(tmp_path / "linearity.dat", [code * 1e-5 for code in range(256)])
+    lines = [line for line in path.read_text().splitlines() if line.split()[1] != "200"]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="1 codes missing, first 200"):
+        linearity.read_staircase(path)
+
+
+def test_staircase_garbled_fails(tmp_path):
+    path = staircase(tmp_path / "linearity.dat", [code * 1e-5 for code in range(256)])
+    path.write_text(path.read_text().replace(" 17 ", " 1x7 ", 1))
+    with pytest.raises(ValueError, match="not a number"):
+        linearity.read_staircase(path)

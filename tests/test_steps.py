@@ -74,3 +74,33 @@ def test_schedule_with_bad_state_fails(tmp_path):
     path.write_text("0u 0s 0s 0s 0s 0s 0s 0s Uu\n")
     with pytest.raises(ValueError, match="0s or 1s"):
         steps.read_schedule(path)
+
+
+def test_ramp_schedule_round_trip(tmp_path):
+    rows = steps.ramp_schedule()
+    path = tmp_path / "codes.txt"
+    steps.write_schedule(path, rows, rows[-1][0] + 2e-6)
+    read = steps.read_schedule(path)
+    assert [code for _, code in read] == list(range(1, 256)) + [0]
+    assert [time for time, _ in read] == pytest.approx([time for time, _ in rows], abs=1e-12)
+    assert steps.record_end(path) == pytest.approx(17.3e-6)
+    cards = path.with_suffix(".inc").read_text()
+    assert cards.count("pwl(") == 19
+    assert cards.split("vb1 ")[0].count("n {vddl") == 2 * 255
+
+
+def test_held_currents_reads_the_end_of_each_code():
+    schedule = [(0.0, 1), (60e-9, 2), (120e-9, 0)]
+    times = [index * 1e-9 for index in range(301)]
+    currents = [(10e-6 if time <= 60.5e-9 else 20e-6 if time <= 120.5e-9 else 0.0) + 5e-6 * math.exp(-time / 5e-9)
+                for time in times]
+    held = steps.held_currents(schedule, times, currents, 300e-9, 4e-9)
+    assert [code for code, _ in held] == [1, 2, 0]
+    assert [value for _, value in held] == pytest.approx([10e-6, 20e-6, 0.0], abs=1e-9)
+
+
+def test_garbled_current_fails(tmp_path):
+    path = tmp_path / "linearity.dat"
+    path.write_text("".join(f" {index}e-9 1e-6\n" for index in range(150)).replace("77e-9 1e-6", "77e-9 1e-6 3"))
+    with pytest.raises(ValueError, match="expected time and current"):
+        steps.read_current(path)
