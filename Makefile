@@ -1,12 +1,12 @@
 PYTHON := build/venv/bin/python
-BENCHES := system linearity noise tempco compliance startup iq loop
+BENCHES := system linearity noise tempco compliance startup restart iq loop
 
 .PHONY: all typical test unit signoff tables sizing rtl stimulus venv clean
 
 all: typical
 
 typical: venv tables rtl stimulus
-	signoff sim signoff/alec.toml $(BENCHES) --corner typical
+	signoff sim signoff/alec.toml $(BENCHES) --corner typical --samples 0
 
 test: unit signoff
 
@@ -20,7 +20,6 @@ venv: build/venv/.done
 
 build/venv/.done: requirements.txt
 	python3 -m venv build/venv
-	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 

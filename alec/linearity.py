@@ -1,60 +1,16 @@
 """DNL and INL of a DAC transfer curve, against the end-point line."""
 
-import math
+from alec import steps
 
 CODES = 256
 
 
-def read_sweep(path):
-    """Read (code, current) rows as ngspice's wrdata writes them; every code 0 to 255 exactly once, in order."""
-    currents = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith(("#", "*")):
-                continue
-            if len(words) < 2:
-                raise ValueError(f"{path}:{number}: expected a code and a current, got {line.strip()!r}")
-            try:
-                code, current = float(words[0]), float(words[1])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if not (math.isfinite(code) and math.isfinite(current)):
-                raise ValueError(f"{path}:{number}: not a finite value in {line.strip()!r}")
-            if abs(code - len(currents)) > 1e-3:
-                raise ValueError(f"{path}:{number}: code {code:g} where {len(currents)} was due")
-            currents.append(current)
-    if len(currents) != CODES:
-        raise ValueError(f"{path}: {len(currents)} codes, not {CODES}")
-    return currents
-
-
-def read_staircase(path):
-    """Currents of codes 0 to 255 from wrdata rows of time, code, time, current, each code read at the
-    last time point that it holds."""
-    last = {}
-    previous_code, previous_time = -1, -math.inf
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
-                raise ValueError(f"{path}:{number}: expected time, code, time, current")
-            time, level, _, current = values
-            code = round(level)
-            if abs(level - code) > 1e-6 or time < previous_time or code < previous_code:
-                raise ValueError(f"{path}:{number}: code {level:g} at {time:g} s is out of order")
-            last[code] = current
-            previous_code, previous_time = code, time
-    missing = [code for code in range(CODES) if code not in last]
-    if missing:
-        raise ValueError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
-    return [last[code] for code in range(CODES)]
+def transfer(schedule, times, currents, end_s, window):
+    """Current of each code 0 to 255, read at the end of the interval in which the schedule holds it."""
+    held = dict(steps.held_currents(schedule, times, currents, end_s, window))
+    if sorted(held) != list(range(CODES)) or len(schedule) != CODES:
+        raise ValueError("the schedule does not hold every code exactly once")
+    return [held[code] for code in range(CODES)]
 
 
 def errors(currents):

@@ -33,51 +33,40 @@ def read_schedule(path):
     return rows
 
 
-def read_trace(path):
-    """Time, current and reset level from wrdata rows of i(vsense) and v(rst_n)."""
-    times, currents, resets = [], [], []
+def read_rows(path, width):
+    """Rows of width numbers, as wrdata writes them, with time in the first column never going back."""
+    rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
-            if not words:
+            if not words or words[0].startswith(("*", "#")):
                 continue
             try:
                 values = [float(word) for word in words]
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
-                raise ValueError(f"{path}:{number}: expected time, current, time, reset")
-            if times and values[0] < times[-1]:
+            if len(values) != width or not all(map(math.isfinite, values)):
+                raise ValueError(f"{path}:{number}: expected {width} finite numbers")
+            if rows and values[0] < rows[-1][0]:
                 raise ValueError(f"{path}:{number}: time goes back")
-            times.append(values[0])
-            currents.append(values[1])
-            resets.append(values[3])
-    if len(times) < 100:
-        raise ValueError(f"{path}: only {len(times)} points")
-    return times, currents, resets
+            rows.append(values)
+    if len(rows) < 100:
+        raise ValueError(f"{path}: only {len(rows)} points")
+    return rows
+
+
+def read_trace(path):
+    """Time, current and reset level from wrdata rows of i(vsense) and v(rst_n)."""
+    rows = read_rows(path, 4)
+    if any(row[0] != row[2] for row in rows):
+        raise ValueError(f"{path}: the two vectors have different time points")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
 def read_current(path):
     """Time and current from wrdata rows of one vector."""
-    times, currents = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if len(values) != 2 or not all(map(math.isfinite, values)):
-                raise ValueError(f"{path}:{number}: expected time and current")
-            if times and values[0] < times[-1]:
-                raise ValueError(f"{path}:{number}: time goes back")
-            times.append(values[0])
-            currents.append(values[1])
-    if len(times) < 100:
-        raise ValueError(f"{path}: only {len(times)} points")
-    return times, currents
+    rows = read_rows(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def record_end(path):

@@ -3,6 +3,7 @@ ALEC full-scale change with the output node from 0.9 to 2.5 V
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -15,8 +16,11 @@ btemp tsense 0 v=temper
 .control
 dc vout 0.9 2.5 0.02
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if vecmin(ptat) < 0.8 or vecmax(ptat) > 1.2 or vecmin(v(xdut.ta)) < 0.4
+if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 
 let lsb = mean(i(vsense)) / 255

@@ -10,11 +10,18 @@ xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 stati
 xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
 xlaser vdd sense vcsel
 vsense sense out 0
+btemp tsense 0 v=temper
 
 .option reltol=1e-4
 
 .control
+save i(vdd) i(vddl) i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
 tran 100n 250u
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+let last = length(ptat) - 1
+if ptat[last] < 0.6 or ptat[last] > 1.6 or v(xdut.ta)[last] < 0.4
+  echo "error: core branch outside its running window at the end of the record"
+end
 let supply = -i(vdd) - i(vddl) - i(vsense)
 meas tran iq avg supply from = 200u to = 250u
 meas tran array avg i(vsense) from = 200u to = 250u

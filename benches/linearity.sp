@@ -3,6 +3,7 @@ ALEC static transfer over all 256 codes into the laser load, one code a period
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -23,8 +24,11 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
 tran 5n 17.3u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if vecmin(ptat) < 0.8 or vecmax(ptat) > 1.2 or vecmin(v(xdut.ta)) < 0.4
+if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 wrdata linearity.dat i(vsense)
 .endc

@@ -15,10 +15,7 @@ def main():
     schedule = steps.read_schedule(SCHEDULE)
     end_s = steps.record_end(SCHEDULE)
     times, currents = steps.read_current(Path(os.environ["SIGNOFF_DIR"]) / "linearity.dat")
-    held = dict(steps.held_currents(schedule, times, currents, end_s, WINDOW_S))
-    if sorted(held) != list(range(linearity.CODES)):
-        raise ValueError("the schedule does not hold every code once")
-    result = linearity.figures([held[code] for code in range(linearity.CODES)])
+    result = linearity.figures(linearity.transfer(schedule, times, currents, end_s, WINDOW_S))
     for name in ("dnl_lsb", "inl_lsb", "dnl_signed_lsb", "inl_signed_lsb", "lsb_ua"):
         print(f"{name} = {result[name]:.6g}")
 

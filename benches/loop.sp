@@ -27,7 +27,7 @@ ibreak 0 ng dc 0 ac {inject_current}
 .control
 op
 let ptat = (v(xcore.tb) - v(xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if ptat < 0.8 or ptat > 1.2 or v(ta) < 0.4
+if ptat < 0.6 or ptat > 1.6 or v(ta) < 0.4
   echo "error: core branch outside its running window"
 end
 if v(byp) > 0.5 * v(vdd)

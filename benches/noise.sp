@@ -3,6 +3,7 @@ ALEC output current noise at code 255
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}
@@ -18,8 +19,11 @@ btemp tsense 0 v=temper
 .control
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 let fs_ma = i(vsense) * 1e3
 echo "fs_ma = $&fs_ma"

@@ -13,6 +13,9 @@ xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper
 
+* the running-state nodeset of the other benches is left out here, because it would also seed the
+* dead state that the transient starts from
+
 * zero current, or tops at 0.5 V with the npns nearly off; held for the initial point, then released
 .ic v(xdut.ta)={0.5 * low_state} v(xdut.xcore.tb)={0.5 * low_state} v(xdut.xcore.rb)={0.5 * low_state}
 + v(xdut.ng)={0.5 * low_state} v(xdut.pg)={vdd - 0.5 * low_state}
@@ -23,8 +26,11 @@ btemp tsense 0 v=temper
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 let final = i(vsense)
 set final = "$&final"

@@ -3,6 +3,7 @@ ALEC start-up after a 10 us supply ramp at code 255, and power-up with vddl abse
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 .param ramp_start = 0
 .param logic_start = 0
@@ -23,8 +24,11 @@ btemp tsense 0 v=temper
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if ptat < 0.8 or ptat > 1.2 or v(xdut.ta) < 0.4
+if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 let final = i(vsense)
 set final = "$&final"

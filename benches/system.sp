@@ -3,12 +3,14 @@ ALEC with its decoder on the 50 MHz clock, stepped codes into the laser load
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
 xlaser vdd sense vcsel
 vsense sense out 0
+btemp tsense 0 v=temper
 
 * digital clock and codes; reset has 1 ns edges and is asserted again between clock edges
 aclock zero dclk clock
@@ -33,8 +35,15 @@ xdrivers at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1 ab3 a
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
 
 .control
-save i(vsense) v(rst_n)
+save i(vsense) v(rst_n) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
 tran 10n 38u
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
+  echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
+end
 wrdata system.dat i(vsense) v(rst_n)
 .endc
 .end

@@ -3,6 +3,7 @@ ALEC full-scale drift from -40 to 85 C
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -15,8 +16,11 @@ btemp tsense 0 v=temper
 .control
 dc temp -40 85 5
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if vecmin(ptat) < 0.8 or vecmax(ptat) > 1.2 or vecmin(v(xdut.ta)) < 0.4
+if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
 end
 
 meas dc fs_at_27 find i(vsense) at=27

@@ -58,10 +58,56 @@ Compliance missed with 0.1 V of sink margin
    0.7 um wide, which puts the sinks 0.16 to 0.25 V above saturation and the shift at 0.38 to
    0.45 LSB. The cost is a thin cascode margin at fast_hot.
 
+Bias noise reached the output through the cascode gate line
+   The first whole-circuit noise run gave 17.3 pA/rtHz at 1 MHz at typical, 10.6% of its power from
+   the core and the cascode bias rather than the sinks. The largest of these were the core's PMOS
+   unit of branch B (3.5 pA), R1 (2.4 pA), and the bias block's PMOS copy and triode device (2.1 and
+   1.9 pA). They reached ``out`` through ``vcn``, whose generator impedance of about 10 kOhm with
+   12.7 pF put its pole near 1 MHz, while ``vgn`` is filtered at 800 Hz. A 275 kOhm rhigh resistor
+   now sits between the generator and the ``vcn`` decoupling, a pole of 30 to 68 kHz over the
+   corners. The reference share fell to 0.2 to 1.2% and the total to 16.1 pA/rtHz at typical. The
+   line recovers from a full-scale step with a 3.7 us time constant instead of 0.13 us, which leaves
+   a tail of at most 0.12 LSB, inside the 1 LSB settling band.
+
 Operating point inside .noise did not converge
    The operating point of the noise analysis failed with "too many iterations" although the
    plain operating point converged through gmin stepping. The noise input source needs an AC
    value, and with it the whole-circuit noise bench converges.
+
+Array, level shifters and vddlok
+--------------------------------
+
+vddlok threshold too close to the low logic supply
+   With a 0.5/4 um sense device the rising threshold at slow_cold was 1.005 V, only 75 mV under the
+   1.08 V of ``vddl``, and a 1/3 um device fell to 0.72 V at fast_hot. The sense device is 0.7/4 um,
+   for 0.82 to 0.97 V over the corners, with 0.11 to 0.12 V of hysteresis.
+
+Quiescent current of vddlok read 44 uA
+   Bench resistors of 1 MOhm on the segment nodes were counted in the cell's supply current. They
+   were removed and the cell has its own supply source in its bench. It draws 0.70 to 0.81 uA.
+
+Linearity sweep far over its time budget
+   A dc sweep of the 256 codes through the level shifters took 770 s, because at 239 of the 256
+   points ngspice fell back to gmin stepping, at about 7 ms an iteration for about 1400 PSP
+   devices. A level shifter alone flips in about 20 iterations, and so does one segment with its
+   shifter and steering pair, but with all 19 segments in place every latch flip needs gmin
+   stepping. Raising itl2, setting gminsteps, KLU, shunt resistors on every node, stepping the
+   lines in sub-steps, Gray-code order and resistive guides on the shifter outputs did not avoid
+   it, and in the whole circuit the fallback ends in a transient operating point. A non-latching
+   shifter converged directly, so the latch is the cause, but it would draw static current. The
+   linearity bench therefore steps the codes in time, 60 ns a code with 1 ns edges, from PWL
+   sources that the build writes, and reads each code at the end of its period. The run takes
+   about 120 s on one thread, which is still over the 60 s budget.
+
+Code steps through behavioural sources stalled the solver
+   Lines made by behavioural sources from the time, with a floor function inside, stopped with
+   "timestep too small" after 30 to 200 codes, whatever the tolerances. PWL sources with a
+   breakpoint at every edge run through all codes.
+
+Laser node slews at the first unit
+   Stepping from code 0 to code 1 in 60 ns read code 1 0.17 LSB low, because the laser node falls
+   1.6 V from the rail with only 10 uA to discharge about 1.5 pF. The sweep starts at code 1 from
+   its operating point and reads code 0 last, after a 2 us hold.
 
 Benches and measurements
 ------------------------
@@ -70,6 +116,20 @@ Table current density does not scale to wide devices in weak inversion
    A gm/ID table made at W = 10 um predicted 11.7 uA for a 160 um, 8-finger NMOS at gm/ID of 20,
    and the device gave 10.6 uA. The tables set the first size, and the core pair's width was then
    set by simulation. The table test uses widths near the table's own.
+
+Running-window check too narrow for mismatch
+   The first check held the drop across R1 within 0.8 to 1.2 times VT ln 4. In the 90 mismatch runs
+   of the linearity bench, 9 runs of five seeds failed it with the core running normally (for
+   example 1.27 at typical, with ``ta`` at 0.709 V), because the npn13G2 mismatch moves the drop by
+   several millivolts. The window is now 0.6 to 1.6, which still rejects the zero-current and
+   resistor-only states, where the drop is near zero, and decks with code 255 also hold full scale
+   between 1.8 and 3.3 mA, which rejects a low-current solution that the drop alone cannot show.
+
+Operating point lost at slow_cold with mismatch
+   Ten of the 30 slow_cold mismatch runs of the linearity bench failed their initial operating
+   point, as gmin stepping, source stepping and the transient operating point all failed. With a
+   ``.nodeset`` of the core's running state (``benches/core_nodeset.inc``) the operating point
+   converges through dynamic gmin stepping.
 
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port

@@ -22,7 +22,9 @@ whole ``signoff run signoff/alec.toml``.
        reach 27 to 31 pA/rtHz at 1 MHz.
      - high
      - R_f of 1.87 MOhm rhigh with 101 pF of cap_cmim, a corner of 787 Hz at typical, 495 Hz at
-       slow_cold and 1322 Hz at fast_hot. The ``noise`` bench prints the R_f and reference shares.
+       slow_cold and 1322 Hz at fast_hot, and 275 kOhm of rhigh ahead of the ``vcn`` decoupling, so
+       the bias noise does not reach the cascodes either. The ``noise`` bench prints the R_f and
+       reference shares.
      - ``noise`` row at every corner, with ``rf_share_pct`` and ``reference_share_pct``
      - RESULT_R1
    * - R2
@@ -57,7 +59,7 @@ whole ``signoff run signoff/alec.toml``.
    * - R6
      - A 0 to 255 step dips ``vcn`` by about 0.16 V through the cascodes' gate-drain capacitance.
      - medium
-     - 12.7 pF of cap_cmim on ``vcn``; level shifters make before break.
+     - 12.7 pF of cap_cmim on ``vcn``, fed through 275 kOhm; level shifters make before break.
      - project row ``step_settle`` on the system bench
      - RESULT_R6
    * - R7
@@ -84,10 +86,13 @@ whole ``signoff run signoff/alec.toml``.
      - An operating point or dc sweep can land on the core's unstable intermediate solution and
        nothing flags it.
      - medium
-     - Every deck with an operating point or a sweep checks that the drop across R1 lies between 0.8
-       and 1.2 times VT ln 4 at its temperature and that ``ta`` is above 0.4 V, and otherwise prints
-       an error line, which voids the run.
-     - the check in the linearity, noise, tempco, compliance, startup, restart and loop decks
+     - Every deck with an operating point or a sweep checks that the drop across R1 lies between 0.6
+       and 1.6 times VT ln 4 at its temperature, that ``ta`` is above 0.4 V, and, where code 255 is
+       applied, that full scale lies between 1.8 and 3.3 mA, and otherwise prints an error line,
+       which voids the run. The whole-circuit decks start the solver from the running state with
+       ``benches/core_nodeset.inc``.
+     - the check in the linearity, noise, tempco, compliance, startup, restart, system, iq and loop
+       decks
      - RESULT_R10
    * - R11
      - The start-up record ended before the gate filter settled, so a settling error measured

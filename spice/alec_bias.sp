@@ -8,9 +8,12 @@ xmrc2 iref vcn rd2 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode
 
 * cascode gate bias
 xmps cd pg vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ; pmos unit source, 10 uA
-xmpc vcn pc cd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; pmos unit cascode
-xmct vcn vcn cx vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
-xmcb cx vcn vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
+xmpc vcng pc cd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; pmos unit cascode
+xmct vcng vcng cx vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
+xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
+
+* cascode gate filter
+xrcn vcng vcn vss rhigh w=0.5u l=42u b=1 ; 275 kohm at typical, pole near 45 khz, so core and bias noise is filtered at 1 mhz
 xccn1 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 xccn2 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 

@@ -102,5 +102,5 @@ def test_held_currents_reads_the_end_of_each_code():
 def test_garbled_current_fails(tmp_path):
     path = tmp_path / "linearity.dat"
     path.write_text("".join(f" {index}e-9 1e-6\n" for index in range(150)).replace("77e-9 1e-6", "77e-9 1e-6 3"))
-    with pytest.raises(ValueError, match="expected time and current"):
+    with pytest.raises(ValueError, match="expected 2 finite numbers"):
         steps.read_current(path)
