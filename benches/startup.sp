@@ -3,12 +3,12 @@ ALEC start-up after a 10 us supply ramp at code 255, and power-up with vddl abse
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
-.include $ROOT/benches/core_nodeset.inc
 
 .param ramp_start = 0
 .param logic_start = 0
 .param logic_on = 1
 .param code_on = 1
+* no running-state nodeset here, because it would also seed the transient's start at zero supply
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_start + 10u} {vdd})
 vddl vddl 0 dc {vddl} pwl(0 0 {logic_start} 0 {logic_start + 10u} {logic_on * vddl})
 bline level 0 v = v(vddl) * {code_on}

@@ -131,6 +131,12 @@ Operating point lost at slow_cold with mismatch
    ``.nodeset`` of the core's running state (``benches/core_nodeset.inc``) the operating point
    converges through dynamic gmin stepping.
 
+Running-state nodeset broke the start-up transient
+   With the nodeset included in the startup bench as well, the start-up transient at slow_cold
+   stopped with "timestep too small" at 8.6 us, because the nodeset also seeds the transient's
+   starting point at zero supply. The startup and restart benches, which start from zero supply or
+   from a held dead state, leave the nodeset out.
+
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port
    of the core and takes the parent's net name. Benches probe ``xdut.ta``.

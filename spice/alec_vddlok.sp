@@ -7,9 +7,9 @@ xcramp vdd sense cap_cmim w=5u l=5u ; holds sense at vdd during a fast vdd ramp
 
 * hysteresis
 xmhold sense vddl hold vss sg13_hv_nmos w=0.7u l=4u ng=1 ; adds to xmsense once lok is high
-xmhen hold lok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xmhen hold lok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum, a switch in series with xmhold
 
 * output
 xmlp lok sense vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 ; drives the lok gates of 19 level shifters
-xmln lok sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xmln lok sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum, lok falls only when vddl drops
 .ends
