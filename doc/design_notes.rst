@@ -135,7 +135,10 @@ Running-state nodeset broke the start-up transient
    With the nodeset included in the startup bench as well, the start-up transient at slow_cold
    stopped with "timestep too small" at 8.6 us, because the nodeset also seeds the transient's
    starting point at zero supply. The startup and restart benches, which start from zero supply or
-   from a held dead state, leave the nodeset out.
+   from a held dead state, leave the nodeset out. Without it the start-up transient at fast_hot then
+   stopped at 4.9 us on a logic line, a step-size collapse that a 0.1 fF shunt on every node, the
+   default reltol, trapezoidal integration or the KLU solver each removed. The bench uses KLU, and
+   its three corners were run again before the change was taken.
 
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port
