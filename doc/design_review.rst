@@ -26,14 +26,14 @@ whole ``signoff run signoff/alec.toml``.
        the bias noise does not reach the cascodes either. The ``noise`` bench prints the R_f and
        reference shares.
      - ``noise`` row at every corner, with ``rf_share_pct`` and ``reference_share_pct``
-     - RESULT_R1
+     - met: 16.1 / 14.2 / 17.7 pA/rtHz at typical / slow_cold / fast_hot; reference share 0.46 / 0.21 / 1.2% and R_f share 1.6 / 0.99 / 2.9% of the noise power (schematic, signoff run on a clean clone of commit 6048219)
    * - R2
      - At slow_cold an unbypassed 26 us filter needs about 190 us to settle to 1%, against 200 us.
      - high
      - An sg13_hv switch across R_f closes while ``byp`` is high; the start-up holds ``byp`` for about
        40 us after the core's release.
      - ``settle`` row at every corner
-     - RESULT_R2
+     - met: settle 17.3 / 29.4 / 14.4 us (schematic, signoff run on a clean clone of commit 6048219)
    * - R3
      - A fixed threshold on the top of branch A can neither exceed the -40 C resistor-only state nor
        stay below the 85 C running top.
@@ -41,7 +41,7 @@ whole ``signoff run signoff/alec.toml``.
      - The start-up compares ``ta`` with two npn13G2 diodes biased from ``vdd``, with 36 mV of
        hysteresis, and injects into ``ng`` while ``ta`` is below them.
      - ``settle``, ``loop``, ``restart_dead`` and ``restart_low`` rows at every corner
-     - RESULT_R3
+     - met: settle 17.3 / 29.4 / 14.4 us, loop 5.27 / 5.35 / 5.14 dB, restart from zero current 10.3 / 22.6 / 8.14 us and from the resistor-only state 6.72 / 20 / 6.05 us (schematic, signoff run on a clean clone of commit 6048219)
    * - R4
      - With ``vddl`` absent or before reset the level-shifter latches land at random and the laser
        can see full scale.
@@ -49,39 +49,39 @@ whole ``signoff run signoff/alec.toml``.
      - ``alec_vddlok`` holds every level shifter on ``dump`` while ``vddl`` is below about 0.9 V; the
        decoder clears its outputs on an asynchronous reset.
      - project rows ``vddl_absent``, ``vddl_late``, ``vddl_first`` on the startup bench
-     - RESULT_R4
+     - met: at most 0.48 uA over the three cases and corners (schematic, signoff run on a clean clone of commit 6048219)
    * - R5
      - The core loop gain reaches -3.0 dB with the NMOS pair at gm/ID of 8, against the 3 dB row.
      - medium
      - NMOS pair 160/2 um at gm/ID of 19 to 26; 2.4 pF on the PMOS gate line sets the dominant pole.
      - ``loop`` row at every corner
-     - RESULT_R5
+     - met: 5.27 / 5.35 / 5.14 dB (schematic, signoff run on a clean clone of commit 6048219)
    * - R6
      - A 0 to 255 step dips ``vcn`` by about 0.16 V through the cascodes' gate-drain capacitance.
      - medium
      - 12.7 pF of cap_cmim on ``vcn``, fed through 275 kOhm; level shifters make before break.
      - project row ``step_settle`` on the system bench
-     - RESULT_R6
+     - met: 0.0245 / 0.0247 / 0.0244 us (schematic, signoff run on a clean clone of commit 6048219)
    * - R7
      - A unit of 4.5 um2 gives 2.4% sigma at slow_cold, and 30 DNL samples pass only about 90% of
        the time.
      - medium
      - Unit sink 4/2 um, 8 um2.
      - ``dnl`` and ``inl`` rows over 30 samples at three corners
-     - RESULT_R7
+     - met: worst DNL 0.333 / 0.382 / 0.291 LSB and worst INL 0.375 / 0.446 / 0.323 LSB over 30 samples at each corner (schematic, signoff run on a clean clone of commit 6048219)
    * - R8
      - A laser model of a diode in series with 50 Ohm and 1 pF has no DC path.
      - medium
      - The bench laser is a diode in series with 50 Ohm from ``vdd`` to ``out``, with 1 pF from
        ``out`` to ``vdd``.
      - ``function_typical`` row
-     - RESULT_R8
+     - met: 2.543 mA at typical (schematic, signoff run on a clean clone of commit 6048219)
    * - R9
      - Integrated noise at fast_hot reaches about 0.22 uA with the 10 to 18 kHz corner.
      - low
      - As R1.
      - ``noise_integrated`` stretch row
-     - RESULT_R9
+     - met (stretch): 0.132 / 0.0945 / 0.188 uA rms (schematic, signoff run on a clean clone of commit 6048219)
    * - R10
      - An operating point or dc sweep can land on the core's unstable intermediate solution and
        nothing flags it.
@@ -93,7 +93,7 @@ whole ``signoff run signoff/alec.toml``.
        ``benches/core_nodeset.inc``.
      - the check in the linearity, noise, tempco, compliance, startup, restart, system, iq and loop
        decks
-     - RESULT_R10
+     - every run of that CI run passed the check; the planted fault that pins the core low is not built yet and stands in signoff/pending
    * - R11
      - The start-up record ended before the gate filter settled, so a settling error measured
        against the record's last value could pass unseen.
@@ -102,7 +102,7 @@ whole ``signoff run signoff/alec.toml``.
        core running and ``byp`` low, runs 300 us, and reports the whole record when full scale is
        still outside 1% at its end.
      - ``settle`` row at every corner
-     - RESULT_R11
+     - met: settle 17.3 / 29.4 / 14.4 us, measured against the operating point (schematic, signoff run on a clean clone of commit 6048219)
    * - R12
      - A start-up detector biased from the core sees nothing at zero current, and the 10 us ramp can
        start the core unaided, so start-up from the dead states was not shown.
@@ -110,4 +110,4 @@ whole ``signoff run signoff/alec.toml``.
      - The detector and its comparison diodes take an always-on bias of about 1 uA from ``vdd``. The
        restart bench holds the core in each dead state at steady supply and releases it.
      - project rows ``restart_dead`` and ``restart_low`` at every corner
-     - RESULT_R12
+     - met: 10.3 / 22.6 / 8.14 us from zero current and 6.72 / 20 / 6.05 us from the resistor-only state (schematic, signoff run on a clean clone of commit 6048219)

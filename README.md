@@ -19,11 +19,40 @@ sinks themselves. All figures are untrimmed.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim
-signoff/alec.toml BENCH --corner C` with the benches in `benches/`. Mismatch rows were run with 30
-fixed-seed samples at each corner by `signoff run signoff/alec.toml`.
+Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run
+signoff/alec.toml` on a clean clone of commit 6048219, as `.ci/run` runs it. Each row was run at the
+three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot:
+ff, 3.6 V, 85 C), and the DNL and INL rows over 30 fixed-seed mismatch samples at each corner, of
+which the worst is given. The rows below the specification's own are the project's: power-up with
+`vddl` absent, late and first, the settling of a full-scale code step, and recovery from the core's
+two dead states.
 
-RESULTS_TABLE
+| Row | Limit | Unit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| dnl | at most 0.5 | LSB | 0.333 (worst of 30) | 0.382 (worst of 30) | 0.291 (worst of 30) |
+| inl | at most 1 | LSB | 0.375 (worst of 30) | 0.446 (worst of 30) | 0.323 (worst of 30) |
+| noise | at most 30 | pA/rtHz | 16.14 | 14.25 | 17.7 |
+| tempco | at most 3 | % | 0.3454 | 0.6524 | 0.2326 |
+| compliance | at most 0.5 | LSB | 0.4142 | 0.4074 | 0.4396 |
+| settle | at most 200 | us | 17.34 | 29.45 | 14.44 |
+| vce | at most 1.5 | V | 0.7005 | 0.7844 | 0.6263 |
+| iq | at most 200 | uA | 56.98 |  |  |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.543 |  |  |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.543 | 2.275 | 2.848 |
+| function_codes | at most 0 |  | 0 | 0 | 0 |
+| loop | at least 3 | dB | 5.265 | 5.346 | 5.142 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.1322 | 0.0945 | 0.1879 |
+| vddl_absent | at most 10 | uA | 0.2069 | 0.4835 | 0.1331 |
+| vddl_late | at most 10 | uA | 0.2069 | 0.4835 | 0.1331 |
+| vddl_first | at most 10 | uA | 0.1389 | 0.2662 | 0.09575 |
+| step_settle | at most 1 | us | 0.02452 | 0.02474 | 0.02439 |
+| restart_dead | at most 200 | us | 10.34 | 22.61 | 8.14 |
+| restart_low | at most 200 | us | 6.72 | 20.01 | 6.046 |
+
+The model rows, and the decoder's bench, reset test and flow rows, have no bench yet. They stand in
+`signoff/pending` with the drawn array, the planted faults and the corner crossings, so `signoff run`
+ends with SIGNOFF OPEN. The linearity bench takes about 120 s a run on one thread, over its 60 s
+budget, and is listed there too.
 
 ## Use
 
