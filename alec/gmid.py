@@ -34,7 +34,7 @@ def sweep(device, length, folder):
     start, stop = spec["vgs"]
     deck = "\n".join([
         f"gm/ID sweep of {device}",
-        *kit.model_lines("typical"),
+        *kit.model_lines(),
         ".temp 27",
         f"vg g 0 0",
         f"vd1 d1 0 {sign * vds}",

@@ -6,17 +6,14 @@ from pathlib import Path
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-SECTIONS = {
-    "typical": {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ"},
-    "slow": {"MOSlv": "mos_ss", "MOShv": "mos_ss", "RES": "res_wcs", "CAP": "cap_wcs", "HBT": "hbt_wcs"},
-    "fast": {"MOSlv": "mos_ff", "MOShv": "mos_ff", "RES": "res_bcs", "CAP": "cap_bcs", "HBT": "hbt_bcs"},
-}
+TYPICAL = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ"}
 
 
-def model_lines(process="typical"):
+def model_lines():
+    """The kit's typical model sections, which the gm/ID tables are swept at."""
     if not MODELS.is_dir():
         raise FileNotFoundError(f"no kit models at {MODELS}")
-    return [f".lib {MODELS}/corner{name}.lib {section}" for name, section in SECTIONS[process].items()]
+    return [f".lib {MODELS}/corner{name}.lib {section}" for name, section in TYPICAL.items()]
 
 
 def spiceinit(folder):

@@ -11,7 +11,7 @@ def operating_current(device, width, length, vgs, vds, folder):
     sign = gmid.DEVICES[device]["sign"]
     deck = "\n".join([
         f"operating point of {device}",
-        *kit.model_lines("typical"),
+        *kit.model_lines(),
         ".temp 27",
         f"vg g 0 {sign * vgs}",
         f"vd d 0 {sign * vds}",
