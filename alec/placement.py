@@ -18,6 +18,10 @@ DUMMY = "dummy"
 THERMOMETER = [f"st{k}" for k in range(1, 16)]
 SINKS_PATH = Path(__file__).resolve().parent.parent / "spice" / "alec_sinks.sp"
 
+# unit devices, in um; the bias block's replica copies them
+SINK = {"w": 4, "l": 2}
+CASCODE = {"w": 4, "l": 0.5}
+
 
 def group(i, j):
     """The four matrix positions of quadrant cell (i, j), i and j counted from the centre."""
@@ -106,8 +110,10 @@ def netlist(matrix):
         ".ends",
         "",
         ".subckt alec_sinks_unit d vgn vcn vss",
-        "xmsink s vgn vss vss sg13_hv_nmos w=4u l=2u ng=1 ; gm/id 5.9 at 10 ua, w*l 8 um2 for 2% sigma, copied by the bias replica",
-        "xmcasc d vcn s vss sg13_hv_nmos w=4u l=0.5u ng=1 ; short channel keeps the stack inside 0.9 v at out",
+        f"xmsink s vgn vss vss sg13_hv_nmos w={SINK['w']}u l={SINK['l']}u ng=1"
+        " ; gm/id 5.9 at 10 ua, w*l 8 um2 for 2% sigma, copied by the bias replica",
+        f"xmcasc d vcn s vss sg13_hv_nmos w={CASCODE['w']}u l={CASCODE['l']}u ng=1"
+        " ; short channel keeps the stack inside 0.9 v at out",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
