@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff tables sizing rtl stimulus venv clean
+.PHONY: all typical test unit signoff crossings tables sizing rtl stimulus venv clean
 
 all: typical
 
@@ -15,6 +15,12 @@ unit: venv tables rtl stimulus
 
 signoff: venv tables rtl stimulus
 	signoff run signoff/alec.toml
+
+# corner crossings outside CI; the table records misses too
+crossings: venv tables rtl stimulus
+	signoff run crossings/alec_crossings.toml --only spec -j 4 || true
+	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
+		doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
 venv: build/venv/.done
 
