@@ -1,11 +1,11 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff tables sizing rtl stimulus venv clean
+.PHONY: all typical test unit signoff tables sizing rtl stimulus gds venv clean
 
 all: typical
 
-typical: venv tables rtl stimulus
+typical: venv tables rtl stimulus gds
 	signoff sim signoff/alec.toml $(BENCHES) --corner typical --samples 0
 
 test: unit signoff
@@ -13,7 +13,8 @@ test: unit signoff
 unit: venv tables rtl stimulus
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv tables rtl stimulus
+signoff: venv tables rtl stimulus gds
+	signoff run signoff/alec_sinks.toml
 	signoff run signoff/alec.toml
 
 venv: build/venv/.done
@@ -36,6 +37,11 @@ stimulus: build/benches/linearity_codes.txt
 
 build/benches/linearity_codes.txt: alec/steps.py | venv
 	$(PYTHON) -m alec.steps $@
+
+gds: build/gds/alec_sinks.gds
+
+build/gds/alec_sinks.gds: layout/alec_sinks.py alec/placement.py | venv
+	$(PYTHON) layout/alec_sinks.py
 
 rtl: build/rtl/alec_decoder_cosim.vvp
 

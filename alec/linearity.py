@@ -1,8 +1,13 @@
 """DNL and INL of a DAC transfer curve, against the end-point line."""
 
+import math
+from pathlib import Path
+
 from alec import steps
 
 CODES = 256
+THERMOMETER_SEGMENTS = 15
+BINARY_SEGMENTS = 4
 
 
 def transfer(schedule, times, currents, end_s, window):
@@ -11,6 +16,36 @@ def transfer(schedule, times, currents, end_s, window):
     if sorted(held) != list(range(CODES)) or len(schedule) != CODES:
         raise ValueError("the schedule does not hold every code exactly once")
     return [held[code] for code in range(CODES)]
+
+
+def read_segments(path):
+    """The 19 segment currents of a wrdata record, st1 to st15 and then sb0 to sb3."""
+    words = Path(path).read_text().split()
+    try:
+        # wrdata writes each vector as a pair of scale and value
+        values = [float(word) for word in words[1::2]]
+    except ValueError:
+        raise ValueError(f"{path}: a segment current is not a number") from None
+    if len(values) != THERMOMETER_SEGMENTS + BINARY_SEGMENTS or len(words) % 2:
+        raise ValueError(f"{path}: {len(words)} words, not 19 pairs of scale and current")
+    return values[:THERMOMETER_SEGMENTS], values[THERMOMETER_SEGMENTS:]
+
+
+def segment_transfer(thermometer, binary):
+    """Current of each code 0 to 255 summed from the segment currents.
+
+    thermometer holds st1 to st15, binary holds sb0 to sb3 (1, 2, 4 and 8 units).
+    """
+    if len(thermometer) != THERMOMETER_SEGMENTS or len(binary) != BINARY_SEGMENTS:
+        raise ValueError(f"{len(thermometer)} thermometer and {len(binary)} binary segments, not 15 and 4")
+    if not all(math.isfinite(value) for value in [*thermometer, *binary]):
+        raise ValueError("a segment current is not a number")
+    currents = []
+    for code in range(CODES):
+        total = sum(thermometer[:code >> 4])
+        total += sum(binary[bit] for bit in range(BINARY_SEGMENTS) if code >> bit & 1)
+        currents.append(total)
+    return currents
 
 
 def errors(currents):

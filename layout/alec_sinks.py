@@ -1,0 +1,232 @@
+"""Layout of the alec_sinks unit array, written to build/gds/alec_sinks.gds.
+
+Run with the project's Python from the project root. The kit's PCells and the
+picture need KLayout, so the script calls itself under `klayout -zz` for those
+two steps and draws everything else with gdstk.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "alec_sinks.gds"
+DEVICES = ROOT / "build" / "gds" / "alec_sinks_devices.gds"
+PICTURE = ROOT / "doc" / "alec_sinks_layout.png"
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3, VIA3, METAL4, THICK_OXIDE = (29, 0), (30, 0), (49, 0), (50, 0), (44, 0)
+METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
+
+CONTACT, VIA = 0.16, 0.19
+TAP_WIDTH, TAP_GAP, UNIT_GAP = 0.3, 0.5, 0.6
+PAD_NEAR, PAD_FAR = 0.24, 0.64
+TRACK_PITCH, TRACK_WIDTH = 0.5, 0.24
+BUS_PITCH, BUS_WIDTH = 1.0, 0.5
+
+
+def pcells(sink, cascode, tap_length, out):
+    """Runs inside KLayout: the two devices and the substrate tie from the kit's PCells."""
+    import pya
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    wanted = {
+        "alec_sinks_sink": ("nmosHV", {"w": f"{sink['w']}u", "l": f"{sink['l']}u", "ng": "1"}),
+        "alec_sinks_cascode": ("nmosHV", {"w": f"{cascode['w']}u", "l": f"{cascode['l']}u", "ng": "1"}),
+        "alec_sinks_tap": ("ptap1", {"w": f"{TAP_WIDTH}u", "l": f"{tap_length}u"}),
+    }
+    for name, (pcell, parameters) in wanted.items():
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        cell = layout.create_cell(name)
+        cell.copy_tree(variant)
+    for cell in list(layout.each_cell()):
+        if not cell.name.startswith("alec_sinks_"):
+            layout.delete_cell(cell.cell_index())
+    layout.write(out)
+
+
+def picture(gds, png):
+    """Runs inside KLayout: a PNG of the whole array with the kit's layer colours."""
+    import pya
+
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(KIT_KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 1100)
+
+
+def klayout(step, **values):
+    command = ["klayout", "-zz", "-rd", f"step={step}"]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
+    subprocess.run(command + ["-r", str(Path(__file__).resolve())], check=True, env=env)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    import gdstk
+
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y):
+    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def shapes(cell, layer):
+    """Bounding boxes of one layer of a cell, left to right."""
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    return sorted(boxes, key=lambda b: (b[0][0], b[0][1]))
+
+
+def draw():
+    import gdstk
+
+    sys.path.insert(0, str(ROOT))
+    from alec.placement import CASCODE, DUMMY, SINK, SIZE, THERMOMETER, placement
+
+    DEVICES.parent.mkdir(parents=True, exist_ok=True)
+    klayout("devices", sink=repr(SINK), cascode=repr(CASCODE), tap=SINK["w"], out=DEVICES)
+    kit = {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}
+    sink, cascode, tap = kit["alec_sinks_sink"], kit["alec_sinks_cascode"], kit["alec_sinks_tap"]
+
+    # device geometry from the pcells
+    sink_strips, cascode_strips = shapes(sink, METAL1), shapes(cascode, METAL1)
+    sink_gate, cascode_gate = shapes(sink, GATPOLY)[0], shapes(cascode, GATPOLY)[0]
+    tap_metal = shapes(tap, METAL1)[0]
+    shift = sink_strips[-1][0][0] - cascode_strips[0][0][0]
+    drain = cascode_strips[-1]
+    drain_x0, drain_x1 = drain[0][0] + shift, drain[0][0] + shift + 0.3
+    cascode_right = shapes(cascode, ACTIV)[-1][1][0] + shift
+    tap_x = -TAP_GAP - TAP_WIDTH
+    vss_x0, vss_x1 = tap_x + tap_metal[0][0], sink_strips[0][1][0]
+    pitch_x = round(cascode_right + UNIT_GAP + TAP_GAP + TAP_WIDTH, 2)
+
+    # vertical plan: gate pads, gate lines and 17 drain tracks a row
+    gn_y = -(PAD_NEAR + PAD_FAR) / 2
+    cn_y = cascode_gate[1][1] - 0.18 + (PAD_NEAR + PAD_FAR) / 2
+    tracks = SIZE + 1
+    vss_track = tracks - 1
+    pitch_y = round(max(tracks * TRACK_PITCH + 0.3, cn_y - gn_y + 2 * PAD_FAR + 0.5), 1)
+    middle = (gn_y + cn_y) / 2
+    track_y = [middle + (k - (tracks - 1) / 2) * TRACK_PITCH for k in range(tracks)]
+
+    unit = {}
+    for kind in ("active", "dummy"):
+        cell = gdstk.Cell(f"alec_sinks_{kind}")
+        cell.add(gdstk.Reference(sink), gdstk.Reference(cascode, (shift, 0)), gdstk.Reference(tap, (tap_x, 0)))
+
+        # gate contacts
+        pads = []
+        for gate, y, dx in ((sink_gate, gn_y, 0), (cascode_gate, cn_y, shift)):
+            gx0, gx1 = gate[0][0] + dx, gate[1][0] + dx
+            count = max(1, int((gx1 - gx0 - 0.14 - CONTACT) / (CONTACT + 0.18) + 1e-6) + 1)
+            span = count * CONTACT + (count - 1) * 0.18
+            first = (gx0 + gx1 - span) / 2
+            if y < 0:
+                box(cell, GATPOLY, gx0, y - 0.15, gx1, gate[0][1])
+            else:
+                box(cell, GATPOLY, gx0, gate[1][1], gx1, y + 0.15)
+            for k in range(count):
+                x = first + k * (CONTACT + 0.18)
+                box(cell, CONT, x, y - CONTACT / 2, x + CONTACT, y + CONTACT / 2)
+            pads.append((first - 0.05, first + span + 0.05))
+            box(cell, METAL1, first - 0.05, y - 0.2, first + span + 0.05, y + 0.2)
+            if kind == "active":
+                via(cell, VIA1, (gx0 + gx1) / 2, y)
+
+        # source and tap on vss, drain widened for its via
+        box(cell, METAL1, vss_x0, 0, vss_x1, SINK["w"])
+        box(cell, METAL1, drain_x0, 0, drain_x1, drain[1][1])
+        for x0, x1, y1 in ((vss_x0, vss_x1, SINK["w"]), (drain_x0, drain_x1, drain[1][1])):
+            x = (x0 + x1) / 2
+            box(cell, METAL2, x - 0.15, 0.15, x + 0.15, y1 - 0.15)
+            y = 0.3
+            while y < y1 - 0.3 + 1e-6:
+                via(cell, VIA1, x, y)
+                via(cell, VIA2, x, y)
+                y += 0.5
+
+        # dummies tie both gates to the source
+        if kind == "dummy":
+            box(cell, METAL1, vss_x0, gn_y - 0.2, pads[0][1], gn_y + 0.2)
+            box(cell, METAL1, vss_x0, cn_y - 0.2, pads[1][1], cn_y + 0.2)
+            box(cell, METAL1, vss_x0, gn_y - 0.2, vss_x1, cn_y + 0.2)
+        unit[kind] = cell
+
+    matrix = placement()
+    rows, columns = range(-1, SIZE + 1), range(-1, SIZE + 1)
+    left, right = tap_x - 0.3, (SIZE + 1) * pitch_x + cascode_right + 0.3
+    bottom, top = track_y[0] - 0.5, (SIZE + 1) * pitch_y + track_y[-1] + 0.5
+    segments = ["vss"] + THERMOMETER + ["sb3", "sb2", "sb1", "sb0"]
+    bus_x = {name: right + 1.0 + k * BUS_PITCH for k, name in enumerate(segments)}
+    spine_x = {"vgn": left - 1.0, "vcn": left - 2.0}
+
+    top_cell = gdstk.Cell("alec_sinks")
+    box(top_cell, THICK_OXIDE, left - 0.2, gn_y - 0.6, right + 0.2, (SIZE + 1) * pitch_y + cn_y + 0.6)
+    for row in rows:
+        y0 = (row + 1) * pitch_y
+        for column in columns:
+            x0 = (column + 1) * pitch_x
+            ring = row in (-1, SIZE) or column in (-1, SIZE)
+            name = DUMMY if ring else matrix[row][column]
+            top_cell.add(gdstk.Reference(unit["dummy" if name == DUMMY else "active"], (x0, y0)))
+
+            # vss column line and drain stub, each through every track
+            vss_mid, drain_mid = x0 + (vss_x0 + vss_x1) / 2, x0 + (drain_x0 + drain_x1) / 2
+            box(top_cell, METAL3, drain_mid - 0.15, y0 + track_y[0] - 0.15, drain_mid + 0.15, y0 + track_y[-1] + 0.15)
+            via(top_cell, VIA3, vss_mid, y0 + track_y[vss_track])
+            track = vss_track if column in (-1, SIZE) else column
+            via(top_cell, VIA3, drain_mid, y0 + track_y[track])
+
+        # gate lines from the spines
+        for net, y in (("vgn", gn_y), ("vcn", cn_y)):
+            box(top_cell, METAL2, spine_x["vcn"] - 0.25, y0 + y - 0.15, right, y0 + y + 0.15)
+            via(top_cell, VIA2, spine_x[net], y0 + y)
+
+        # drain tracks to their buses
+        for k, y in enumerate(track_y):
+            if k == vss_track or row in (-1, SIZE) or matrix[row][k] == DUMMY:
+                net = "vss"
+            else:
+                net = matrix[row][k]
+            x1 = bus_x[net] + BUS_WIDTH / 2
+            box(top_cell, METAL4, left, y0 + y - TRACK_WIDTH / 2, x1, y0 + y + TRACK_WIDTH / 2)
+            via(top_cell, VIA3, bus_x[net], y0 + y)
+
+    for column in columns:
+        x = (column + 1) * pitch_x + (vss_x0 + vss_x1) / 2
+        box(top_cell, METAL3, x - 0.2, bottom, x + 0.2, top)
+
+    # buses, spines and port labels
+    for net, x in list(bus_x.items()) + list(spine_x.items()):
+        box(top_cell, METAL3, x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, top)
+        box(top_cell, METAL3_PIN, x - BUS_WIDTH / 2, top - 1.0, x + BUS_WIDTH / 2, top)
+        top_cell.add(gdstk.Label(net, (x, top - 0.5), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+
+    library = gdstk.Library()
+    library.add(top_cell, *top_cell.dependencies(True))
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(GDS))
+    (x0, y0), (x1, y1) = top_cell.bounding_box()
+    print(f"alec_sinks: {x1 - x0:.1f} x {y1 - y0:.1f} um, unit pitch {pitch_x} x {pitch_y} um")
+
+    PICTURE.parent.mkdir(parents=True, exist_ok=True)
+    klayout("picture", gds=GDS, png=PICTURE)
+
+
+# klayout -rd puts its values among the globals, and runs the script as __main__ too
+if globals().get("step") == "devices":
+    import ast
+
+    pcells(ast.literal_eval(sink), ast.literal_eval(cascode), float(tap), out)  # noqa: F821
+elif globals().get("step") == "picture":
+    picture(gds, png)  # noqa: F821
+elif __name__ == "__main__":
+    draw()
