@@ -44,31 +44,6 @@ xsw_t14 st14 op_t14 on_t14 out vdd vss alec_steer
 xls_t15 vdd vddl vss t15 lok op_t15 on_t15 alec_lshift
 xsw_t15 st15 op_t15 on_t15 out vdd vss alec_steer
 
-* estimated wire loads, to be dropped once the array is drawn
-* gate lines: 18 rows of about 110 um plus a 130 um spine, 2.1 mm at 0.1 ff/um
-cw_vgn vgn vss 210f
-cw_vcn vcn vss 210f
-* thermometer buses: four quadrant taps, about 600 um at 0.1 ff/um
-cw_st1 st1 vss 60f
-cw_st2 st2 vss 60f
-cw_st3 st3 vss 60f
-cw_st4 st4 vss 60f
-cw_st5 st5 vss 60f
-cw_st6 st6 vss 60f
-cw_st7 st7 vss 60f
-cw_st8 st8 vss 60f
-cw_st9 st9 vss 60f
-cw_st10 st10 vss 60f
-cw_st11 st11 vss 60f
-cw_st12 st12 vss 60f
-cw_st13 st13 vss 60f
-cw_st14 st14 vss 60f
-cw_st15 st15 vss 60f
-* binary buses scale with their taps, from 400 um for sb3 to 150 um for sb0
-cw_sb3 sb3 vss 40f
-cw_sb2 sb2 vss 30f
-cw_sb1 sb1 vss 25f
-cw_sb0 sb0 vss 15f
 * output: 3 um wide bus past 19 steering pairs and on to the pad, 500 um at 0.3 ff/um
 cw_out out vss 150f
 .ends
