@@ -24,6 +24,7 @@ CONTACT, VIA = 0.16, 0.19
 TAP_WIDTH, TAP_GAP, UNIT_GAP = 0.3, 0.5, 0.6
 PAD_NEAR, PAD_FAR = 0.24, 0.64
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.24
+SHIELD_WIDTH, SHIELD_GAP = 0.38, 0.55
 BUS_PITCH, BUS_WIDTH = 1.0, 0.5
 
 
@@ -108,14 +109,14 @@ def draw():
     vss_x0, vss_x1 = tap_x + tap_metal[0][0], sink_strips[0][1][0]
     pitch_x = round(cascode_right + UNIT_GAP + TAP_GAP + TAP_WIDTH, 2)
 
-    # vertical plan: gate pads, gate lines and 17 drain tracks a row
+    # vertical plan: a vss shield on metal4 over each gate line, half of the drain tracks
+    # between the two and half above the cascode line, so no drain wire crosses vgn
     gn_y = -(PAD_NEAR + PAD_FAR) / 2
     cn_y = cascode_gate[1][1] - 0.18 + (PAD_NEAR + PAD_FAR) / 2
-    tracks = SIZE + 1
-    vss_track = tracks - 1
-    pitch_y = round(max(tracks * TRACK_PITCH + 0.3, cn_y - gn_y + 2 * PAD_FAR + 0.5), 1)
-    middle = (gn_y + cn_y) / 2
-    track_y = [middle + (k - (tracks - 1) / 2) * TRACK_PITCH for k in range(tracks)]
+    inside = int((cn_y - gn_y - 2 * SHIELD_GAP) / TRACK_PITCH + 1e-6) + 1
+    track_y = [gn_y + SHIELD_GAP + k * TRACK_PITCH for k in range(min(inside, SIZE))]
+    track_y += [cn_y + SHIELD_GAP + k * TRACK_PITCH for k in range(SIZE - len(track_y))]
+    pitch_y = round(track_y[-1] + SHIELD_GAP - gn_y + 0.05, 1)
 
     unit = {}
     for kind in ("active", "dummy"):
@@ -163,7 +164,7 @@ def draw():
     matrix = placement()
     rows, columns = range(-1, SIZE + 1), range(-1, SIZE + 1)
     left, right = tap_x - 0.3, (SIZE + 1) * pitch_x + cascode_right + 0.3
-    bottom, top = track_y[0] - 0.5, (SIZE + 1) * pitch_y + track_y[-1] + 0.5
+    bottom, top = gn_y - 1.0, (SIZE + 1) * pitch_y + track_y[-1] + 0.5
     segments = ["vss"] + THERMOMETER + ["sb3", "sb2", "sb1", "sb0"]
     bus_x = {name: right + 1.0 + k * BUS_PITCH for k, name in enumerate(segments)}
     spine_x = {"vgn": left - 1.0, "vcn": left - 2.0}
@@ -178,31 +179,35 @@ def draw():
             name = DUMMY if ring else matrix[row][column]
             top_cell.add(gdstk.Reference(unit["dummy" if name == DUMMY else "active"], (x0, y0)))
 
-            # vss column line and drain stub, each through every track
+            # vss column line and drain stub, the stub through every track
             vss_mid, drain_mid = x0 + (vss_x0 + vss_x1) / 2, x0 + (drain_x0 + drain_x1) / 2
             box(top_cell, METAL3, drain_mid - 0.15, y0 + track_y[0] - 0.15, drain_mid + 0.15, y0 + track_y[-1] + 0.15)
-            via(top_cell, VIA3, vss_mid, y0 + track_y[vss_track])
-            track = vss_track if column in (-1, SIZE) else column
-            via(top_cell, VIA3, drain_mid, y0 + track_y[track])
+            via(top_cell, VIA3, vss_mid, y0 + gn_y)
+            via(top_cell, VIA3, vss_mid, y0 + cn_y)
+            if column in (-1, SIZE):
+                via(top_cell, VIA3, drain_mid, y0 + cn_y)
+            else:
+                via(top_cell, VIA3, drain_mid, y0 + track_y[column])
 
         # gate lines from the spines
         for net, y in (("vgn", gn_y), ("vcn", cn_y)):
             box(top_cell, METAL2, spine_x["vcn"] - 0.25, y0 + y - 0.15, right, y0 + y + 0.15)
             via(top_cell, VIA2, spine_x[net], y0 + y)
 
-        # drain tracks to their buses
+        # shields and drain tracks to their buses
+        for y in (gn_y, cn_y):
+            box(top_cell, METAL4, left, y0 + y - SHIELD_WIDTH / 2, bus_x["vss"] + BUS_WIDTH / 2, y0 + y + SHIELD_WIDTH / 2)
+            via(top_cell, VIA3, bus_x["vss"], y0 + y)
         for k, y in enumerate(track_y):
-            if k == vss_track or row in (-1, SIZE) or matrix[row][k] == DUMMY:
-                net = "vss"
-            else:
-                net = matrix[row][k]
+            net = "vss" if row in (-1, SIZE) or matrix[row][k] == DUMMY else matrix[row][k]
             x1 = bus_x[net] + BUS_WIDTH / 2
             box(top_cell, METAL4, left, y0 + y - TRACK_WIDTH / 2, x1, y0 + y + TRACK_WIDTH / 2)
             via(top_cell, VIA3, bus_x[net], y0 + y)
 
+    # the vss column lines also cover the gates, which shields vgn from the drain tracks above
     for column in columns:
-        x = (column + 1) * pitch_x + (vss_x0 + vss_x1) / 2
-        box(top_cell, METAL3, x - 0.2, bottom, x + 0.2, top)
+        x0 = (column + 1) * pitch_x
+        box(top_cell, METAL3, x0 + (vss_x0 + vss_x1) / 2 - 0.2, bottom, x0 + drain_x0 - 0.3, top)
 
     # buses, spines and port labels
     for net, x in list(bus_x.items()) + list(spine_x.items()):
