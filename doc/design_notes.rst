@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first schematic was built, with its cause and the fix that
-was taken. Figures are from schematic simulations of the run named in the entry.
+Each entry is a failure met while the design was built, with its cause and the fix that was taken.
+Figures are from schematic simulations of the run named in the entry, unless it names the extracted
+layout.
 
 Reference core and start-up
 ---------------------------
@@ -108,6 +109,20 @@ Laser node slews at the first unit
    Stepping from code 0 to code 1 in 60 ns read code 1 0.17 LSB low, because the laser node falls
    1.6 V from the rail with only 10 uA to discharge about 1.5 pF. The sweep starts at code 1 from
    its operating point and reads code 0 last, after a 2 us hold.
+
+Drawn unit array
+----------------
+
+Drain tracks bowed the linearity sweep
+   With the first drawing in the whole circuit, ``signoff sim signoff/alec.toml linearity --corner
+   typical --samples 0`` gave an INL of 0.216 LSB on the extracted array against 0.046 LSB on the
+   schematic, a smooth bow with full scale 5.5 uA low, while the static segments bench showed none.
+   Every row's Metal4 drain tracks crossed the sink gates and one of them lay over the ``vgn`` line,
+   which coupled 92 fF from the segment nodes onto ``vgn``. As the sweep turns segments on, their
+   nodes fall by about 1.5 V and pull ``vgn`` down, and R_f restores it only with a time constant of
+   about 200 us, far longer than the 15 us sweep. A ``vss`` shield on Metal4 now covers each gate
+   line, and the ``vss`` column lines on Metal3 are widened over the gates. The coupling fell to
+   30 fF and the INL of the same run to 0.094 LSB.
 
 Benches and measurements
 ------------------------

@@ -19,8 +19,8 @@ sinks themselves. All figures are untrimmed.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run
-signoff/alec.toml` on a clean clone of commit 6048219, as `.ci/run` runs it. Each row was run at the
+Every figure below comes from the schematic, from one whole `signoff run signoff/alec.toml` on a
+clean clone of commit 6048219, as `.ci/run` runs it, before the unit array was drawn. Each row was run at the
 three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot:
 ff, 3.6 V, 85 C), and the DNL and INL rows over 30 fixed-seed mismatch samples at each corner, of
 which the worst is given. The rows below the specification's own are the project's: power-up with
@@ -50,9 +50,45 @@ two dead states.
 | restart_low | at most 200 | us | 6.72 | 20.01 | 6.046 |
 
 The model rows, and the decoder's bench, reset test and flow rows, have no bench yet. They stand in
-`signoff/pending` with the drawn array, the planted faults and the corner crossings, so `signoff run`
+`signoff/pending` with the planted circuit and decoder faults and the corner crossings, so `signoff run`
 ends with SIGNOFF OPEN. The linearity bench takes about 120 s a run on one thread, over its 60 s
 budget, and is listed there too.
+
+## Drawn unit array
+
+![alec_sinks layout](doc/alec_sinks_layout.png)
+
+`alec_sinks` is drawn by `layout/alec_sinks.py` (`make gds`), which writes `build/gds/alec_sinks.gds`
+and the picture above. The sink and the cascode of a unit are the kit's `nmosHV` PCells, made by
+KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share one diffusion. A
+`ptap1` tie beside each sink carries its source to `vss`. The units stand in the 16 x 16 map of
+`alec/placement.py` inside a ring of 68 dummies, all at the same orientation. Every row has its own
+`vgn` and `vcn` lines on Metal2, fed from two Metal3 spines at the left, and 16 drain tracks on
+Metal4, one for each column, which run to the 19 segment buses on Metal3 at the right. Each gate
+line lies under a `vss` shield on Metal4, and the `vss` column lines on Metal3 also cover the gates,
+so no drain wire couples onto `vgn` directly. Dummies have their gates, drains and sources on `vss`.
+The array measures 111.8 x 171.9 um (19,218 um2).
+
+The configuration `signoff/alec_sinks.toml` (kind analog) holds the array to the specification's
+`segments_inl` row. Its testbench `benches/segments.sp` sets `vgn` from 20 uA into a two-unit replica
+and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each segment node at its
+voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
+19 segment currents into the 256-code transfer. Without mismatch the replica gives `vcn` 1.352,
+1.337 and 1.345 V at typical, slow_cold and fast_hot, against 1.352, 1.304 and 1.394 V in an
+operating point of the whole circuit on the schematic with `out` at 0.9 V.
+
+| Check | Result (extracted layout) | Run |
+|---|---|---|
+| DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml -j 2` |
+| LVS, Magic and netgen | match, 648 devices | same run |
+| segments_inl, worst of 30 samples | 0.371 typical, 0.407 slow_cold, 0.340 fast_hot LSB (limit 1) | same run, 2 min 4 s on two threads |
+| wiring capacitance | 0.07 to 0.39 pF on `sb0` to `sb3`, 0.59 to 0.74 pF on `st1` to `st15`, 0.73 pF on `vgn`, 0.43 pF on `vcn` | same run |
+| compliance | 0.414 LSB, 2.541 mA at 0.9 V | `signoff sim signoff/alec.toml compliance --corner typical` |
+| noise at 1 MHz | 16.15 pA/rtHz, 0.132 uA rms integrated | `signoff sim signoff/alec.toml noise --corner typical` |
+| linearity, no mismatch | INL 0.094 LSB, DNL 0.003 LSB (schematic: 0.046 and 0.002) | `signoff sim signoff/alec.toml linearity --corner typical --samples 0` |
+
+The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
+schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
 
 ## Use
 
@@ -62,13 +98,14 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 |---|---|
 | `make` | builds the Python environment, the gm/ID tables and the decoder, then simulates the whole DAC at typical and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make gds` | draws the unit array into `build/gds/alec_sinks.gds` and renews its picture |
 
 `make sizing` prints the device sizes computed from the gm/ID tables beside the sizes in the
 netlists. `signoff/pending` lists every row and part of the specification that is not met or not
 built yet.
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus
-Verilog and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
+Verilog, KLayout and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows stand in `signoff/pending`, `signoff run` ends with SIGNOFF OPEN.
 
 ## Layout of the project
@@ -76,6 +113,7 @@ signed off. While rows stand in `signoff/pending`, `signoff run` ends with SIGNO
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf blocks `alec_core`, `alec_startup`, `alec_bias`, `alec_sinks`, `alec_steer`, `alec_lshift`, `alec_vddlok`, and the parents `alec_array` and `alec` |
+| `layout/alec_sinks.py` | the drawing script of the unit array |
 | `rtl/alec_decoder.sv` | binary-to-thermometer decoder, registered on the 50 MHz clock |
 | `benches/` | ngspice decks, their post scripts and the decoder's co-simulation wrapper |
 | `alec/` | gm/ID sweeps, sizing, the array placement, and the measurements that the post scripts use |
