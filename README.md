@@ -85,6 +85,7 @@ operating point of the whole circuit on the schematic with `out` at 0.9 V.
 | wiring capacitance | 0.07 to 0.39 pF on `sb0` to `sb3`, 0.59 to 0.74 pF on `st1` to `st15`, 0.73 pF on `vgn`, 0.43 pF on `vcn` | same run |
 | compliance | 0.414 LSB, 2.541 mA at 0.9 V | `signoff sim signoff/alec.toml compliance --corner typical` |
 | noise at 1 MHz | 16.15 pA/rtHz, 0.132 uA rms integrated | `signoff sim signoff/alec.toml noise --corner typical` |
+| function and step settling | 2.541 mA at code 255, 0 code errors, 0.025 us | `signoff sim signoff/alec.toml system --corner typical` |
 | linearity, no mismatch | INL 0.094 LSB, DNL 0.003 LSB (schematic: 0.046 and 0.002) | `signoff sim signoff/alec.toml linearity --corner typical --samples 0` |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
