@@ -1,11 +1,11 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings tables sizing rtl stimulus venv clean
+.PHONY: all typical test unit signoff crossings tables sizing rtl stimulus gds venv clean
 
 all: typical
 
-typical: venv tables rtl stimulus
+typical: venv tables rtl stimulus gds
 	signoff sim signoff/alec.toml $(BENCHES) --corner typical --samples 0
 
 test: unit signoff
@@ -13,11 +13,14 @@ test: unit signoff
 unit: venv tables rtl stimulus
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv tables rtl stimulus
-	signoff run signoff/alec.toml
+signoff: venv tables rtl stimulus gds
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # corner crossings outside CI; the table records misses too
-crossings: venv tables rtl stimulus
+crossings: venv tables rtl stimulus gds
 	signoff run crossings/alec_crossings.toml --only spec -j 4 || true
 	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
 		doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD)"
@@ -42,6 +45,11 @@ stimulus: build/benches/linearity_codes.txt
 
 build/benches/linearity_codes.txt: alec/steps.py | venv
 	$(PYTHON) -m alec.steps $@
+
+gds: build/gds/alec_sinks.gds
+
+build/gds/alec_sinks.gds: layout/alec_sinks.py alec/placement.py | venv
+	$(PYTHON) layout/alec_sinks.py
 
 rtl: build/rtl/alec_decoder_cosim.vvp
 
