@@ -5,12 +5,27 @@ from alec import steps
 CODES = 256
 
 
+def split(schedule, holds=steps.HOLD_CODES):
+    """The stepped rows and the held rows of a schedule that ends on the held codes."""
+    stepped, held = schedule[:-len(holds)], schedule[-len(holds):]
+    if len(schedule) <= len(holds) or [code for _, code in held] != list(holds):
+        raise ValueError(f"the schedule does not end on the held codes {list(holds)}")
+    return stepped, held
+
+
 def transfer(schedule, times, currents, end_s, window):
     """Current of each code 0 to 255, read at the end of the interval in which the schedule holds it."""
     held = dict(steps.held_currents(schedule, times, currents, end_s, window))
     if sorted(held) != list(range(CODES)) or len(schedule) != CODES:
         raise ValueError("the schedule does not hold every code exactly once")
     return [held[code] for code in range(CODES)]
+
+
+def readings(schedule, times, currents, end_s, window, hold_window, holds=steps.HOLD_CODES):
+    """Stepped currents of codes 0 to 255, and {code: current} of the held codes."""
+    stepped, held = split(schedule, holds)
+    sweep = transfer(stepped, times, currents, held[0][0], window)
+    return sweep, dict(steps.held_currents(held, times, currents, end_s, hold_window))
 
 
 def errors(currents):
@@ -28,6 +43,30 @@ def errors(currents):
 def worst(values):
     """The value of largest magnitude, with its sign."""
     return max(values, key=abs)
+
+
+def hold_errors(stepped, held):
+    """Held minus stepped INL at each held code and DNL at each pair of adjacent held codes, in LSB, each
+    set of readings against its own end points, so that a gain common to every code does not count."""
+    if len(stepped) != CODES:
+        raise ValueError(f"{len(stepped)} stepped codes, not {CODES}")
+    if 0 not in held or CODES - 1 not in held:
+        raise ValueError("codes 0 and 255 must be held")
+    codes = sorted(held)
+    pairs = [(code - 1, code) for code in codes if code - 1 in held]
+
+    def line(current):
+        lsb = (current[CODES - 1] - current[0]) / (CODES - 1)
+        if not lsb > 0:
+            raise ValueError("full scale does not exceed zero scale")
+        inl = {code: (current[code] - current[0]) / lsb - code for code in codes}
+        dnl = {pair: (current[pair[1]] - current[pair[0]]) / lsb - 1 for pair in pairs}
+        return inl, dnl
+
+    stepped_inl, stepped_dnl = line(stepped)
+    held_inl, held_dnl = line(held)
+    return ([held_inl[code] - stepped_inl[code] for code in codes]
+            + [held_dnl[pair] - stepped_dnl[pair] for pair in pairs])
 
 
 def figures(currents):

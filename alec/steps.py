@@ -8,6 +8,11 @@ from pathlib import Path
 WINDOW_S = 0.2e-6
 FINAL_WINDOW_S = 0.5e-6
 LEVEL_RATIO = 0.5
+PERIOD_S = 60e-9
+ZERO_S = 2e-6
+HOLD_S = 16e-6
+HOLD_CODES = (0, 1, 15, 16, 127, 128, 239, 240, 254, 255)
+ROUNDING_S = 1e-15
 
 
 def read_schedule(path):
@@ -80,8 +85,9 @@ def record_end(path):
 
 def mean(times, values, start, stop):
     """Time average of a piecewise-linear trace over [start, stop]."""
-    if not times[0] <= start < stop <= times[-1]:
+    if not times[0] - ROUNDING_S <= start < stop <= times[-1] + ROUNDING_S:
         raise ValueError(f"window {start:g} to {stop:g} s lies outside the trace")
+    start, stop = max(start, times[0]), min(stop, times[-1])
     area = 0.0
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
@@ -115,11 +121,13 @@ def held_currents(schedule, times, currents, end_s, window=WINDOW_S):
     return [(code, mean(times, currents, stop - window, stop)) for (_, code), stop in zip(schedule, stops)]
 
 
-def ramp_schedule(period_s=60e-9):
-    """(time, code) rows that step through codes 1 to 255, one a period, and end on a long hold of code 0,
-    because the laser node slews back to the rail at leakage current."""
+def ramp_schedule(period_s=PERIOD_S, hold_s=HOLD_S, holds=HOLD_CODES, zero_s=ZERO_S):
+    """(time, code) rows that step through codes 1 to 255, one a period, hold code 0 for zero_s, because
+    the laser node slews back to the rail at leakage current, and then hold each code of holds for hold_s."""
     rows = [((code - 1) * period_s, code) for code in range(1, 256)]
-    return rows + [(255 * period_s, 0)]
+    rows.append((255 * period_s, 0))
+    start = 255 * period_s + zero_s
+    return rows + [(start + index * hold_s, code) for index, code in enumerate(holds)]
 
 
 def write_schedule(path, rows, end_s, edge_s=1e-9, level="vddl"):
@@ -178,7 +186,7 @@ def main():
     parser.add_argument("path")
     args = parser.parse_args()
     rows = ramp_schedule()
-    write_schedule(args.path, rows, rows[-1][0] + 2e-6)
+    write_schedule(args.path, rows, rows[-1][0] + HOLD_S)
 
 
 if __name__ == "__main__":

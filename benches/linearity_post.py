@@ -9,14 +9,19 @@ from alec import linearity, steps  # noqa: E402
 
 SCHEDULE = ROOT / "build" / "benches" / "linearity_codes.txt"
 WINDOW_S = 4e-9
+HOLD_WINDOW_S = 0.1e-6
 
 
 def main():
     schedule = steps.read_schedule(SCHEDULE)
     end_s = steps.record_end(SCHEDULE)
     times, currents = steps.read_current(Path(os.environ["SIGNOFF_DIR"]) / "linearity.dat")
-    result = linearity.figures(linearity.transfer(schedule, times, currents, end_s, WINDOW_S))
-    for name in ("dnl_lsb", "inl_lsb", "dnl_signed_lsb", "inl_signed_lsb", "lsb_ua"):
+    stepped, held = linearity.readings(schedule, times, currents, end_s, WINDOW_S, HOLD_WINDOW_S)
+    result = linearity.figures(stepped)
+    hold = linearity.worst(linearity.hold_errors(stepped, held))
+    result.update(hold_error_lsb=abs(hold), hold_error_signed_lsb=hold)
+    for name in ("dnl_lsb", "inl_lsb", "dnl_signed_lsb", "inl_signed_lsb", "lsb_ua", "hold_error_lsb",
+                 "hold_error_signed_lsb"):
         print(f"{name} = {result[name]:.6g}")
 
 

@@ -6,13 +6,22 @@ from alec import linearity, steps
 
 CASES = Path(__file__).parent / "cases"
 SCHEDULE = steps.ramp_schedule()
-END_S = SCHEDULE[-1][0] + 2e-6
+END_S = SCHEDULE[-1][0] + steps.HOLD_S
 WINDOW_S = 4e-9
+HOLD_WINDOW_S = 0.1e-6
+
+
+def read(name):
+    times, currents = steps.read_current(CASES / name)
+    return linearity.readings(SCHEDULE, times, currents, END_S, WINDOW_S, HOLD_WINDOW_S)
 
 
 def figures(name):
-    times, currents = steps.read_current(CASES / name)
-    return linearity.figures(linearity.transfer(SCHEDULE, times, currents, END_S, WINDOW_S))
+    return linearity.figures(read(name)[0])
+
+
+def hold_error(name):
+    return linearity.worst(linearity.hold_errors(*read(name)))
 
 
 def test_bow_shows_in_inl_not_dnl():
@@ -49,7 +58,49 @@ def test_schedule_that_skips_a_code_fails():
     times, currents = steps.read_current(CASES / "step.dat")
     schedule = [row for row in SCHEDULE if row[1] != 77]
     with pytest.raises(ValueError, match="every code"):
-        linearity.transfer(schedule, times, currents, END_S, WINDOW_S)
+        linearity.readings(schedule, times, currents, END_S, WINDOW_S, HOLD_WINDOW_S)
+
+
+def test_schedule_without_the_holds_fails():
+    times, currents = steps.read_current(CASES / "step.dat")
+    with pytest.raises(ValueError, match="held codes"):
+        linearity.readings(SCHEDULE[:256], times, currents, END_S, WINDOW_S, HOLD_WINDOW_S)
+
+
+def test_settled_readings_give_no_hold_error():
+    assert hold_error("bow.dat") == pytest.approx(0.0, abs=1e-9)
+    assert hold_error("step.dat") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_common_gain_and_offset_give_no_hold_error():
+    stepped, held = read("hold_gain.dat")
+    assert held[255] == pytest.approx(1.03 * 2.55e-3 + 2e-6, rel=1e-9)
+    assert hold_error("hold_gain.dat") == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, expected", [("hold_high.dat", 0.3), ("hold_low.dat", -0.3)])
+def test_worst_hold_error_in_either_order(name, expected):
+    assert hold_error(name) == pytest.approx(expected, abs=1e-6)
+
+
+def test_hold_error_counts_inl_and_dnl():
+    stepped = [code * 10e-6 for code in range(256)]
+    held = {code: code * 10e-6 for code in steps.HOLD_CODES}
+    held[127] += 0.05 * 10e-6
+    assert sorted(linearity.hold_errors(stepped, held)) == pytest.approx([-0.05] + [0.0] * 13 + [0.05], abs=1e-9)
+    held[128] += 0.05 * 10e-6
+    assert sorted(linearity.hold_errors(stepped, held)) == pytest.approx([0.0] * 13 + [0.05] * 2, abs=1e-9)
+
+
+def test_short_hold_record_fails():
+    with pytest.raises(ValueError, match="outside the trace"):
+        read("hold_short.dat")
+
+
+def test_hold_without_an_end_point_fails():
+    stepped = [code * 10e-6 for code in range(256)]
+    with pytest.raises(ValueError, match="must be held"):
+        linearity.hold_errors(stepped, {code: code * 10e-6 for code in steps.HOLD_CODES if code != 255})
 
 
 def test_flat_curve_fails():

@@ -79,14 +79,16 @@ def test_schedule_with_bad_state_fails(tmp_path):
 def test_ramp_schedule_round_trip(tmp_path):
     rows = steps.ramp_schedule()
     path = tmp_path / "codes.txt"
-    steps.write_schedule(path, rows, rows[-1][0] + 2e-6)
+    steps.write_schedule(path, rows, rows[-1][0] + steps.HOLD_S)
     read = steps.read_schedule(path)
-    assert [code for _, code in read] == list(range(1, 256)) + [0]
+    assert [code for _, code in read] == list(range(1, 256)) + [0] + list(steps.HOLD_CODES)
     assert [time for time, _ in read] == pytest.approx([time for time, _ in rows], abs=1e-12)
-    assert steps.record_end(path) == pytest.approx(17.3e-6)
+    assert read[256][0] - read[255][0] == pytest.approx(steps.ZERO_S)
+    assert read[257][0] - read[256][0] == pytest.approx(steps.HOLD_S)
+    assert steps.record_end(path) == pytest.approx(255 * steps.PERIOD_S + steps.ZERO_S + 10 * steps.HOLD_S)
     cards = path.with_suffix(".inc").read_text()
     assert cards.count("pwl(") == 19
-    assert cards.split("vb1 ")[0].count("n {vddl") == 2 * 255
+    assert cards.split("vb1 ")[0].count("n {vddl") == 2 * (255 + 7)
 
 
 def test_held_currents_reads_the_end_of_each_code():
