@@ -15,8 +15,8 @@ btemp tsense 0 v=temper
 * decoded lines of codes 1 to 255 and then 0, 60 ns each with 1 ns edges, through the drivers' 1 kOhm;
 * a dc sweep of the codes falls back to gmin stepping at nearly every latch flip, so the codes are
 * stepped in time and each is read at the end of its period
-* ten codes are then held 16 us each and read again, because vcn recovers from a large code step with a
-* time constant of 3.7 to 5 us and a 2 us hold still reads up to 0.09 LSB off
+* ten codes are then held 24 us each and read again, because vcn recovers from a large code step with a
+* time constant of 4 to 6 us and a 2 us hold still reads up to 0.09 LSB off
 .include $ROOT/build/benches/linearity_codes.inc
 xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 db2 db1 db0
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
@@ -27,7 +27,7 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
-tran 5n 177.3u 0 1u
+tran 5n 257.3u 0 1u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
