@@ -99,6 +99,133 @@ Linearity sweep far over its time budget
    sources that the build writes, and reads each code at the end of its period. The run takes
    about 120 s on one thread, which is still over the 60 s budget.
 
+Held readings still moving after 2 us
+   The held codes were first read after 2 us each. In that run the stepped INL at code 239 differed
+   from the held one by 0.080 LSB, against the 0.1 LSB of ``linearity_hold``, but the held current
+   was still rising by 0.23 uA/us at the end of its hold. After the 111-code step from 128 to 239,
+   ``vcn`` recovers with a time constant of about 4.3 us at typical, and 2 us leaves about 0.09 LSB
+   of that tail in the held reading itself. With 6, 10 and 16 us holds the figure fell to 0.042,
+   0.026 and 0.024 LSB (typical runs without mismatch). At slow_cold, where the line recovers with
+   about 6 us, 16 us holds gave 0.042 to 0.049 LSB over five mismatch samples, and the held current
+   at code 239 still rose by 0.13 uA in the last 4 us of its hold, about 0.015 LSB short of
+   settled. The holds are therefore 24 us. A hold has no edge after its first nanoseconds, so with
+   a largest step of 1 us the whole record took 15420 Newton iterations with 16 us holds, against
+   15471 with 2 us holds and a largest step of 100 ns. All figures are from the schematic.
+
+Linearity run still over its time budget
+   A run is dominated by the Newton iterations at the code edges. Each iteration evaluates about
+   1000 PSP devices and took 4 to 6 ms on the shared machine, 87% of it in the device load. After
+   every PWL breakpoint ngspice cuts the step to a tenth of the previous step or of the distance to
+   the next breakpoint, and then at most doubles it from one point to the next, so each code takes
+   at least about 14 time points, at about 4 Newton iterations a point. The attempts below were made on 41 codes (96 to 136) and then on the whole
+   record, at typical without mismatch, with the deck that ``signoff sim`` wrote and its options or
+   stimulus changed (schematic). Times were taken with two to four other simulations on the
+   machine.
+
+   .. list-table:: Attempts on 41 codes
+      :header-rows: 1
+
+      * - Change
+        - Iterations a code
+        - Time points a code
+        - Readings against the first
+      * - none (60 ns, trtol=50, largest step 5 ns)
+        - 89
+        - 25.4
+        -
+      * - largest step 20 ns
+        - 75
+        - 18.4
+        - under 0.0001 LSB
+      * - trapezoidal integration
+        - 92
+        - 23.4
+        - 1.6 LSB off
+      * - edges of 5 ns
+        - 72
+        - 14.2
+        - under 0.0001 LSB
+      * - only b0 toggling, or four lines toggling
+        - 66
+        - 17.9
+        -
+      * - abstol=1e-9, or vntol=1e-4
+        - 73 to 75
+        - 18.4
+        - under 0.0001 LSB
+      * - reltol=1e-2
+        - 57
+        - 15.0
+        - under 0.0001 LSB
+      * - trtol=200
+        - 63
+        - 15.9
+        - under 0.0001 LSB
+      * - trtol=200, reltol=1e-2, largest step 1 us
+        - 56
+        - 14.0
+        - under 0.0001 LSB
+      * - as above with vntol=1e-4, abstol=1e-10
+        - 53
+        - 14.0
+        - under 0.0001 LSB
+      * - trtol=200, reltol=1e-2, with 30 or 15 ns periods
+        - 54, 52
+        - 13.0, 12.0
+        - 0.004, 0.02 LSB off
+      * - backward Euler (maxord=1)
+        - 62
+        - 13.0
+        - 0.003 LSB off
+      * - lines from behavioural sources with tanh edges
+        - 110
+        - 4.9
+        - 0.54 LSB off; timestep too small with trtol=50
+
+   .. list-table:: Attempts on the whole record
+      :header-rows: 1
+
+      * - Change
+        - Newton iterations
+        - Run time
+        - DNL, INL, hold error (LSB)
+      * - none, without holds
+        - 23916
+        - 124 to 155 s
+        - 0.0021, 0.0464, none
+      * - 2 us holds
+        - 32507
+        - 208 s
+        - 0.0021, 0.0464, 0.080
+      * - 2 us holds, trtol=200, reltol=1e-2, largest step 100 ns
+        - 15471
+        - 102 s
+        - 0.0036, 0.0466, 0.080
+      * - as above with a 30 ns period
+        - 14961
+        - 99 s
+        - 0.0155, 0.0646, 0.085
+      * - 10 us holds, largest step 500 ns
+        - 15515
+        - 90 s
+        - 0.0036, 0.0467, 0.026
+      * - 16 us holds, largest step 1 us
+        - 15420
+        - 98 s
+        - 0.0036, 0.0467, 0.024
+      * - 16 us holds, largest step 1 us, 30 ns period
+        - 14910
+        - 98 s
+        - 0.0155, 0.0647, 0.042
+
+   A shorter period saves few iterations, because the edges cost the same, and it reads the codes
+   while ``vcn`` lags the ramp further, so the period stays 60 ns. The bench now runs with
+   trtol=200, reltol=1e-2, vntol=1e-4, abstol=1e-10 and a largest step of 1 us, which moved no
+   stepped reading by more than 0.003 LSB against the first settings. The operating point takes a
+   further 850 iterations and the netlist about 3 s. With 24 us holds, five mismatch samples took
+   77 to 91 s a run at typical, 111 to 118 s at slow_cold and 90 to 105 s at fast_hot, still over
+   the 60 s budget (``signoff sim signoff/alec.toml linearity --corner C --samples 5 -j 2``).
+
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with
    "timestep too small" after 30 to 200 codes, whatever the tolerances. PWL sources with a

@@ -111,3 +111,24 @@ whole ``signoff run signoff/alec.toml``.
        restart bench holds the core in each dead state at steady supply and releases it.
      - project rows ``restart_dead`` and ``restart_low`` at every corner
      - met: 10.3 / 22.6 / 8.14 us from zero current and 6.72 / 20 / 6.05 us from the resistor-only state (schematic, signoff run on a clean clone of commit 6048219)
+   * - R15
+     - The linearity bench reads each code 60 ns after its edge while ``vcn`` recovers from a code
+       step with a time constant of about 4 us, and the stepped readings were never compared with
+       settled ones.
+     - medium
+     - After the sweep the same run holds codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and
+       reads them again. ``hold_error_lsb`` is the largest change of INL at those codes and of DNL
+       at their five adjacent pairs, each set against its own end points. The holds are 24 us,
+       because 2 us holds left up to 0.09 LSB of the ``vcn`` tail in the held readings themselves.
+     - project row ``linearity_hold`` (at most 0.1 LSB, 30 samples, three corners)
+     - met on five samples: 0.0254 to 0.0263 / 0.0388 to 0.0451 / 0.0170 to 0.0176 LSB at typical / slow_cold / fast_hot (schematic, ``signoff sim signoff/alec.toml linearity --corner C --samples 5`` at each corner); the 30-sample runs were not made
+   * - R16
+     - The linearity bench takes 127 s a run against 60 s, 190 of the 206 CPU-minutes of CI.
+     - medium
+     - The bench runs with trtol=200, reltol=1e-2, vntol=1e-4, abstol=1e-10 and a largest step of
+       1 us, which moved no stepped reading by more than 0.003 LSB. Each code edge still costs
+       about 14 time points and 53 Newton iterations of 4 to 6 ms, because ngspice cuts the step at
+       every breakpoint and each iteration evaluates about 1000 PSP devices. The attempts are in
+       the design notes.
+     - ``linearity_time`` in ``signoff/pending``
+     - open: 77 to 91 / 111 to 118 / 90 to 105 s a run at typical / slow_cold / fast_hot, holds included, with up to two other simulations on the machine (schematic, the same five-sample runs)
