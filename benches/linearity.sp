@@ -16,7 +16,7 @@ btemp tsense 0 v=temper
 * a dc sweep of the codes falls back to gmin stepping at nearly every latch flip, so the codes are
 * stepped in time and each is read at the end of its period
 * ten codes are then held 24 us each and read again, because vcn recovers from a large code step with a
-* time constant of 4 to 6 us and a 2 us hold still reads up to 0.09 LSB off
+* time constant of up to 6 us and a 2 us hold still reads up to 0.09 LSB off
 .include $ROOT/build/benches/linearity_codes.inc
 xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 db2 db1 db0
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
