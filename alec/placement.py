@@ -20,7 +20,7 @@ SINKS_PATH = Path(__file__).resolve().parent.parent / "spice" / "alec_sinks.sp"
 
 # unit devices, in um; the bias block's replica copies them
 SINK = {"w": 4, "l": 2}
-CASCODE = {"w": 4, "l": 0.5}
+CASCODE = {"w": 8, "l": 1.5}
 
 
 def group(i, j):
