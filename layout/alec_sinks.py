@@ -18,7 +18,7 @@ KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "lib
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, THICK_OXIDE = (29, 0), (30, 0), (49, 0), (50, 0), (44, 0)
-METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
+METAL1_PIN, METAL3_PIN, METAL3_TEXT = (8, 2), (30, 2), (30, 25)
 
 CONTACT, VIA = 0.16, 0.19
 TAP_WIDTH, TAP_GAP, UNIT_GAP = 0.3, 0.5, 0.6
@@ -26,6 +26,7 @@ PAD_NEAR, PAD_FAR = 0.24, 0.64
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.24
 SHIELD_WIDTH, SHIELD_GAP = 0.38, 0.55
 BUS_PITCH, BUS_WIDTH = 1.0, 0.5
+GATE_TO_ACTIV, LINE_GAP = 0.07, 0.7
 
 
 def pcells(sink, cascode, tap_length, out):
@@ -98,10 +99,22 @@ def draw():
     sink, cascode, tap = kit["alec_sinks_sink"], kit["alec_sinks_cascode"], kit["alec_sinks_tap"]
 
     # device geometry from the pcells
+    if CASCODE["w"] < SINK["w"]:
+        sys.exit("error: the shared diffusion needs a cascode at least as wide as the sink")
     sink_strips, cascode_strips = shapes(sink, METAL1), shapes(cascode, METAL1)
     sink_gate, cascode_gate = shapes(sink, GATPOLY)[0], shapes(cascode, GATPOLY)[0]
     tap_metal = shapes(tap, METAL1)[0]
     shift = sink_strips[-1][0][0] - cascode_strips[0][0][0]
+    if CASCODE["w"] > SINK["w"]:
+        shift = max(shift, sink_gate[1][0] + GATE_TO_ACTIV - shapes(cascode, ACTIV)[0][0][0])
+
+    # the shared node takes the cascode's contacts only, because the two pcells space their
+    # contacts differently once the widths differ and overlapping contacts become bars
+    shared_x = sink_strips[-1][0][0] - 1e-6
+    sink.remove(*[
+        polygon for polygon in sink.polygons
+        if (polygon.layer, polygon.datatype) in (CONT, METAL1, METAL1_PIN) and polygon.bounding_box()[0][0] > shared_x
+    ])
     drain = cascode_strips[-1]
     drain_x0, drain_x1 = drain[0][0] + shift, drain[0][0] + shift + 0.3
     cascode_right = shapes(cascode, ACTIV)[-1][1][0] + shift
@@ -109,14 +122,15 @@ def draw():
     vss_x0, vss_x1 = tap_x + tap_metal[0][0], sink_strips[0][1][0]
     pitch_x = round(cascode_right + UNIT_GAP + TAP_GAP + TAP_WIDTH, 2)
 
-    # vertical plan: a vss shield on metal4 over each gate line, half of the drain tracks
-    # between the two and half above the cascode line, so no drain wire crosses vgn
+    # vertical plan: a vss shield on metal4 over each gate line, the drain tracks between the
+    # two and those that do not fit above the cascode line, so no drain wire crosses vgn
     gn_y = -(PAD_NEAR + PAD_FAR) / 2
     cn_y = cascode_gate[1][1] - 0.18 + (PAD_NEAR + PAD_FAR) / 2
     inside = int((cn_y - gn_y - 2 * SHIELD_GAP) / TRACK_PITCH + 1e-6) + 1
     track_y = [gn_y + SHIELD_GAP + k * TRACK_PITCH for k in range(min(inside, SIZE))]
     track_y += [cn_y + SHIELD_GAP + k * TRACK_PITCH for k in range(SIZE - len(track_y))]
-    pitch_y = round(track_y[-1] + SHIELD_GAP - gn_y + 0.05, 1)
+    row_top = max(track_y[-1] + SHIELD_GAP, cn_y + LINE_GAP)
+    pitch_y = round(row_top - gn_y + 0.05, 1)
 
     unit = {}
     for kind in ("active", "dummy"):
@@ -164,7 +178,7 @@ def draw():
     matrix = placement()
     rows, columns = range(-1, SIZE + 1), range(-1, SIZE + 1)
     left, right = tap_x - 0.3, (SIZE + 1) * pitch_x + cascode_right + 0.3
-    bottom, top = gn_y - 1.0, (SIZE + 1) * pitch_y + track_y[-1] + 0.5
+    bottom, top = gn_y - 1.0, (SIZE + 1) * pitch_y + max(track_y[-1], cn_y) + 0.5
     segments = ["vss"] + THERMOMETER + ["sb3", "sb2", "sb1", "sb0"]
     bus_x = {name: right + 1.0 + k * BUS_PITCH for k, name in enumerate(segments)}
     spine_x = {"vgn": left - 1.0, "vcn": left - 2.0}
@@ -181,13 +195,15 @@ def draw():
 
             # vss column line and drain stub, the stub through every track
             vss_mid, drain_mid = x0 + (vss_x0 + vss_x1) / 2, x0 + (drain_x0 + drain_x1) / 2
-            box(top_cell, METAL3, drain_mid - 0.15, y0 + track_y[0] - 0.15, drain_mid + 0.15, y0 + track_y[-1] + 0.15)
+            stub_top = track_y[-1]
             via(top_cell, VIA3, vss_mid, y0 + gn_y)
             via(top_cell, VIA3, vss_mid, y0 + cn_y)
             if column in (-1, SIZE):
+                stub_top = max(stub_top, cn_y)
                 via(top_cell, VIA3, drain_mid, y0 + cn_y)
             else:
                 via(top_cell, VIA3, drain_mid, y0 + track_y[column])
+            box(top_cell, METAL3, drain_mid - 0.15, y0 + track_y[0] - 0.15, drain_mid + 0.15, y0 + stub_top + 0.15)
 
         # gate lines from the spines
         for net, y in (("vgn", gn_y), ("vcn", cn_y)):
