@@ -251,6 +251,22 @@ Drain tracks bowed the linearity sweep
    line, and the ``vss`` column lines on Metal3 are widened over the gates. The coupling fell to
    30 fF and the INL of the same run to 0.094 LSB.
 
+Drawing broke at the wider cascode
+   With the cascode at 8/1.5 um, ``signoff run signoff/alec_sinks.toml --only drc,lvs -j 2`` found
+   errors under nine DRC rules, and LVS found ``vgn`` and ``vcn`` shorted to ``vss``. The script had
+   taken the 4 um cascode for granted in two places. The sink and the cascode share their middle
+   diffusion, and once the widths differ the two PCells space their contacts 0.37 and 0.35 um apart,
+   so the contacts of the shared strip overlapped into bars (Cnt.b, CntB.h1), and the end of the sink
+   gate stood 0.04 um from the taller cascode diffusion (Gat.d). The row pitch was also taken from the
+   highest drain track, which lies above the cascode gate line only while the cascode is short. At
+   8 um all 16 tracks fit between the two gate lines, so the cascode gate line of one row ran into the
+   sink gate line of the next, and their shields and vias merged (M1.b, M4.b, M4.e, V3.a, V3.c1,
+   M3.c1). The shared strip now takes the cascode's contacts only, a cascode wider than the sink is
+   moved 0.03 um clear of the sink gate, and the row pitch clears the cascode gate line by 0.7 um as
+   well as the last track. The drain stubs of the ring dummies reach up to their via on the cascode
+   shield. DRC and LVS then passed at 8/1.5 um and at 4/0.5, 4/2, 5.3/1, 6/2, 8/0.5 and 8/2 um, and
+   at 4/0.5 um the array is the same 111.8 x 171.9 um as before.
+
 Benches and measurements
 ------------------------
 
