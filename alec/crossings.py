@@ -14,8 +14,8 @@ HEADER = (
 
 
 def read_values(path):
-    """{(row, corner): (value, netlist)} from a values.csv of signoff."""
-    values = {}
+    """[(row, where, value, netlist)] from a values.csv of signoff, in its order."""
+    values = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
@@ -27,7 +27,7 @@ def read_values(path):
                 raise ValueError(f"{path}:{number}: not a number in {record['value']!r}") from None
             if not math.isfinite(value):
                 raise ValueError(f"{path}:{number}: value is not finite")
-            values[(record["row"], record["where"])] = (value, record["netlist"])
+            values.append((record["row"], record["where"], value, record["netlist"]))
     if not values:
         raise ValueError(f"{path}: no values")
     return values
@@ -51,26 +51,23 @@ def limit_text(row):
 
 
 def table(config, values, source):
-    corners = [corner["name"] for corner in config["corner"]]
-    rows = config["spec"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - Row")
-    lines.append("     - Limit")
-    for name in corners:
-        lines.append(f"     - {name}")
+    """A row for each value, and the misses; every row must have a value at each of its corners."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Where",
+             "     - Value", "     - Result"]
+    everywhere = [corner["name"] for corner in config["corner"]]
     missed = []
-    for row in rows:
-        lines.append(f"   * - {row['name']}")
-        lines.append(f"     - {limit_text(row)} {row.get('unit', '')}".rstrip())
-        for corner in corners:
-            if (row["name"], corner) not in values:
+    for row in config["spec"]:
+        found = [(where, value) for name, where, value, _ in values if name == row["name"]]
+        for corner in row.get("corners", everywhere):
+            if not any(where.split()[0] == corner for where, _ in found):
                 raise ValueError(f"{source}: no value of row {row['name']} at {corner}")
-            value, _ = values[(row["name"], corner)]
+        for where, value in found:
             mark = verdict(value, row)
             if mark == "missed":
-                missed.append(f"{row['name']} at {corner}")
-            lines.append(f"     - {value:.4g}" + (" (missed)" if mark == "missed" else ""))
-    netlists = sorted({netlist for _, netlist in values.values()})
+                missed.append(f"{row['name']} at {where}")
+            lines += [f"   * - {row['name']}", f"     - {limit_text(row)} {row.get('unit', '')}".rstrip(),
+                      f"     - {where}", f"     - {value:.4g}", f"     - {mark}"]
+    netlists = sorted({netlist for *_, netlist in values})
     return "\n".join(lines) + "\n", missed, netlists
 
 

@@ -1,15 +1,17 @@
-ALEC start-up after a 10 us supply ramp at code 255, and power-up with vddl absent, late and first
+ALEC start-up after a supply ramp (10 us unless set) at code 255, and power-up with vddl absent, late and first
 
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 
+.param ramp = 10u
 .param ramp_start = 0
 .param logic_start = 0
 .param logic_on = 1
 .param code_on = 1
 * no running-state nodeset here, because it would also seed the transient's start at zero supply
-vdd vdd 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_start + 10u} {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {vdd})
+vramp ramp_time 0 {ramp}
 vddl vddl 0 dc {vddl} pwl(0 0 {logic_start} 0 {logic_start + 10u} {logic_on * vddl})
 bline level 0 v = v(vddl) * {code_on}
 xlines level t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
@@ -21,7 +23,7 @@ btemp tsense 0 v=temper
 .option reltol=1e-4 klu
 
 .control
-save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
+save i(vsense) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
@@ -32,10 +34,16 @@ if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
 end
 let final = i(vsense)
 set final = "$&final"
+let record = v(ramp_time) + 290e-6
+let short_record = v(ramp_time) + 240e-6
+let ramp_us = v(ramp_time) * 1e6
+set record = "$&record"
+set short_record = "$&short_record"
+set ramp_us = "$&ramp_us"
 let final_ma = final * 1e3
 echo "final_ma = $&final_ma"
 
-tran 100n 300u
+tran 100n $record
 let vce_max_v = vecmax(v(xdut.ta))
 if vecmax(v(xdut.xcore.rb)) > vce_max_v
   let vce_max_v = vecmax(v(xdut.xcore.rb))
@@ -48,27 +56,29 @@ let error = abs(i(vsense) / $final - 1)
 meas tran settle when error = 0.01 cross = last
 let settle_us = settle * 1e6
 if error[length(error) - 1] > 0.01
-  let settle_us = 300
+  let settle_us = $record * 1e6
 end
+let settle_after_ramp_us = settle_us - $ramp_us
 echo "settle_us = $&settle_us"
+echo "settle_after_ramp_us = $&settle_after_ramp_us"
 
 * power-up at code 0 with vddl absent, 100 us late, and first
 alterparam code_on = 0
 alterparam logic_on = 0
 reset
-tran 100n 250u
+tran 100n $short_record
 let off_absent_ua = vecmax(i(vsense)) * 1e6
 set off_absent_ua = "$&off_absent_ua"
 alterparam logic_on = 1
 alterparam logic_start = 110u
 reset
-tran 100n 250u
+tran 100n $short_record
 let off_late_ua = vecmax(i(vsense)) * 1e6
 set off_late_ua = "$&off_late_ua"
 alterparam ramp_start = 30u
 alterparam logic_start = 0
 reset
-tran 100n 250u
+tran 100n $short_record
 let off_first_ua = vecmax(i(vsense)) * 1e6
 set off_first_ua = "$&off_first_ua"
 echo "off_absent_ua = $off_absent_ua"

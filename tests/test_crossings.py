@@ -16,10 +16,10 @@ def run(tmp_path, values, capsys):
 def test_misses_below_min_and_above_max(tmp_path, capsys):
     text, printed = run(tmp_path, "values.csv", capsys)
     assert printed.splitlines() == ["missed: loop at hot", "missed: compliance at cold"]
-    assert "- 2.9 (missed)" in text
-    assert "- 0.6 (missed)" in text
-    assert "- 5.2\n" in text
-    assert "- 0.4\n" in text
+    assert "     - hot\n     - 2.9\n     - missed" in text
+    assert "     - cold\n     - 0.6\n     - missed" in text
+    assert "     - cold\n     - 5.2\n     - met" in text
+    assert "     - hot\n     - 0.4\n     - met" in text
 
 
 def test_table_names_its_generator_and_run(tmp_path, capsys):
