@@ -62,6 +62,13 @@ let settle_after_ramp_us = settle_us - $ramp_us
 echo "settle_us = $&settle_us"
 echo "settle_after_ramp_us = $&settle_after_ramp_us"
 
+* a record that never rises above the final value has no overshoot
+let overshoot_pct = (vecmax(i(vsense)) / $final - 1) * 100
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+echo "overshoot_pct = $&overshoot_pct"
+
 * power-up at code 0 with vddl absent, 100 us late, and first
 alterparam code_on = 0
 alterparam logic_on = 0
