@@ -23,7 +23,7 @@ signoff: venv tables rtl stimulus gds
 crossings: venv tables rtl stimulus gds
 	signoff run crossings/alec_crossings.toml --only spec -j 4 || true
 	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
-		doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD)"
+		doc/crossings.rst --report build/signoff/alec_crossings/report.json --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
 venv: build/venv/.done
 

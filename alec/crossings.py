@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
@@ -50,13 +51,28 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def table(config, values, source):
-    """A row for each value, and the misses; every row must have a value at each of its corners."""
+def read_errors(path):
+    """{row: text} of the rows whose runs signoff could not finish, from its report.json."""
+    with open(path) as handle:
+        report = json.load(handle)
+    items = report["checks"]["spec"]["items"]
+    return {item["name"]: item["text"] for item in items if item["status"] == "error"}
+
+
+def table(config, values, source, errors=None):
+    """A row for each value, and the misses; every row must have a value at each of its corners,
+    unless signoff reported that its runs failed, which is then written in the table as a miss."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Where",
              "     - Value", "     - Result"]
     everywhere = [corner["name"] for corner in config["corner"]]
     missed = []
+    errors = errors or {}
     for row in config["spec"]:
+        if row["name"] in errors:
+            missed.append(f"{row['name']}: {errors[row['name']]}")
+            lines += [f"   * - {row['name']}", f"     - {limit_text(row)} {row.get('unit', '')}".rstrip(),
+                      "     - see result", "     - none", f"     - run failed: {errors[row['name']]}"]
+            continue
         found = [(where, value) for name, where, value, _ in values if name == row["name"]]
         for corner in row.get("corners", everywhere):
             if not any(where.split()[0] == corner for where, _ in found):
@@ -88,13 +104,15 @@ def main(argv=None):
     parser.add_argument("config", type=Path)
     parser.add_argument("values", type=Path)
     parser.add_argument("out", type=Path)
+    parser.add_argument("--report", type=Path, help="signoff's report.json, for rows whose runs failed")
     parser.add_argument("--run", required=True, help="words that name the run, for the table's caption")
     args = parser.parse_args(argv)
 
     with open(args.config, "rb") as handle:
         config = tomllib.load(handle)
     values = read_values(args.values)
-    results, missed, netlists = table(config, values, args.values)
+    errors = read_errors(args.report) if args.report else {}
+    results, missed, netlists = table(config, values, args.values, errors)
 
     text = [
         HEADER.format(values=args.values),

@@ -44,6 +44,27 @@ Timer too short
    The first ``byp`` timer released after 21 us. The charging PMOS is now 40 um long, for about
    40 us.
 
+Full scale spread over mismatch
+   Over the 30 linearity samples of the first schematic the end-point LSB spread from 9.19 to
+   11.13 uA at typical, a sigma of full scale near 4.5%, and one fast_hot sample reached a full
+   scale near 3.12 mA. Each npn13G2 instance carries its own emitter-area draw of 10% sigma in the
+   kit's mismatch models, so one Q1 against four Q2 units moved the PTAT ratio by about 11%. The
+   8/2 um PMOS units of the branches and of the output, and the two-unit replica in the bias
+   block (about 1.4% alone), added the rest. Q1 is now 16 instances and Q2 64, which brings the
+   ratio error to about 3%, the PMOS units are 16/4 um (64 um2), and the core sources 40 uA through
+   four output units into a replica of four array units. The comparison diode of the start-up
+   follows with 32 units. On the compliance bench over 30 samples (``signoff sim signoff/alec.toml
+   compliance --samples 30``, extracted array) full scale at 0.9 V then spread from 2.458 to 2.590 mA
+   at typical, a sigma of 1.3%. The extra 20 uA raises the quiescent current to about 76 uA.
+
+Start-up overshoot with a lagging cascode line
+   At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up while
+   ``vgn`` was bypassed. The cascode line ``vcn`` rises through its 275 kOhm filter much more
+   slowly than the bypassed ``vgn``, so the replica cascodes starve, the replica gate, and with it
+   ``vgn``, rises towards ``vdd``, and every sink conducts hard until ``vcn`` arrives. A second
+   bypass switch across the ``vcn`` filter resistor is now driven by ``byp`` as well. The startup
+   bench prints ``overshoot_pct``, which is held by the project row ``overshoot``.
+
 Bias generator and gate filter
 ------------------------------
 
@@ -58,6 +79,15 @@ Compliance missed with 0.1 V of sink margin
    saturation sets the unit's output resistance. The triode device of the cascode bias is now
    0.7 um wide, which puts the sinks 0.16 to 0.25 V above saturation and the shift at 0.38 to
    0.45 LSB. The cost is a thin cascode margin at fast_hot.
+
+Compliance margin on the drawn array
+   Compliance read 0.41 to 0.44 LSB against 0.5 at the three corners, and the crossing at ff,
+   3.6 V and -40 C read 0.585 LSB (``make crossings`` before the change). The output resistance
+   of a unit was set by the 4/0.5 um cascode, whose short channel gave little gm times ro. The
+   cascode is now 8/1.5 um, wide enough that its VGS still leaves the sink and the switch their
+   headroom with ``out`` at 0.9 V at slow_cold, and the bias block's replica cascodes and
+   cascode copy follow it. Compliance fell to 0.175, 0.182 and 0.190 LSB at typical, slow_cold
+   and fast_hot with the extracted array (``signoff sim signoff/alec.toml compliance --corner C``).
 
 Bias noise reached the output through the cascode gate line
    The first whole-circuit noise run gave 17.3 pA/rtHz at 1 MHz at typical, 10.6% of its power from

@@ -111,6 +111,23 @@ whole ``signoff run signoff/alec.toml``.
        restart bench holds the core in each dead state at steady supply and releases it.
      - project rows ``restart_dead`` and ``restart_low`` at every corner
      - met: 10.3 / 22.6 / 8.14 us from zero current and 6.72 / 20 / 6.05 us from the resistor-only state (schematic, signoff run on a clean clone of commit 6048219)
+   * - R13
+     - Over 30 mismatch samples the end-point LSB spread from 9.19 to 11.13 uA at typical (a sigma of
+       full scale near 4.5%) and reached 12.23 uA at fast_hot, a full scale near 3.12 mA, outside
+       the 2.04 to 3.06 mA of ``function_fs``, which only the nominal run checks.
+     - high
+     - The kit draws each npn13G2 area with 10% sigma, so Q1 is 16 instances and Q2 64. The core's
+       PMOS units are 16/4 um, and four output units feed a replica of four array units at 40 uA.
+     - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
+     - FS13
+   * - R14
+     - Compliance read 0.41 to 0.44 LSB against 0.5 on the schematic, and the drawn array can only
+       take from it.
+     - medium
+     - Unit cascode 8/1.5 um in place of 4/0.5 um, with the replica and the cascode copy of the bias
+       block at the same size.
+     - ``compliance`` row at every corner, extracted array
+     - CP14
    * - R15
      - The linearity bench reads each code 60 ns after its edge while ``vcn`` recovers from a code
        step with a time constant of about 4 us, and the stepped readings were never compared with
@@ -132,3 +149,27 @@ whole ``signoff run signoff/alec.toml``.
        the design notes.
      - ``linearity_time`` in ``signoff/pending``
      - open: 77 to 91 / 111 to 118 / 90 to 105 s a run at typical / slow_cold / fast_hot, holds included, with up to two other simulations on the machine (schematic, the same five-sample runs)
+   * - R17
+     - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
+       ``vgn`` bypassed and ``vcn`` still rising through its filter.
+     - medium
+     - ``byp`` also closes a switch across the ``vcn`` filter resistor, so the replica cascodes are
+       biased while ``vgn`` follows the replica.
+     - project row ``overshoot`` on the startup bench (at most 10%, three corners)
+     - OS17
+   * - R18
+     - Crossings (``make crossings``): at ff, 3.6 V, -40 C and at ss with bcs passives, 3.0 V,
+       -40 C the restart transient stops with "timestep too small" in Q1's npn13G2 model 2.0 and
+       3.4 us after the core is released, so recovery from the dead states is not shown there.
+     - high
+     - none yet
+     - ``crossing_restart_cold`` in ``signoff/pending``; ``doc/crossings.rst``
+     - open: not measured at those two crossings; 6.0 to 11.2 us from zero current at the other three (extracted array, ``make crossings`` on commit ec8d837)
+   * - R19
+     - Crossings: at slow_cold the start-up transient stops with "timestep too small" at node
+       ``sa`` of the core, 6.2 us into a 1 us supply ramp's record and 608 us into a 1 ms one, so
+       settling after those ramps is not shown there. At fast_hot both ramps settle.
+     - medium
+     - none yet
+     - ``crossing_ramp_slow_cold`` in ``signoff/pending``; ``doc/crossings.rst``
+     - open: not measured at slow_cold; at fast_hot 5.5 and 68 us after the end of the 1 us and 1 ms ramps, collector-emitter voltage at most 0.54 V (extracted array, ``make crossings`` on commit ec8d837)

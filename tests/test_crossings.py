@@ -42,3 +42,12 @@ def test_garbled_value_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     with pytest.raises(FileNotFoundError):
         run(tmp_path, "absent.csv", capsys)
+
+
+def test_failed_runs_are_written_as_misses(tmp_path, capsys):
+    out = tmp_path / "crossings.rst"
+    crossings.main([str(CASES / "config.toml"), str(CASES / "missing.csv"), str(out), "--run", "a test",
+                    "--report", str(CASES / "report.json")])
+    printed = capsys.readouterr().out
+    assert "missed: compliance: 1 of 2 runs gave no value: at hot, timestep too small" in printed
+    assert "run failed: 1 of 2 runs gave no value" in out.read_text()
