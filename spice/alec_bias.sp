@@ -1,20 +1,15 @@
 .subckt alec_bias vdd vss iref pg pc byp vgn vcn
 
-* replica of four array units
-* four units at 40 uA halve the replica's share of the full-scale spread against two
-xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 63.75
-xmrc1 iref vcn rd1 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode, same sink drain voltage as the array
-xmrs2 rd2 iref vss vss sg13_hv_nmos w=4u l=2u ng=1
-xmrc2 iref vcn rd2 vss sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs3 rd3 iref vss vss sg13_hv_nmos w=4u l=2u ng=1
-xmrc3 iref vcn rd3 vss sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1
-xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1
+* replica of two array units
+xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 127.5
+xmrc1 iref vcn rd1 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode, same sink drain voltage as the array
+xmrs2 rd2 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
+xmrc2 iref vcn rd2 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode
 
 * cascode gate bias
-xmps cd pg vdd vdd sg13_hv_pmos w=16u l=4u ng=1 ; pmos unit source, 10 uA
+xmps cd pg vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ; pmos unit source, 10 uA
 xmpc vcng pc cd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; pmos unit cascode
-xmct vcng vcng cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
+xmct vcng vcng cx vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
 xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
 
 * cascode gate filter
@@ -38,8 +33,6 @@ xcf10 vgn vss cap_cmim w=75u l=75u ; 8.4 pF
 xcf11 vgn vss cap_cmim w=75u l=75u ; 8.4 pF
 xcf12 vgn vss cap_cmim w=75u l=75u ; 8.4 pF
 
-* filter bypasses
-* vcn is bypassed too, because a lagging vcn starves the replica cascodes, so iref and the bypassed vgn rise towards vdd and full scale overshoots
+* filter bypass
 xmbyp iref byp vgn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; turn-off step on vgn under 0.05 mV
-xmbyc vcng byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends

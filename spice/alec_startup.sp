@@ -4,39 +4,8 @@
 * the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
 xmpb sb sb vdd vdd sg13_hv_pmos w=1u l=4u ; bias diode, 0.46 uA at typical
 xrb sb vref vss rhigh w=0.5u l=50u b=21 ; 3.3 Mohm sets the bias from vdd
-* comparison diode of 32 units, twice the units of q1, so 0.5 uA reads as a quarter of its bias per q1 unit
-xqr_01 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_02 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_03 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_04 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_05 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_06 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_07 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_08 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_09 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_10 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_11 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_12 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_13 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_14 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_15 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_16 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_17 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_18 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_19 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_20 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_21 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_22 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_23 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_24 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_25 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_26 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_27 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_28 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_29 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_30 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_31 vref vref vss vss npn13G2 Nx=1 selft=0
-xqr_32 vref vref vss vss npn13G2 Nx=1 selft=0
+xqr1 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, two units so 0.5 uA reads as 0.25 uA per unit
+xqr2 vref vref vss vss npn13G2 Nx=1 selft=0 ; second unit
 xcsb sb vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the bias line through switching edges
 
 * hysteresis current
@@ -46,7 +15,6 @@ xmphs vref run sh vdd sg13_hv_pmos w=1u l=0.5u ; switch, off once the core runs
 
 * comparator
 xmpt cm sb vdd vdd sg13_hv_pmos w=1u l=4u ; tail, one bias unit
-xccm cm vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the tail while the 32-unit comparison diode comes up
 xmp1 co ta cm vdd sg13_hv_pmos w=4u l=2u ; 8 um2 per side for a few mV of offset
 xmp2 cd vref cm vdd sg13_hv_pmos w=4u l=2u ; matched to xmp1
 xmn1 cd cd vss vss sg13_hv_nmos w=1u l=4u ; mirror load
