@@ -20,7 +20,7 @@ xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper
 
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu method=trap
 
 .control
 save i(vsense) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
@@ -43,7 +43,7 @@ set ramp_us = "$&ramp_us"
 let final_ma = final * 1e3
 echo "final_ma = $&final_ma"
 
-tran 100n $record
+tran 50n $record
 let vce_max_v = vecmax(v(xdut.ta))
 if vecmax(v(xdut.xcore.rb)) > vce_max_v
   let vce_max_v = vecmax(v(xdut.xcore.rb))

@@ -44,26 +44,32 @@ Timer too short
    The first ``byp`` timer released after 21 us. The charging PMOS is now 40 um long, for about
    40 us.
 
-Full scale spread over mismatch
+Full scale spread over mismatch, first attempt set back
    Over the 30 linearity samples of the first schematic the end-point LSB spread from 9.19 to
-   11.13 uA at typical, a sigma of full scale near 4.5%, and one fast_hot sample reached a full
-   scale near 3.12 mA. Each npn13G2 instance carries its own emitter-area draw of 10% sigma in the
-   kit's mismatch models, so one Q1 against four Q2 units moved the PTAT ratio by about 11%. The
-   8/2 um PMOS units of the branches and of the output, and the two-unit replica in the bias
-   block (about 1.4% alone), added the rest. Q1 is now 16 instances and Q2 64, which brings the
-   ratio error to about 3%, the PMOS units are 16/4 um (64 um2), and the core sources 40 uA through
-   four output units into a replica of four array units. The comparison diode of the start-up
-   follows with 32 units. On the compliance bench over 30 samples (``signoff sim signoff/alec.toml
-   compliance --samples 30``, extracted array) full scale at 0.9 V then spread from 2.458 to 2.590 mA
-   at typical, a sigma of 1.3%. The extra 20 uA raises the quiescent current to about 76 uA.
+   11.13 uA at typical, a sigma of full scale near 4.5%, and one fast_hot sample reached 12.23 uA,
+   a full scale near 3.12 mA. Each npn13G2 instance carries its own emitter-area draw of 10% sigma
+   in the kit's mismatch models, so one Q1 against four Q2 units moves the PTAT ratio by about 11%.
+   The 8/2 um PMOS units of the branches and of the output, and the two-unit replica in the bias
+   block (about 1.4% alone), add the rest. The first attempt made Q1 16 instances and Q2 64, the
+   PMOS units 16/4 um, and sourced 40 uA through four output units into a four-unit replica, with a
+   32-unit comparison diode in the start-up and an 8/1.5 um unit cascode (below). Full scale at
+   0.9 V then spread from 2.458 to 2.590 mA at typical over 30 samples, a sigma of 1.3%, and the
+   end-point LSB stayed within 8.63 to 11.37 uA at the three corners. In the whole signoff run on
+   a clean clone of commit ec8d837, however, the start-up transient at slow_cold stopped with
+   "timestep too small" in Q1's npn13G2 model, the system transient at fast_hot stopped in the
+   laser diode, and 2 of the 30 slow_cold linearity samples failed their operating point, so rows
+   met before could not be measured. The circuits were set back to the landed core and bias, and
+   ``fs_samples`` stands in the pending list. The next attempt must keep the larger npn arrays'
+   transients converging (the attempt's 37 fF capacitors on the PMOS source nodes were not enough).
 
 Start-up overshoot with a lagging cascode line
-   At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up while
-   ``vgn`` was bypassed. The cascode line ``vcn`` rises through its 275 kOhm filter much more
-   slowly than the bypassed ``vgn``, so the replica cascodes starve, the replica gate, and with it
-   ``vgn``, rises towards ``vdd``, and every sink conducts hard until ``vcn`` arrives. A second
-   bypass switch across the ``vcn`` filter resistor is now driven by ``byp`` as well. The startup
-   bench prints ``overshoot_pct``, which is held by the project row ``overshoot``.
+   At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
+   ``vgn`` is bypassed. The cascode line ``vcn`` rises through its 275 kOhm filter much more
+   slowly than the bypassed ``vgn``, so the replica cascodes starve, the replica gate and ``vgn``
+   rise, and every sink conducts hard until ``vcn`` arrives. A second bypass switch across the
+   ``vcn`` filter resistor, driven by ``byp``, gave 0.49% at slow_cold and 0.15% at fast_hot
+   (``signoff sim signoff/alec.toml startup --schematic``) in the attempt above, and was set back
+   with it. The startup bench prints ``overshoot_pct`` for the project row ``overshoot``.
 
 Bias generator and gate filter
 ------------------------------
@@ -81,13 +87,12 @@ Compliance missed with 0.1 V of sink margin
    0.45 LSB. The cost is a thin cascode margin at fast_hot.
 
 Compliance margin on the drawn array
-   Compliance read 0.41 to 0.44 LSB against 0.5 at the three corners, and the crossing at ff,
-   3.6 V and -40 C read 0.585 LSB (``make crossings`` before the change). The output resistance
-   of a unit was set by the 4/0.5 um cascode, whose short channel gave little gm times ro. The
-   cascode is now 8/1.5 um, wide enough that its VGS still leaves the sink and the switch their
-   headroom with ``out`` at 0.9 V at slow_cold, and the bias block's replica cascodes and
-   cascode copy follow it. Compliance fell to 0.175, 0.182 and 0.190 LSB at typical, slow_cold
-   and fast_hot with the extracted array (``signoff sim signoff/alec.toml compliance --corner C``).
+   Compliance reads 0.41 to 0.44 LSB against 0.5 at the three corners, and 0.585 LSB at the crossing
+   ff, 3.6 V, -40 C (first ``make crossings`` run, schematic). The output resistance of a unit is
+   set by the 4/0.5 um cascode, whose short channel gives little gm times ro. An 8/1.5 um cascode,
+   with the bias block's replica cascodes and cascode copy at the same size, gave 0.175, 0.182 and
+   0.190 LSB at typical, slow_cold and fast_hot with the extracted array and 0.252 LSB at that
+   crossing, but was set back with the attempt above. The drawing script follows either size.
 
 Bias noise reached the output through the cascode gate line
    The first whole-circuit noise run gave 17.3 pA/rtHz at 1 MHz at typical, 10.6% of its power from
@@ -327,6 +332,14 @@ Running-state nodeset broke the start-up transient
    stopped at 4.9 us on a logic line, a step-size collapse that a 0.1 fF shunt on every node, the
    default reltol, trapezoidal integration or the KLU solver each removed. The bench uses KLU, and
    its three corners were run again before the change was taken.
+
+Start-up transient stalled with the extracted array
+   With the extracted array in place the start-up transient at slow_cold stopped with "timestep
+   too small" in Q1's npn13G2 model 8.6 us into the ramp, with the deck as it was before the ramp
+   parameter too, while the same deck on the schematic array settled in 29.3 us. With trapezoidal
+   integration and a largest step of 50 ns in the startup deck alone the extracted run settles in
+   29.3 us as well, with an overshoot of 10.9% against 11.3% on the schematic
+   (``signoff sim signoff/alec.toml startup --corner slow_cold``).
 
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port

@@ -116,18 +116,19 @@ whole ``signoff run signoff/alec.toml``.
        full scale near 4.5%) and reached 12.23 uA at fast_hot, a full scale near 3.12 mA, outside
        the 2.04 to 3.06 mA of ``function_fs``, which only the nominal run checks.
      - high
-     - The kit draws each npn13G2 area with 10% sigma, so Q1 is 16 instances and Q2 64. The core's
-       PMOS units are 16/4 um, and four output units feed a replica of four array units at 40 uA.
+     - Tried, then set back: Q1 as 16 npn13G2 instances and Q2 as 64 (the kit draws each area with
+       10% sigma), PMOS units of 16/4 um, and four output units into a four-unit replica at 40 uA.
+       Its whole-circuit transients did not converge at every corner (design notes).
      - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
-     - FS13
+     - open, in ``signoff/pending``: the circuit now in the tree reached 12.23 uA at fast_hot (schematic, signoff run on a clean clone of commit 807a780). The attempt gave 9.63 to 10.15 / 8.63 to 9.08 / 10.76 to 11.37 uA at typical / slow_cold / fast_hot over 30 / 28 / 30 samples, with 2 slow_cold samples failing their operating point (extracted array, signoff run on a clean clone of commit ec8d837)
    * - R14
      - Compliance read 0.41 to 0.44 LSB against 0.5 on the schematic, and the drawn array can only
        take from it.
      - medium
-     - Unit cascode 8/1.5 um in place of 4/0.5 um, with the replica and the cascode copy of the bias
-       block at the same size.
-     - ``compliance`` row at every corner, extracted array
-     - CP14
+     - Tried, then set back with the rest of that attempt: unit cascode 8/1.5 um in place of
+       4/0.5 um, with the replica and the cascode copy of the bias block at the same size.
+     - ``compliance`` row at every corner, extracted array; ``compliance_margin`` in ``signoff/pending``
+     - met, without the aimed margin: 0.414 LSB at typical with the 4/0.5 um cascode (extracted array, ``signoff sim signoff/alec.toml compliance --corner typical``). The attempt gave 0.175 / 0.182 / 0.190 LSB at typical / slow_cold / fast_hot, and 0.252 LSB at the crossing ff, 3.6 V, -40 C, where the 4/0.5 um cascode gives 0.585 LSB (schematic, first ``make crossings`` run)
    * - R15
      - The linearity bench reads each code 60 ns after its edge while ``vcn`` recovers from a code
        step with a time constant of about 4 us, and the stepped readings were never compared with
@@ -153,23 +154,25 @@ whole ``signoff run signoff/alec.toml``.
      - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
        ``vgn`` bypassed and ``vcn`` still rising through its filter.
      - medium
-     - ``byp`` also closes a switch across the ``vcn`` filter resistor, so the replica cascodes are
-       biased while ``vgn`` follows the replica.
+     - Tried, then set back with the rest of that attempt: ``byp`` also closing a switch across the
+       ``vcn`` filter resistor, so the replica cascodes are biased while ``vgn`` follows the replica.
      - project row ``overshoot`` on the startup bench (at most 10%, three corners)
-     - OS17
+     - open, in ``signoff/pending``: the attempt gave 0.49% at slow_cold and 0.15% at fast_hot (schematic, ``signoff sim signoff/alec.toml startup --schematic``), but its start-up transient at slow_cold stopped with "timestep too small" in the whole CI run on commit ec8d837
    * - R18
-     - Crossings (``make crossings``): at ff, 3.6 V, -40 C and at ss with bcs passives, 3.0 V,
-       -40 C the restart transient stops with "timestep too small" in Q1's npn13G2 model 2.0 and
-       3.4 us after the core is released, so recovery from the dead states is not shown there.
-     - high
-     - none yet
-     - ``crossing_restart_cold`` in ``signoff/pending``; ``doc/crossings.rst``
-     - open: not measured at those two crossings; 6.0 to 11.2 us from zero current at the other three (extracted array, ``make crossings`` on commit ec8d837)
+     - Crossings (first ``make crossings`` run, schematic, the circuit now in the tree): at ff,
+       3.6 V, -40 C compliance reads 0.585 LSB against 0.5. Every other row met at the five
+       crossings.
+     - medium
+     - The 8/1.5 um cascode of R14 gave 0.252 LSB there, and was set back with its attempt.
+     - ``crossing_compliance_cold`` in ``signoff/pending``
+     - open: 0.585 LSB at ff, 3.6 V, -40 C (schematic)
    * - R19
-     - Crossings: at slow_cold the start-up transient stops with "timestep too small" at node
-       ``sa`` of the core, 6.2 us into a 1 us supply ramp's record and 608 us into a 1 ms one, so
-       settling after those ramps is not shown there. At fast_hot both ramps settle.
+     - Crossings with 1 us and 1 ms supply ramps (``make crossings`` on commit ec8d837, the set-back
+       attempt, extracted array): the start-up transient at slow_cold and the restart transient at
+       ff, 3.6 V, -40 C and at ss with bcs passives stopped with "timestep too small". At fast_hot
+       both ramps settled, 5.5 and 68 us after the ramp. The circuit now in the tree has not been
+       run with those ramps.
      - medium
      - none yet
-     - ``crossing_ramp_slow_cold`` in ``signoff/pending``; ``doc/crossings.rst``
-     - open: not measured at slow_cold; at fast_hot 5.5 and 68 us after the end of the 1 us and 1 ms ramps, collector-emitter voltage at most 0.54 V (extracted array, ``make crossings`` on commit ec8d837)
+     - ``crossings`` in ``signoff/pending``; ``doc/crossings.rst`` holds that run
+     - open

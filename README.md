@@ -51,53 +51,48 @@ two dead states.
 
 The model rows, and the decoder's bench, reset test and flow rows, have no bench yet. They stand in
 `signoff/pending` with the planted circuit and decoder faults and the corner crossings, so `signoff run`
-ends with SIGNOFF OPEN. The linearity bench takes about 120 s a run on one thread, over its 60 s
-budget, and is listed there too.
+ends with SIGNOFF OPEN. The linearity bench takes 77 to 118 s a run on one thread, over its 60 s
+budget, and is listed there too, with the project rows and crossings not met yet.
 
 ## Drawn unit array
 
 ![alec_sinks layout](doc/alec_sinks_layout.png)
 
 `alec_sinks` is drawn by `layout/alec_sinks.py` (`make gds`), which writes `build/gds/alec_sinks.gds`
-and the picture above. The sink (4/2 um) and the cascode (8/1.5 um) of a unit are the kit's `nmosHV`
-PCells, made by KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share one
-diffusion, whose middle strip keeps only the cascode's contacts. The script draws any cascode from
-4 to 8 um wide and 0.5 to 2 um long. A `ptap1` tie beside each sink carries its source to `vss`. The
-units stand in the 16 x 16 map of `alec/placement.py` inside a ring of 68 dummies, all at the same
-orientation. Every row has its own `vgn` and `vcn` lines on Metal2, fed from two Metal3 spines at the
-left, and 16 drain tracks on Metal4, one for each column, which run to the 19 segment buses on Metal3
-at the right. The tracks lie between the two gate lines, and those that do not fit there lie above
-the cascode line. Each gate line lies under a `vss` shield on Metal4, and the `vss` column lines on
-Metal3 also cover the gates, so no drain wire couples onto `vgn` directly. Dummies have their gates,
-drains and sources on `vss`. The array measures 130.3 x 173.7 um (22,634 um2), with a unit pitch of
-5.99 x 9.6 um.
+and the picture above. The sink and the cascode of a unit are the kit's `nmosHV` PCells, made by
+KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share one diffusion. A
+`ptap1` tie beside each sink carries its source to `vss`. The units stand in the 16 x 16 map of
+`alec/placement.py` inside a ring of 68 dummies, all at the same orientation. Every row has its own
+`vgn` and `vcn` lines on Metal2, fed from two Metal3 spines at the left, and 16 drain tracks on
+Metal4, one for each column, which run to the 19 segment buses on Metal3 at the right. Each gate
+line lies under a `vss` shield on Metal4, and the `vss` column lines on Metal3 also cover the gates,
+so no drain wire couples onto `vgn` directly. Dummies have their gates, drains and sources on `vss`.
+The array measures 111.8 x 171.9 um (19,218 um2). The script also draws any cascode from 4 to
+8 um wide and 0.5 to 2 um long, where the shared strip keeps only the cascode's contacts.
 
 The configuration `signoff/alec_sinks.toml` (kind analog) holds the array to the specification's
 `segments_inl` row. Its testbench `benches/segments.sp` sets `vgn` from 20 uA into a two-unit replica
 and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each segment node at its
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
-19 segment currents into the 256-code transfer. Without mismatch the replica gives `vcn` 1.365,
-1.349 and 1.359 V at typical, slow_cold and fast_hot, against 1.364, 1.315 and 1.408 V in an
-operating point of the whole circuit with `out` at 0.9 V and the bias block's replica and cascode
-copy at 8/1.5 um. In that operating point the segment nodes at fast_hot are 0.813 V on the
-thermometer segments and 0.856, 0.878, 0.889 and 0.894 V on `sb3` to `sb0`, the same as at the
-earlier 4/0.5 um cascode, so the bench keeps them.
+19 segment currents into the 256-code transfer. Without mismatch the replica gives `vcn` 1.352,
+1.337 and 1.345 V at typical, slow_cold and fast_hot, against 1.352, 1.304 and 1.394 V in an
+operating point of the whole circuit on the schematic with `out` at 0.9 V.
 
-The first five rows below come from one `signoff run signoff/alec_sinks.toml -j 2` on commit
-d3e8d7b, which ended in SIGNOFF PASS. The whole-circuit rows were run with `signoff sim` on the
-same commit, with the bias block's replica and cascode copy still at 4/0.5 um.
+The rows below come from the script at commit ab20b40, before it learned wider cascodes, which
+draws the 4/0.5 um unit with the same outline. A `signoff run signoff/alec_sinks.toml` in CI on a
+clean clone of commit ec8d837 (8/1.5 um cascode) also ended in SIGNOFF PASS, with the layout fault
+caught.
 
 | Check | Result (extracted layout) | Run |
 |---|---|---|
 | DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml -j 2` |
-| LVS, Magic and netgen | match, 648 devices and 22 ports | same run |
-| segments_inl, worst of 30 samples | 0.353 typical, 0.385 slow_cold, 0.325 fast_hot LSB (limit 1) | same run, 2 min 40 s on two threads |
-| wiring capacitance | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn` (23 fF of it to the segment nodes), 1.02 pF on `vcn` | same run |
-| layout fault `drain_on_next_bus` | caught by LVS (`st13` one unit short, `st14` one over) | same run |
-| compliance | 0.175 typical, 0.182 slow_cold, 0.190 fast_hot LSB, 2.529 mA at 0.9 V at typical | `signoff sim signoff/alec.toml compliance --corner C` |
-| noise at 1 MHz | 15.98 pA/rtHz, 0.132 uA rms integrated | `signoff sim signoff/alec.toml noise --corner typical` |
-| function and step settling | 2.528 mA at code 255, 0 code errors, 0.025 us | `signoff sim signoff/alec.toml system --corner typical` |
-| linearity, no mismatch | INL 0.084 LSB, DNL 0.019 LSB, hold error 0.059 LSB | `signoff sim signoff/alec.toml linearity --corner typical --samples 0` |
+| LVS, Magic and netgen | match, 648 devices | same run |
+| segments_inl, worst of 30 samples | 0.371 typical, 0.407 slow_cold, 0.340 fast_hot LSB (limit 1) | same run, 2 min 4 s on two threads |
+| wiring capacitance | 0.07 to 0.39 pF on `sb0` to `sb3`, 0.59 to 0.74 pF on `st1` to `st15`, 0.73 pF on `vgn`, 0.43 pF on `vcn` | same run |
+| compliance | 0.414 LSB, 2.541 mA at 0.9 V | `signoff sim signoff/alec.toml compliance --corner typical` |
+| noise at 1 MHz | 16.15 pA/rtHz, 0.132 uA rms integrated | `signoff sim signoff/alec.toml noise --corner typical` |
+| function and step settling | 2.541 mA at code 255, 0 code errors, 0.025 us | `signoff sim signoff/alec.toml system --corner typical` |
+| linearity, no mismatch | INL 0.094 LSB, DNL 0.003 LSB (schematic: 0.046 and 0.002) | `signoff sim signoff/alec.toml linearity --corner typical --samples 0` |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
 schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
@@ -111,6 +106,7 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 | `make` | builds the Python environment, the gm/ID tables and the decoder, then simulates the whole DAC at typical and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make gds` | draws the unit array into `build/gds/alec_sinks.gds` and renews its picture |
+| `make crossings` | runs the shortest benches at the supply, temperature and passive crossings (`crossings/alec_crossings.toml`, outside CI) and writes `doc/crossings.rst`, misses included |
 
 `make sizing` prints the device sizes computed from the gm/ID tables beside the sizes in the
 netlists. `signoff/pending` lists every row and part of the specification that is not met or not
