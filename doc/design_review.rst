@@ -120,7 +120,7 @@ whole ``signoff run signoff/alec.toml``.
        10% sigma), PMOS units of 16/4 um, and four output units into a four-unit replica at 40 uA.
        Its whole-circuit transients did not converge at every corner (design notes).
      - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
-     - open, in ``signoff/pending``: the circuit now in the tree reached 12.23 uA at fast_hot (schematic, signoff run on a clean clone of commit 807a780). The attempt gave 9.63 to 10.15 / 8.63 to 9.08 / 10.76 to 11.37 uA at typical / slow_cold / fast_hot over 30 / 28 / 30 samples, with 2 slow_cold samples failing their operating point (extracted array, signoff run on a clean clone of commit ec8d837)
+     - open, in ``signoff/pending``: the circuit now in the tree reached 12.54 uA at fast_hot over 30 samples (extracted array, .ci/run on a clean clone of commit 2d77a30). The attempt gave 9.63 to 10.15 / 8.63 to 9.08 / 10.76 to 11.37 uA at typical / slow_cold / fast_hot over 30 / 28 / 30 samples, with 2 slow_cold samples failing their operating point (extracted array, signoff run on a clean clone of commit ec8d837)
    * - R14
      - Compliance read 0.41 to 0.44 LSB against 0.5 on the schematic, and the drawn array can only
        take from it.

@@ -19,40 +19,47 @@ sinks themselves. All figures are untrimmed.
 
 ## Results
 
-Every figure below comes from the schematic, from one whole `signoff run signoff/alec.toml` on a
-clean clone of commit 6048219, as `.ci/run` runs it, before the unit array was drawn. Each row was run at the
-three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot:
-ff, 3.6 V, 85 C), and the DNL and INL rows over 30 fixed-seed mismatch samples at each corner, of
-which the worst is given. The rows below the specification's own are the project's: power-up with
-`vddl` absent, late and first, the settling of a full-scale code step, and recovery from the core's
-two dead states.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 2d77a30 (36 minutes on
+8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
+schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
+slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
+fixed-seed mismatch samples at each corner, and the worst is given. The rows below the
+specification's own are the project's: power-up with `vddl` absent, late and first, start-up
+overshoot, full scale over the mismatch samples, held against stepped linearity readings, the
+settling of a full-scale code step, and recovery from the core's two dead states.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.333 (worst of 30) | 0.382 (worst of 30) | 0.291 (worst of 30) |
-| inl | at most 1 | LSB | 0.375 (worst of 30) | 0.446 (worst of 30) | 0.323 (worst of 30) |
-| noise | at most 30 | pA/rtHz | 16.14 | 14.25 | 17.7 |
-| tempco | at most 3 | % | 0.3454 | 0.6524 | 0.2326 |
-| compliance | at most 0.5 | LSB | 0.4142 | 0.4074 | 0.4396 |
-| settle | at most 200 | us | 17.34 | 29.45 | 14.44 |
-| vce | at most 1.5 | V | 0.7005 | 0.7844 | 0.6263 |
-| iq | at most 200 | uA | 56.98 |  |  |
-| function_typical | at least 2.4735, at most 2.6265 | mA | 2.543 |  |  |
-| function_fs | at least 2.04, at most 3.06 | mA | 2.543 | 2.275 | 2.848 |
+| dnl | at most 0.5 | LSB | 0.201 (worst of 30) | 0.234 (worst of 30) | 0.178 (worst of 30) |
+| inl | at most 1 | LSB | 0.397 (worst of 30) | 0.476 (worst of 30) | 0.337 (worst of 30) |
+| noise | at most 30 | pA/rtHz | 16.15 | 14.25 | 17.7 |
+| tempco | at most 3 | % | 0.345 | 0.652 | 0.233 |
+| compliance | at most 0.5 | LSB | 0.414 | 0.407 | 0.440 |
+| settle | at most 200 | us | 17.4 | 29.3 | 14.5 |
+| vce | at most 1.5 | V | 0.700 | 0.784 | 0.626 |
+| iq | at most 200 | uA | 57.0 |  |  |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.541 |  |  |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.541 | 2.274 | 2.846 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
-| loop | at least 3 | dB | 5.265 | 5.346 | 5.142 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.1322 | 0.0945 | 0.1879 |
-| vddl_absent | at most 10 | uA | 0.2069 | 0.4835 | 0.1331 |
-| vddl_late | at most 10 | uA | 0.2069 | 0.4835 | 0.1331 |
-| vddl_first | at most 10 | uA | 0.1389 | 0.2662 | 0.09575 |
-| step_settle | at most 1 | us | 0.02452 | 0.02474 | 0.02439 |
-| restart_dead | at most 200 | us | 10.34 | 22.61 | 8.14 |
-| restart_low | at most 200 | us | 6.72 | 20.01 | 6.046 |
+| loop | at least 3 | dB | 5.27 | 5.35 | 5.14 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.132 | 0.0944 | 0.188 |
+| vddl_absent | at most 10 | uA | 0.224 | 0.365 | 0.134 |
+| vddl_late | at most 10 | uA | 0.224 | 0.365 | 0.134 |
+| vddl_first | at most 10 | uA | 0.147 | 0.265 | 0.0946 |
+| overshoot | at most 10 | % | 0.564 | 10.9 (not met) | 0.208 |
+| fs_samples | at least 8, at most 12 | uA | 9.20 to 11.15 | 8.31 to 9.93 | 10.15 to 12.54 (not met) |
+| linearity_hold | at most 0.1 | LSB | 0.052 (worst of 30) | 0.064 (worst of 30) | 0.053 (worst of 30) |
+| step_settle | at most 1 | us | 0.0248 | 0.0252 | 0.0244 |
+| restart_dead | at most 200 | us | 10.5 | 22.4 | 8.18 |
+| restart_low | at most 200 | us | 6.82 | 19.8 | 6.08 |
 
-The model rows, and the decoder's bench, reset test and flow rows, have no bench yet. They stand in
-`signoff/pending` with the planted circuit and decoder faults and the corner crossings, so `signoff run`
-ends with SIGNOFF OPEN. The linearity bench takes 77 to 118 s a run on one thread, over its 60 s
-budget, and is listed there too, with the project rows and crossings not met yet.
+The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
+layout fault) and SIGNOFF OPEN on `signoff/alec.toml`, where the circuit fault was caught. The
+rows `overshoot` and `fs_samples` are not met and stand in `signoff/pending` with the model rows,
+the decoder's bench, reset test and flow rows, the remaining planted faults, the compliance margin,
+a compliance miss at one crossing (0.585 LSB at ff, 3.6 V, -40 C) and the crossings with supply
+ramps. The linearity bench takes 77 to 118 s a run on one thread, over its 60 s budget, and is
+listed there too.
 
 ## Drawn unit array
 
