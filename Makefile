@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings fs-split tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -24,6 +24,13 @@ crossings: venv tables rtl stimulus gds
 	signoff run crossings/alec_crossings.toml --only spec -j 4 || true
 	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
 		doc/crossings.rst --report build/signoff/alec_crossings/report.json --run "make crossings on commit $$(git rev-parse --short HEAD)"
+
+# share of each block's devices in the mismatch spread of full scale, outside CI
+fs-split: venv tables rtl stimulus gds
+	signoff sim signoff/alec.toml compliance --corner typical --samples 2 -j 2 --out build/fs_split/base
+	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_sample_1 \
+		--spiceinit build/fs_split/base/spice/.spiceinit --seeds 30 --jobs 4 --out build/fs_split/runs \
+		--table doc/fs_split.rst --run "make fs-split on commit $$(git rev-parse --short HEAD)"
 
 venv: build/venv/.done
 

@@ -20,7 +20,7 @@ SINKS_PATH = Path(__file__).resolve().parent.parent / "spice" / "alec_sinks.sp"
 
 # unit devices, in um; the bias block's replica copies them
 SINK = {"w": 4, "l": 2}
-CASCODE = {"w": 4, "l": 0.5}
+CASCODE = {"w": 8, "l": 1.5}
 
 
 def group(i, j):
@@ -113,7 +113,7 @@ def netlist(matrix):
         f"xmsink s vgn vss vss sg13_hv_nmos w={SINK['w']}u l={SINK['l']}u ng=1"
         " ; gm/id 5.9 at 10 ua, w*l 8 um2 for 2% sigma, copied by the bias replica",
         f"xmcasc d vcn s vss sg13_hv_nmos w={CASCODE['w']}u l={CASCODE['l']}u ng=1"
-        " ; short channel keeps the stack inside 0.9 v at out",
+        " ; l=1.5u for output resistance, w/l keeps the stack inside 0.9 v at out",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

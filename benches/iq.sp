@@ -12,7 +12,7 @@ xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 save i(vdd) i(vddl) i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)

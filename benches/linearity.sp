@@ -21,9 +21,10 @@ btemp tsense 0 v=temper
 xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 db2 db1 db0
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
 
-* loose step and Newton tolerances; the step is set by the edges' breakpoints, and the readings move
-* by less than 0.003 LSB against the default tolerances and trtol=50
-.option klu trtol=200 reltol=1e-2 vntol=1e-4 abstol=1e-10
+* loose step tolerance; the step is set by the edges' breakpoints, and the readings move by less than
+* 0.003 LSB against trtol=50; reltol stays at its default, because 1e-2 left the operating point of two
+* slow_cold mismatch samples unsolved
+.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)

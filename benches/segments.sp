@@ -6,13 +6,13 @@ vdd vdd 0 {vdd}
 iref vdd ref 20u
 vrep ref vgn 0
 xmrs1 rd1 vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc1 vgn vcn rd1 0 sg13_hv_nmos w=4u l=0.5u ng=1
+xmrc1 vgn vcn rd1 0 sg13_hv_nmos w=8u l=1.5u ng=1
 xmrs2 rd2 vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc2 vgn vcn rd2 0 sg13_hv_nmos w=4u l=0.5u ng=1
+xmrc2 vgn vcn rd2 0 sg13_hv_nmos w=8u l=1.5u ng=1
 
 * cascode gate from a copy of the bias block's cascode bias
 icn vdd vcn 10u
-xmct vcn vcn cx 0 sg13_hv_nmos w=4u l=0.5u ng=1
+xmct vcn vcn cx 0 sg13_hv_nmos w=8u l=1.5u ng=1
 xmcb cx vcn 0 0 sg13_hv_nmos w=0.7u l=2u ng=1
 
 * segment nodes at out = 0.9 V less the steering drop, the lowest of the three corners (fast_hot)

@@ -20,7 +20,9 @@ xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper
 
-.option reltol=1e-4 klu method=trap
+* gear with the default sparse solver: with the extracted array and the 140 kohm vcn filter, KLU or
+* reltol=1e-3 left one corner's transient with "timestep too small" (design notes)
+.option reltol=1e-4 method=gear
 
 .control
 save i(vsense) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)

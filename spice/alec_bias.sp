@@ -2,18 +2,18 @@
 
 * replica of two array units
 xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 127.5
-xmrc1 iref vcn rd1 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode, same sink drain voltage as the array
+xmrc1 iref vcn rd1 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode, same sink drain voltage as the array
 xmrs2 rd2 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
-xmrc2 iref vcn rd2 vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode
+xmrc2 iref vcn rd2 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
 
 * cascode gate bias
 xmps cd pg vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ; pmos unit source, 10 uA
 xmpc vcng pc cd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; pmos unit cascode
-xmct vcng vcng cx vss sg13_hv_nmos w=4u l=0.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
+xmct vcng vcng cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
 xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
 
 * cascode gate filter
-xrcn vcng vcn vss rhigh w=0.5u l=42u b=1 ; 275 kohm at typical, pole near 45 khz, so core and bias noise is filtered at 1 mhz
+xrcn vcng vcn vss rhigh w=0.5u l=21u b=1 ; about 140 kohm at typical, pole near 90 khz: filters core and bias noise at 1 mhz and lets vcn recover from code kicks (hold error)
 xccn1 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 xccn2 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 
@@ -35,4 +35,5 @@ xcf12 vgn vss cap_cmim w=75u l=75u ; 8.4 pF
 
 * filter bypass
 xmbyp iref byp vgn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; turn-off step on vgn under 0.05 mV
+xmbyc vcng byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; vcn follows the bypassed vgn during start-up, turn-off step under 0.5 mV on 12.6 pF
 .ends

@@ -19,16 +19,33 @@ xmnb pg ng tb vss sg13_hv_nmos w=160u l=2u ng=8 ; matched to xmna, 320 um2 for l
 
 * npn pair
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
-xq1 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA, 37% of branch a
-xq2a rb rb vss vss npn13G2 Nx=1 selft=0 ; four separate units for the 1:4 area ratio
-xq2b rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2c rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2d rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+* the kit draws each npn13G2 emitter area with 10% sigma, so q1 is four instances and q2 sixteen,
+* which halves the ptat ratio error against one and four
+xq1_1 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA in four units, 37% of branch a
+xq1_2 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_3 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_4 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_01 rb rb vss vss npn13G2 Nx=1 selft=0 ; sixteen units for the 1:4 area ratio
+xq2_02 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_03 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_04 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_05 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_06 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_07 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_08 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_09 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_10 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_11 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_12 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_13 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_14 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_15 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_16 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat and vbe resistors
-xr1 tb rb vss rppd w=1u l=41.5u ; 10.9 kohm, ptat drop 39 mV at 3.7 uA
-xr2a ta vss vss rppd w=1u l=430u ; 112 kohm, r1/r2 = 0.097 for flat iref at 27 C
-xr2b tb vss vss rppd w=1u l=430u ; matched to xr2a
+xr1 tb rb vss rppd w=1u l=40u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
+xr2a ta vss vss rppd w=1u l=414.5u ; 108 kohm, r1/r2 = 0.097 for flat iref at 27 C
+xr2b tb vss vss rppd w=1u l=414.5u ; matched to xr2a
 
 * cascode bias
 xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; quarter unit, 2.7 uA, no cascode so it starts with pg alone

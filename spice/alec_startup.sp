@@ -4,8 +4,14 @@
 * the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
 xmpb sb sb vdd vdd sg13_hv_pmos w=1u l=4u ; bias diode, 0.46 uA at typical
 xrb sb vref vss rhigh w=0.5u l=50u b=21 ; 3.3 Mohm sets the bias from vdd
-xqr1 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, two units so 0.5 uA reads as 0.25 uA per unit
-xqr2 vref vref vss vss npn13G2 Nx=1 selft=0 ; second unit
+xqr1 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, eight units against q1's four, so 0.5 uA compares as 0.25 uA did against one q1 unit
+xqr2 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr3 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr4 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr5 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr6 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr7 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr8 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xcsb sb vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the bias line through switching edges
 
 * hysteresis current
