@@ -35,7 +35,7 @@ end
 let final = i(vsense)
 set final = "$&final"
 
-tran 100n 250u 0 50n
+tran 100n 250u 0 20n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last
@@ -48,7 +48,7 @@ echo "dead_us = $&dead_us"
 
 alterparam low_state = 1
 reset
-tran 100n 250u 0 50n
+tran 100n 250u 0 20n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last

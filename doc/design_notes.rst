@@ -62,14 +62,96 @@ Full scale spread over mismatch, first attempt set back
    ``fs_samples`` stands in the pending list. The next attempt must keep the larger npn arrays'
    transients converging (the attempt's 37 fF capacitors on the PMOS source nodes were not enough).
 
+Full scale spread over mismatch, second attempt
+   ``alec.fs_split`` runs the compliance deck's operating point at typical for 30 seeds with the
+   kit's mismatch drawn in one block's devices at a time (``mm_ok=0`` on every other device). On
+   the core with one Q1 against four Q2 units and the two-unit replica it gave these sigmas of full
+   scale (extracted array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices with mismatch
+        - Sigma of full scale
+      * - core npn13G2 pair
+        - 1.56%
+      * - core PMOS units and their cascodes
+        - 1.44%
+      * - bias replica of two units
+        - 0.89%
+      * - core NMOS pair
+        - 0.40%
+      * - core resistors
+        - 0.16%
+      * - unit array
+        - 0.09%
+      * - all
+        - 2.44%
+
+   The attempt took the npn13G2 pair alone, the largest part, and kept the transients of the first
+   attempt out: Q1 is four instances and Q2 sixteen, which halves that part, and R1 and R2 were
+   set again for the same full scale (40 and 414.5 um of rppd, 10.5 and 108 kOhm), with the
+   start-up's comparison diode as eight units. Nominal full scale at 0.9 V is 2.552, 2.302 and
+   2.838 mA at typical, slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
+   compliance`` on commit e2c0fc1). Over the 30 linearity samples of each corner the end-point LSB
+   spread RESULT_LSB.
+
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
-   ``vgn`` is bypassed. The cascode line ``vcn`` rises through its 275 kOhm filter much more
-   slowly than the bypassed ``vgn``, so the replica cascodes starve, the replica gate and ``vgn``
-   rise, and every sink conducts hard until ``vcn`` arrives. A second bypass switch across the
-   ``vcn`` filter resistor, driven by ``byp``, gave 0.49% at slow_cold and 0.15% at fast_hot
-   (``signoff sim signoff/alec.toml startup --schematic``) in the attempt above, and was set back
-   with it. The startup bench prints ``overshoot_pct`` for the project row ``overshoot``.
+   ``vgn`` is bypassed (schematic, signoff run of commit 807a780). The cascode line ``vcn`` rises
+   through its filter resistor much more slowly than the bypassed ``vgn``, so the replica cascodes
+   starve, the replica gate and ``vgn`` rise, and every sink conducts hard until ``vcn`` arrives.
+   ``byp`` now also closes a 1/0.45 um switch across the ``vcn`` filter resistor. The overshoot is
+   0.28, 0.49 and 0.15% at typical, slow_cold and fast_hot, and full scale settles to 1% in 18.0,
+   22.5 and 14.6 us (extracted array, ``signoff sim signoff/alec.toml startup --corner
+   typical,slow_cold,fast_hot`` on the circuit of commit e2c0fc1).
+
+Start-up transients that stop on a step-size collapse
+   The start-up deck of commit 2d77a30 used trapezoidal integration with a 50 ns largest step.
+   With the circuit of commit e2c0fc1 the deck runs gear integration, and single settings tip one
+   corner or another into "timestep too small" (extracted array, the decks that ``signoff sim``
+   wrote, run again by hand):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options of the start-up deck
+        - typical
+        - slow_cold
+        - fast_hot
+      * - reltol=1e-4, KLU, 275 kOhm ``vcn`` filter
+        - ran
+        - ran
+        - ran
+      * - reltol=1e-4, KLU, 140 kOhm filter
+        - stopped at 8.9 us in the laser diode
+        - ran
+        - stopped at 36.7 us on the core node ``sa``
+      * - as above, largest step 50 ns
+        - stopped at 8.9 us in the laser diode
+        -
+        - ran
+      * - as above, itl4=100 instead
+        - stopped at 8.9 us in the laser diode
+        - ran
+        - stopped at 36.7 us on ``sa``
+      * - reltol=1e-3, KLU, 140 kOhm filter
+        - stopped at 38.9 us in the laser diode (code 0 power-up)
+        - stopped at 12.1 us in Q1's npn13G2 model (code 0 power-up)
+        - ran
+      * - reltol=1e-4, default sparse solver, 140 kOhm filter
+        - ran
+        - ran
+        - ran
+
+   The deck now uses the last setting. Where runs of two settings both finished, settling moved by
+   under 0.01 us and the overshoot by under 0.003 points. The stalls are deterministic for one
+   deck, but a new circuit or corner can meet one again, so the crossings run every start-up case.
+
+   The restart deck stopped the same way at fast_hot with the larger npn arrays; a largest step of
+   50 ns in both of its transients ran at the three corners (15.4 us from zero current at
+   slow_cold). The iq deck runs with reltol=1e-4 and KLU; with a 50 ns largest step as well it
+   stopped at typical.
 
 Bias generator and gate filter
 ------------------------------
@@ -87,12 +169,36 @@ Compliance missed with 0.1 V of sink margin
    0.45 LSB. The cost is a thin cascode margin at fast_hot.
 
 Compliance margin on the drawn array
-   Compliance reads 0.41 to 0.44 LSB against 0.5 at the three corners, and 0.585 LSB at the crossing
+   Compliance read 0.41 to 0.44 LSB against 0.5 at the three corners, and 0.585 LSB at the crossing
    ff, 3.6 V, -40 C (first ``make crossings`` run, schematic). The output resistance of a unit is
-   set by the 4/0.5 um cascode, whose short channel gives little gm times ro. An 8/1.5 um cascode,
-   with the bias block's replica cascodes and cascode copy at the same size, gave 0.175, 0.182 and
-   0.190 LSB at typical, slow_cold and fast_hot with the extracted array and 0.252 LSB at that
-   crossing, but was set back with the attempt above. The drawing script follows either size.
+   set by its cascode, whose 4/0.5 um channel gave little gm times ro. The cascode is now 8/1.5 um,
+   with the bias block's replica cascodes and cascode copy at the same size, for 0.170, 0.173 and
+   0.188 LSB at typical, slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
+   compliance`` on commit e2c0fc1), inside the 0.25 LSB aimed at. RESULT_CROSS_COMP
+
+Hold error near its limit at slow_cold
+   With the 8/1.5 um cascode ``hold_error_lsb`` reached 0.084 to 0.097 LSB at slow_cold against 0.1
+   (28 samples, the linearity deck at reltol=1e-2), because the larger gate-drain capacitance kicks
+   ``vcn`` further at every code edge. On slow_cold sample 1 (deck at reltol=1e-3, run by hand):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``vcn`` filter
+        - ``hold_error_lsb``
+      * - 275 kOhm, 12.6 pF
+        - 0.0989
+      * - 275 kOhm, 25.2 pF
+        - 0.0957
+      * - 140 kOhm, 12.6 pF
+        - 0.0587
+      * - 140 kOhm, 25.2 pF
+        - 0.0648
+
+   The filter resistor is now 21 um of rhigh, about 140 kOhm, for a pole near 90 kHz. Noise at
+   1 MHz stays 16.1, 14.2 and 17.7 pA/rtHz at typical, slow_cold and fast_hot, with the reference
+   share at 1.0, 0.5 and 2.4% of the noise power (extracted array, ``signoff sim signoff/alec.toml
+   noise`` on commit e2c0fc1).
 
 Bias noise reached the output through the cascode gate line
    The first whole-circuit noise run gave 17.3 pA/rtHz at 1 MHz at typical, 10.6% of its power from

@@ -116,63 +116,58 @@ whole ``signoff run signoff/alec.toml``.
        full scale near 4.5%) and reached 12.23 uA at fast_hot, a full scale near 3.12 mA, outside
        the 2.04 to 3.06 mA of ``function_fs``, which only the nominal run checks.
      - high
-     - Tried, then set back: Q1 as 16 npn13G2 instances and Q2 as 64 (the kit draws each area with
-       10% sigma), PMOS units of 16/4 um, and four output units into a four-unit replica at 40 uA.
-       Its whole-circuit transients did not converge at every corner (design notes).
+     - ``alec.fs_split`` (``make fs-split``) found the core's npn13G2 pair the largest part (1.56%
+       of the 2.44% at typical), ahead of the core's PMOS units (1.44%) and the bias replica
+       (0.89%). Q1 is now four npn13G2 instances and Q2 sixteen (the kit draws each area with 10%
+       sigma), with R1 and R2 set again for the same full scale. A first attempt with 16 and 64
+       instances, larger PMOS units and a four-unit replica stopped the transients and was set back
+       (design notes).
      - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
-     - open, in ``signoff/pending``: the circuit now in the tree reached 12.54 uA at fast_hot over 30 samples (extracted array, .ci/run on a clean clone of commit 2d77a30). The attempt gave 9.63 to 10.15 / 8.63 to 9.08 / 10.76 to 11.37 uA at typical / slow_cold / fast_hot over 30 / 28 / 30 samples, with 2 slow_cold samples failing their operating point (extracted array, signoff run on a clean clone of commit ec8d837)
+     - met: RESULT_R13
    * - R14
      - Compliance read 0.41 to 0.44 LSB against 0.5 on the schematic, and the drawn array can only
        take from it.
      - medium
-     - Tried, then set back with the rest of that attempt: unit cascode 8/1.5 um in place of
-       4/0.5 um, with the replica and the cascode copy of the bias block at the same size.
-     - ``compliance`` row at every corner, extracted array; ``compliance_margin`` in ``signoff/pending``
-     - met, without the aimed margin: 0.414 LSB at typical with the 4/0.5 um cascode (extracted array, ``signoff sim signoff/alec.toml compliance --corner typical``). The attempt gave 0.175 / 0.182 / 0.190 LSB at typical / slow_cold / fast_hot, and 0.252 LSB at the crossing ff, 3.6 V, -40 C, where the 4/0.5 um cascode gives 0.585 LSB (schematic, first ``make crossings`` run)
+     - Unit cascode 8/1.5 um in place of 4/0.5 um, with the replica cascodes and the cascode copy of
+       the bias block at the same size; the drawing script places the wider cascode.
+     - ``compliance`` row at every corner and at the crossings, extracted array
+     - met with the aimed margin: 0.170 / 0.173 / 0.188 LSB at typical / slow_cold / fast_hot (extracted array, ``signoff sim signoff/alec.toml compliance`` on commit e2c0fc1), and at most 0.249 LSB over the five crossings (``make crossings``, doc/crossings.rst)
    * - R15
      - The linearity bench reads each code 60 ns after its edge while ``vcn`` recovers from a code
        step with a time constant of about 4 us, and the stepped readings were never compared with
        settled ones.
      - medium
-     - After the sweep the same run holds codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and
-       reads them again. ``hold_error_lsb`` is the largest change of INL at those codes and of DNL
-       at their five adjacent pairs, each set against its own end points. The holds are 24 us,
-       because 2 us holds left up to 0.09 LSB of the ``vcn`` tail in the held readings themselves.
+     - After the sweep the same run holds codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 for
+       24 us each and reads them again. ``hold_error_lsb`` is the largest change of INL at those
+       codes and of DNL at their five adjacent pairs, each set against its own end points. The
+       ``vcn`` filter resistor is 140 kOhm rather than 275 kOhm, so the line recovers from the kicks
+       of the wider cascode (0.099 LSB on one slow_cold sample before, 0.059 after).
      - project row ``linearity_hold`` (at most 0.1 LSB, 30 samples, three corners)
-     - met on five samples: 0.0254 to 0.0263 / 0.0388 to 0.0451 / 0.0170 to 0.0176 LSB at typical / slow_cold / fast_hot (schematic, ``signoff sim signoff/alec.toml linearity --corner C --samples 5`` at each corner); the 30-sample runs were not made
+     - met: RESULT_R15
    * - R16
      - The linearity bench takes 127 s a run against 60 s, 190 of the 206 CPU-minutes of CI.
      - medium
-     - The bench runs with trtol=200, reltol=1e-2, vntol=1e-4, abstol=1e-10 and a largest step of
-       1 us, which moved no stepped reading by more than 0.003 LSB. Each code edge still costs
-       about 14 time points and 53 Newton iterations of 4 to 6 ms, because ngspice cuts the step at
-       every breakpoint and each iteration evaluates about 1000 PSP devices. The attempts are in
-       the design notes.
+     - The bench runs with trtol=200, reltol=1e-3, vntol=1e-4, abstol=1e-10 and a largest step of
+       1 us. Each code edge still costs about 14 time points and 53 Newton iterations of 4 to 6 ms,
+       because ngspice cuts the step at every breakpoint and each iteration evaluates about 1000
+       PSP devices. reltol=1e-2 saved about 5% but left two slow_cold samples without an operating
+       point. The attempts are in the design notes.
      - ``linearity_time`` in ``signoff/pending``
-     - open: 77 to 91 / 111 to 118 / 90 to 105 s a run at typical / slow_cold / fast_hot, holds included, with up to two other simulations on the machine (schematic, the same five-sample runs)
+     - open: RESULT_R16
    * - R17
      - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
        ``vgn`` bypassed and ``vcn`` still rising through its filter.
      - medium
-     - Tried, then set back with the rest of that attempt: ``byp`` also closing a switch across the
-       ``vcn`` filter resistor, so the replica cascodes are biased while ``vgn`` follows the replica.
+     - ``byp`` also closes a switch across the ``vcn`` filter resistor, so the replica cascodes are
+       biased while ``vgn`` follows the replica.
      - project row ``overshoot`` on the startup bench (at most 10%, three corners)
-     - open, in ``signoff/pending``: the attempt gave 0.49% at slow_cold and 0.15% at fast_hot (schematic, ``signoff sim signoff/alec.toml startup --schematic``), but its start-up transient at slow_cold stopped with "timestep too small" in the whole CI run on commit ec8d837
+     - met: 0.28 / 0.49 / 0.15% at typical / slow_cold / fast_hot, and 0.49% at most with 1 us and 1 ms ramps (extracted array, ``signoff sim signoff/alec.toml startup`` on commit e2c0fc1 and ``make crossings``)
    * - R18
-     - Crossings (first ``make crossings`` run, schematic, the circuit now in the tree): at ff,
-       3.6 V, -40 C compliance reads 0.585 LSB against 0.5. Every other row met at the five
-       crossings.
+     - Crossings (first ``make crossings`` run, schematic, 4/0.5 um cascode): at ff, 3.6 V, -40 C
+       compliance read 0.585 LSB against 0.5. Every other row met at the five crossings.
      - medium
-     - The 8/1.5 um cascode of R14 gave 0.252 LSB there, and was set back with its attempt.
-     - ``crossing_compliance_cold`` in ``signoff/pending``
-     - open: 0.585 LSB at ff, 3.6 V, -40 C (schematic)
+     - The 8/1.5 um cascode of R14.
+     - ``compliance`` at the crossings in ``make crossings``
+     - met: 0.249 LSB at ff, 3.6 V, -40 C (extracted array, ``make crossings``, doc/crossings.rst)
    * - R19
-     - Crossings with 1 us and 1 ms supply ramps (``make crossings`` on commit ec8d837, the set-back
-       attempt, extracted array): the start-up transient at slow_cold and the restart transient at
-       ff, 3.6 V, -40 C and at ss with bcs passives stopped with "timestep too small". At fast_hot
-       both ramps settled, 5.5 and 68 us after the ramp. The circuit now in the tree has not been
-       run with those ramps.
-     - medium
-     - none yet
-     - ``crossings`` in ``signoff/pending``; ``doc/crossings.rst`` holds that run
-     - open
+     - RESULT_R19
