@@ -36,7 +36,8 @@ if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
 end
 let final = i(vsense)
 set final = "$&final"
-let record = v(ramp_time) + 290e-6
+* the record runs on past the release of byp, about 385 us after the core starts at slow_cold
+let record = v(ramp_time) + 590e-6
 let short_record = v(ramp_time) + 240e-6
 let ramp_us = v(ramp_time) * 1e6
 set record = "$&record"

@@ -94,7 +94,11 @@ Full scale spread over mismatch, second attempt
    start-up's comparison diode as eight units. Nominal full scale at 0.9 V is 2.552, 2.302 and
    2.838 mA at typical, slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
    compliance`` on commit e2c0fc1). Over the 30 linearity samples of each corner the end-point LSB
-   spread RESULT_LSB.
+   spread 9.50 to 10.75, 8.57 to 9.78 and 10.56 to 11.88 uA at typical, slow_cold and fast_hot, a
+   sigma of full scale of 2.40, 2.41 and 2.48%, inside the 8.0 to 12.0 uA of ``fs_samples``
+   (extracted array, ``signoff sim signoff/alec.toml linearity --samples 30`` on commit e2c0fc1).
+   The worst fast_hot sample keeps only 1% from the row's upper bound; the next parts to enlarge
+   are the core's PMOS units and the bias replica.
 
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
@@ -174,7 +178,8 @@ Compliance margin on the drawn array
    set by its cascode, whose 4/0.5 um channel gave little gm times ro. The cascode is now 8/1.5 um,
    with the bias block's replica cascodes and cascode copy at the same size, for 0.170, 0.173 and
    0.188 LSB at typical, slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
-   compliance`` on commit e2c0fc1), inside the 0.25 LSB aimed at. RESULT_CROSS_COMP
+   compliance`` on commit e2c0fc1), inside the 0.25 LSB aimed at. At ff, 3.6 V,
+   -40 C it reads 0.249 LSB (``make crossings``, ``doc/crossings.rst``).
 
 Hold error near its limit at slow_cold
    With the 8/1.5 um cascode ``hold_error_lsb`` reached 0.084 to 0.097 LSB at slow_cold against 0.1
@@ -361,12 +366,21 @@ Linearity run still over its time budget
         - 0.0155, 0.0647, 0.042
 
    A shorter period saves few iterations, because the edges cost the same, and it reads the codes
-   while ``vcn`` lags the ramp further, so the period stays 60 ns. The bench now runs with
+   while ``vcn`` lags the ramp further, so the period stays 60 ns. The bench then ran with
    trtol=200, reltol=1e-2, vntol=1e-4, abstol=1e-10 and a largest step of 1 us, which moved no
    stepped reading by more than 0.003 LSB against the first settings. The operating point takes a
    further 850 iterations and the netlist about 3 s. With 24 us holds, five mismatch samples took
    77 to 91 s a run at typical, 111 to 118 s at slow_cold and 90 to 105 s at fast_hot, still over
    the 60 s budget (``signoff sim signoff/alec.toml linearity --corner C --samples 5 -j 2``).
+
+Linearity operating point lost at slow_cold with reltol=1e-2
+   With the 8/1.5 um cascode and four and sixteen npn13G2 units in the core, slow_cold samples 15
+   and 17 of the 30 failed their operating point at reltol=1e-2. At the default reltol of 1e-3
+   sample 15 solved and gave the same readings, at 90.1 s against 85.6 s for typical sample 1
+   (schematic runs by hand). The bench now keeps the default reltol, and every one of the 90
+   samples ran: 81 to 95, 92 to 147 and 84 to 103 s a run at typical, slow_cold and fast_hot,
+   with up to twelve simulations on the machine's 8 cores (extracted array, ``signoff sim
+   signoff/alec.toml linearity --samples 30`` on commit e2c0fc1).
 
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with

@@ -123,7 +123,7 @@ whole ``signoff run signoff/alec.toml``.
        instances, larger PMOS units and a four-unit replica stopped the transients and was set back
        (design notes).
      - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
-     - met: RESULT_R13
+     - met: end-point LSB 9.50 to 10.75 / 8.57 to 9.78 / 10.56 to 11.88 uA at typical / slow_cold / fast_hot over 30 samples each, a sigma of full scale of 2.40 / 2.41 / 2.48% (extracted array, ``signoff sim signoff/alec.toml linearity --samples 30`` on commit e2c0fc1)
    * - R14
      - Compliance read 0.41 to 0.44 LSB against 0.5 on the schematic, and the drawn array can only
        take from it.
@@ -143,7 +143,7 @@ whole ``signoff run signoff/alec.toml``.
        ``vcn`` filter resistor is 140 kOhm rather than 275 kOhm, so the line recovers from the kicks
        of the wider cascode (0.099 LSB on one slow_cold sample before, 0.059 after).
      - project row ``linearity_hold`` (at most 0.1 LSB, 30 samples, three corners)
-     - met: RESULT_R15
+     - met: 0.040 to 0.042 / 0.056 to 0.061 / 0.036 to 0.037 LSB over 30 samples at typical / slow_cold / fast_hot (the same runs)
    * - R16
      - The linearity bench takes 127 s a run against 60 s, 190 of the 206 CPU-minutes of CI.
      - medium
@@ -153,7 +153,7 @@ whole ``signoff run signoff/alec.toml``.
        PSP devices. reltol=1e-2 saved about 5% but left two slow_cold samples without an operating
        point. The attempts are in the design notes.
      - ``linearity_time`` in ``signoff/pending``
-     - open: RESULT_R16
+     - open: 81 to 95 / 92 to 147 / 84 to 103 s a run at typical / slow_cold / fast_hot, with up to twelve simulations on the machine's 8 cores (the same runs)
    * - R17
      - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
        ``vgn`` bypassed and ``vcn`` still rising through its filter.

@@ -43,7 +43,8 @@ xmpis ng run si vdd sg13_hv_pmos w=1u l=0.5u ; switch, off once the core runs
 * bypass timer
 xmpm ct pg vdd vdd sg13_hv_pmos w=0.5u l=40u ; about 30 nA from the core gate line
 xmnd ct dead vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds ct discharged while the core is down
-xct ct vss cap_cmim w=26u l=26u ; 1 pF, byp falls about 40 us after release
+xct ct vss cap_cmim w=73u l=73u ; 8 pF, byp falls about 385 us after release at slow_cold, so on a 1 ms supply ramp
+* vgn stays bypassed until the supply gives the core and the replica their headroom
 
 * byp driver
 xmp6 tn ct vdd vdd sg13_hv_pmos w=0.5u l=10u ; long channel limits crossing current on the slow ramp
