@@ -44,6 +44,18 @@ Timer too short
    The first ``byp`` timer released after 21 us. The charging PMOS is now 40 um long, for about
    40 us.
 
+Bypass released halfway up a 1 ms supply ramp
+   With a 1 ms ramp at slow_cold (the crossing run of ``make crossings`` on commit 0d5a4be) the core
+   started at 1.62 V of supply and the 1 pF timer released ``byp`` about 90 us later, at 1.9 V,
+   while ``vgn`` was still 20 mV under its final value because the core and the replica lacked
+   headroom. ``vgn`` then crept up through R_f with a time constant near 375 us, and full scale was
+   still 1.9% low 290 us after the ramp, against the 200 us of ``settle_ramp``. The timer capacitor
+   is now 8 pF, so ``byp`` falls about 385 us after release at slow_cold. On the same ramp full
+   scale then settled to 1% before the ramp ended, and at fast_hot 15 us after it (start-up decks
+   of ``signoff sim`` on commit e2c0fc1 with the larger capacitor and a 1 ms ramp, run by hand). A 10 us ramp still settles in 18.0 us at typical,
+   since full scale is within 0.5% of its final value while ``vgn`` is bypassed. The startup bench
+   records 590 us after its ramp so that the release falls inside the record.
+
 Full scale spread over mismatch, first attempt set back
    Over the 30 linearity samples of the first schematic the end-point LSB spread from 9.19 to
    11.13 uA at typical, a sigma of full scale near 4.5%, and one fast_hot sample reached 12.23 uA,
@@ -149,7 +161,10 @@ Start-up transients that stop on a step-size collapse
         - ran
 
    The deck now uses the last setting. Where runs of two settings both finished, settling moved by
-   under 0.01 us and the overshoot by under 0.003 points. The stalls are deterministic for one
+   under 0.01 us and the overshoot by under 0.003 points. With the 8 pF timer below, the power-up with ``vddl``
+   first then stopped at fast_hot 36.7 us into its record, in the laser diode; a largest step of
+   50 ns in the three power-up runs at code 0 ran (100 ns did not, and with KLU the 10 us ramp run
+   at typical stopped at 8.9 us), and the three runs now take it. The stalls are deterministic for one
    deck, but a new circuit or corner can meet one again, so the crossings run every start-up case.
 
    The restart deck stopped the same way at fast_hot with the larger npn arrays; a largest step of

@@ -31,7 +31,7 @@ whole ``signoff run signoff/alec.toml``.
      - At slow_cold an unbypassed 26 us filter needs about 190 us to settle to 1%, against 200 us.
      - high
      - An sg13_hv switch across R_f closes while ``byp`` is high; the start-up holds ``byp`` for about
-       40 us after the core's release.
+       385 us after the core's release at slow_cold, which also covers a 1 ms supply ramp.
      - ``settle`` row at every corner
      - met: settle 17.3 / 29.4 / 14.4 us (schematic, signoff run on a clean clone of commit 6048219)
    * - R3
