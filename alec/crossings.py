@@ -99,6 +99,14 @@ def corner_table(config):
     return "\n".join(lines) + "\n"
 
 
+def drawn_note(config):
+    """A sentence naming the cells that the benches take from their extracted layout."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    if not drawn:
+        return ""
+    return f" Benches that hold {', '.join(drawn)} simulate its extracted layout in place of its schematic."
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", type=Path)
@@ -119,7 +127,8 @@ def main(argv=None):
         "Crossings",
         "=========",
         "",
-        f"Each row below was run at every crossing by {args.run}, on the {' and '.join(netlists)} netlist.",
+        f"Each row below was run at every crossing by {args.run}, on the {' and '.join(netlists)} netlist"
+        f" as signoff names it.{drawn_note(config)}",
         "Missed rows are marked and are listed in the design review.",
         "",
         corner_table(config),

@@ -75,42 +75,23 @@ Full scale spread over mismatch, first attempt set back
    transients converging (the attempt's 37 fF capacitors on the PMOS source nodes were not enough).
 
 Full scale spread over mismatch, second attempt
-   ``alec.fs_split`` runs the compliance deck's operating point at typical for 30 seeds with the
-   kit's mismatch drawn in one block's devices at a time (``mm_ok=0`` on every other device). On
-   the core with one Q1 against four Q2 units and the two-unit replica it gave these sigmas of full
-   scale (extracted array):
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Devices with mismatch
-        - Sigma of full scale
-      * - core npn13G2 pair
-        - 1.56%
-      * - core PMOS units and their cascodes
-        - 1.44%
-      * - bias replica of two units
-        - 0.89%
-      * - core NMOS pair
-        - 0.40%
-      * - core resistors
-        - 0.16%
-      * - unit array
-        - 0.09%
-      * - all
-        - 2.44%
-
-   The attempt took the npn13G2 pair alone, the largest part, and kept the transients of the first
-   attempt out: Q1 is four instances and Q2 sixteen, which halves that part, and R1 and R2 were
-   set again for the same full scale (40 and 414.5 um of rppd, 10.5 and 108 kOhm), with the
-   start-up's comparison diode as eight units. Nominal full scale at 0.9 V is 2.552, 2.302 and
-   2.838 mA at typical, slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
+   The second attempt took only the npn13G2 pair, whose emitter area the kit draws with 10% sigma
+   for each instance, and kept the transients of the first attempt out: Q1 is four instances and
+   Q2 sixteen, which halves that part against one and four, and R1 and R2 were set again for the
+   same full scale (40 and 414.5 um of rppd, 10.5 and 108 kOhm), with the start-up's comparison
+   diode as eight units. Nominal full scale at 0.9 V is 2.552, 2.302 and 2.838 mA at typical,
+   slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml
    compliance`` on commit e2c0fc1). Over the 30 linearity samples of each corner the end-point LSB
    spread 9.50 to 10.75, 8.57 to 9.78 and 10.56 to 11.88 uA at typical, slow_cold and fast_hot, a
    sigma of full scale of 2.40, 2.41 and 2.48%, inside the 8.0 to 12.0 uA of ``fs_samples``
    (extracted array, ``signoff sim signoff/alec.toml linearity --samples 30`` on commit e2c0fc1).
-   The worst fast_hot sample keeps only 1% from the row's upper bound; the next parts to enlarge
-   are the core's PMOS units and the bias replica.
+   ``alec.fs_split`` runs the compliance deck's operating point at typical for 30 seeds with the
+   kit's mismatch drawn in one block's devices at a time (``mm_ok=0`` on every other device).
+   With this core the npn13G2 pair is still the largest part, 1.56% of the 2.44% of all devices,
+   ahead of the core's PMOS units and cascodes (1.44%), the bias replica (0.89%), the core's NMOS
+   pair (0.40%), the core resistors (0.16%) and the unit array (0.09%) (``doc/fs_split.rst``,
+   ``make fs-split`` on commit c1d460d). The worst fast_hot sample keeps only 1% from the row's
+   upper bound; the next parts to enlarge are the core's PMOS units and the bias replica.
 
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice, by reading it against the specification and the locked limits, before
 the circuits were designed. Each finding below is the failing case that the review showed, the fix
-that was built, the run that covers it, and that run's result on the schematic. Results name the
+that was built, the run that covers it, and that run's result, on the schematic or, where stated,
+with the extracted unit array. Results name the
 ``signoff sim`` runs (``signoff sim signoff/alec.toml BENCH --corner C``) and, where stated, the
 whole ``signoff run signoff/alec.toml``.
 
@@ -116,10 +117,10 @@ whole ``signoff run signoff/alec.toml``.
        full scale near 4.5%) and reached 12.23 uA at fast_hot, a full scale near 3.12 mA, outside
        the 2.04 to 3.06 mA of ``function_fs``, which only the nominal run checks.
      - high
-     - ``alec.fs_split`` (``make fs-split``) found the core's npn13G2 pair the largest part (1.56%
-       of the 2.44% at typical), ahead of the core's PMOS units (1.44%) and the bias replica
-       (0.89%). Q1 is now four npn13G2 instances and Q2 sixteen (the kit draws each area with 10%
-       sigma), with R1 and R2 set again for the same full scale. A first attempt with 16 and 64
+     - Q1 is now four npn13G2 instances and Q2 sixteen (the kit draws each area with 10% sigma),
+       with R1 and R2 set again for the same full scale. The split by block (``doc/fs_split.rst``,
+       ``make fs-split``) still gives the npn pair 1.56% of the 2.44% at typical, ahead of the
+       core's PMOS units (1.44%) and the bias replica (0.89%). A first attempt with 16 and 64
        instances, larger PMOS units and a four-unit replica stopped the transients and was set back
        (design notes).
      - project row ``fs_samples`` (end-point LSB 8.0 to 12.0 uA, 30 samples, three corners)
@@ -170,4 +171,14 @@ whole ``signoff run signoff/alec.toml``.
      - ``compliance`` at the crossings in ``make crossings``
      - met: 0.249 LSB at ff, 3.6 V, -40 C (extracted array, ``make crossings``, doc/crossings.rst)
    * - R19
-     - RESULT_R19
+     - Crossings with 1 us and 1 ms supply ramps, and the restart at the crossings (``make
+       crossings`` on commit 0d5a4be, extracted array): with a 1 ms ramp at slow_cold the timer
+       released ``byp`` at 1.9 V of supply, before the core and the replica had their headroom, and
+       full scale was still 1.9% low 290 us after the ramp; the restart transient at ff, 3.6 V,
+       -40 C stopped with "timestep too small" at a 50 ns largest step. Every other row met.
+     - medium
+     - An 8 pF timer capacitor holds ``byp`` about 385 us after the core's release at slow_cold; the
+       restart deck takes a 20 ns largest step.
+     - ``settle_ramp``, ``vce_ramp``, ``vddl_absent_ramp``, ``restart_dead`` and ``restart_low`` in
+       ``make crossings``
+     - met: settle 8.6 / 15.2 us after 1 us / 1 ms ramps at fast_hot and 14.9 / -120 us (settled before the ramp ended) at slow_cold, highest npn13G2 collector-emitter voltage 0.756 V, at most 3.53 uA at code 0 with ``vddl`` absent, late or first; restart at most 15.4 us from zero current and 12.0 us from the resistor-only state over the five crossings; every row met at every crossing (extracted array, ``make crossings`` on commit c1d460d, doc/crossings.rst)

@@ -51,3 +51,12 @@ def test_failed_runs_are_written_as_misses(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "missed: compliance: 1 of 2 runs gave no value: at hot, timestep too small" in printed
     assert "run failed: 1 of 2 runs gave no value" in out.read_text()
+
+
+def test_drawn_note_names_cells_with_a_layout():
+    from alec.crossings import drawn_note
+
+    config = {"cell": [{"name": "alec_sinks", "layout": "build/gds/alec_sinks.gds"}, {"name": "alec_core"}]}
+    assert "alec_sinks" in drawn_note(config)
+    assert "alec_core" not in drawn_note(config)
+    assert drawn_note({"cell": [{"name": "alec_core"}]}) == ""
