@@ -19,7 +19,7 @@ sinks themselves. All figures are untrimmed.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 2d77a30 (36 minutes on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 6f85d5e (27 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
 schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
@@ -30,36 +30,42 @@ settling of a full-scale code step, and recovery from the core's two dead states
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.201 (worst of 30) | 0.234 (worst of 30) | 0.178 (worst of 30) |
-| inl | at most 1 | LSB | 0.397 (worst of 30) | 0.476 (worst of 30) | 0.337 (worst of 30) |
-| noise | at most 30 | pA/rtHz | 16.15 | 14.25 | 17.7 |
-| tempco | at most 3 | % | 0.345 | 0.652 | 0.233 |
-| compliance | at most 0.5 | LSB | 0.414 | 0.407 | 0.440 |
-| settle | at most 200 | us | 17.4 | 29.3 | 14.5 |
-| vce | at most 1.5 | V | 0.700 | 0.784 | 0.626 |
-| iq | at most 200 | uA | 57.0 |  |  |
-| function_typical | at least 2.4735, at most 2.6265 | mA | 2.541 |  |  |
-| function_fs | at least 2.04, at most 3.06 | mA | 2.541 | 2.274 | 2.846 |
+| dnl | at most 0.5 | LSB | 0.213 (worst of 30) | 0.242 (worst of 30) | 0.190 (worst of 30) |
+| inl | at most 1 | LSB | 0.404 (worst of 30) | 0.485 (worst of 30) | 0.346 (worst of 30) |
+| noise | at most 30 | pA/rtHz | 16.1 | 14.2 | 17.7 |
+| tempco | at most 3 | % | 0.729 | 0.511 | 0.883 |
+| compliance | at most 0.5 | LSB | 0.170 | 0.173 | 0.188 |
+| settle | at most 200 | us | 18.0 | 22.5 | 14.6 |
+| vce | at most 1.5 | V | 0.665 | 0.756 | 0.583 |
+| iq | at most 200 | uA | 57.5 |  |  |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.551 |  |  |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.551 | 2.300 | 2.839 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
-| loop | at least 3 | dB | 5.27 | 5.35 | 5.14 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.132 | 0.0944 | 0.188 |
-| vddl_absent | at most 10 | uA | 0.224 | 0.365 | 0.134 |
-| vddl_late | at most 10 | uA | 0.224 | 0.365 | 0.134 |
-| vddl_first | at most 10 | uA | 0.147 | 0.265 | 0.0946 |
-| overshoot | at most 10 | % | 0.564 | 10.9 (not met) | 0.208 |
-| fs_samples | at least 8, at most 12 | uA | 9.20 to 11.15 | 8.31 to 9.93 | 10.15 to 12.54 (not met) |
-| linearity_hold | at most 0.1 | LSB | 0.052 (worst of 30) | 0.064 (worst of 30) | 0.053 (worst of 30) |
-| step_settle | at most 1 | us | 0.0248 | 0.0252 | 0.0244 |
-| restart_dead | at most 200 | us | 10.5 | 22.4 | 8.18 |
-| restart_low | at most 200 | us | 6.82 | 19.8 | 6.08 |
+| loop | at least 3 | dB | 5.24 | 5.34 | 5.10 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.133 | 0.0950 | 0.188 |
+| vddl_absent | at most 10 | uA | 0.206 | 0.482 | 0.129 |
+| vddl_late | at most 10 | uA | 0.206 | 0.482 | 0.129 |
+| vddl_first | at most 10 | uA | 0.126 | 0.234 | 0.0963 |
+| overshoot | at most 10 | % | 0.276 | 0.486 | 0.149 |
+| fs_samples | at least 8, at most 12 | uA | 9.50 to 10.75 | 8.57 to 9.78 | 10.56 to 11.88 |
+| linearity_hold | at most 0.1 | LSB | 0.042 (worst of 30) | 0.061 (worst of 30) | 0.037 (worst of 30) |
+| step_settle | at most 1 | us | 0.0248 | 0.0253 | 0.0245 |
+| restart_dead | at most 200 | us | 11.4 | 15.4 | 8.55 |
+| restart_low | at most 200 | us | 8.05 | 12.0 | 6.52 |
+
+Over the 30 samples of each corner the sigma of full scale is 2.40, 2.41 and 2.48% at typical,
+slow_cold and fast_hot (`signoff sim signoff/alec.toml linearity --samples 30` on commit e2c0fc1,
+the same circuit in the linearity deck), and its split by block is in `doc/fs_split.rst`.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
-layout fault) and SIGNOFF OPEN on `signoff/alec.toml`, where the circuit fault was caught. The
-rows `overshoot` and `fs_samples` are not met and stand in `signoff/pending` with the model rows,
-the decoder's bench, reset test and flow rows, the remaining planted faults, the compliance margin,
-a compliance miss at one crossing (0.585 LSB at ff, 3.6 V, -40 C) and the crossings with supply
-ramps. The linearity bench takes 77 to 118 s a run on one thread, over its 60 s budget, and is
-listed there too.
+layout fault) and SIGNOFF OPEN on `signoff/alec.toml`, where the circuit fault was caught. Every
+row built so far is met; `signoff/pending` lists the model rows, the decoder's bench, reset test
+and flow rows, and the remaining planted faults, which are not built yet. The linearity bench
+takes 85 to 115 s a run on one thread in that run, over its 60 s budget, and is listed there too.
+
+The shortest benches were also run once at five supply, temperature and passive crossings, and
+start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
+c1d460d, the same circuit, extracted array): every row met, listed in `doc/crossings.rst`.
 
 ## Drawn unit array
 
@@ -74,32 +80,28 @@ KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share o
 Metal4, one for each column, which run to the 19 segment buses on Metal3 at the right. Each gate
 line lies under a `vss` shield on Metal4, and the `vss` column lines on Metal3 also cover the gates,
 so no drain wire couples onto `vgn` directly. Dummies have their gates, drains and sources on `vss`.
-The array measures 111.8 x 171.9 um (19,218 um2). The script also draws any cascode from 4 to
+The array measures 130.3 x 173.7 um (22,634 um2) with the 8/1.5 um cascode. The script also draws any cascode from 4 to
 8 um wide and 0.5 to 2 um long, where the shared strip keeps only the cascode's contacts.
 
 The configuration `signoff/alec_sinks.toml` (kind analog) holds the array to the specification's
 `segments_inl` row. Its testbench `benches/segments.sp` sets `vgn` from 20 uA into a two-unit replica
 and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each segment node at its
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
-19 segment currents into the 256-code transfer. Without mismatch the replica gives `vcn` 1.352,
-1.337 and 1.345 V at typical, slow_cold and fast_hot, against 1.352, 1.304 and 1.394 V in an
-operating point of the whole circuit on the schematic with `out` at 0.9 V.
+19 segment currents into the 256-code transfer.
 
-The rows below come from the script at commit ab20b40, before it learned wider cascodes, which
-draws the 4/0.5 um unit with the same outline. A `signoff run signoff/alec_sinks.toml` in CI on a
-clean clone of commit ec8d837 (8/1.5 um cascode) also ended in SIGNOFF PASS, with the layout fault
-caught.
+The rows below come from the same clean-clone `.ci/run` of commit 6f85d5e as the table above, with
+the 8/1.5 um unit cascode.
 
 | Check | Result (extracted layout) | Run |
 |---|---|---|
-| DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml -j 2` |
-| LVS, Magic and netgen | match, 648 devices | same run |
-| segments_inl, worst of 30 samples | 0.371 typical, 0.407 slow_cold, 0.340 fast_hot LSB (limit 1) | same run, 2 min 4 s on two threads |
-| wiring capacitance | 0.07 to 0.39 pF on `sb0` to `sb3`, 0.59 to 0.74 pF on `st1` to `st15`, 0.73 pF on `vgn`, 0.43 pF on `vcn` | same run |
-| compliance | 0.414 LSB, 2.541 mA at 0.9 V | `signoff sim signoff/alec.toml compliance --corner typical` |
-| noise at 1 MHz | 16.15 pA/rtHz, 0.132 uA rms integrated | `signoff sim signoff/alec.toml noise --corner typical` |
-| function and step settling | 2.541 mA at code 255, 0 code errors, 0.025 us | `signoff sim signoff/alec.toml system --corner typical` |
-| linearity, no mismatch | INL 0.094 LSB, DNL 0.003 LSB (schematic: 0.046 and 0.002) | `signoff sim signoff/alec.toml linearity --corner typical --samples 0` |
+| DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml` |
+| LVS, Magic and netgen | match, 648 devices and 22 ports | same run |
+| segments_inl, worst of 30 samples | 0.353 typical, 0.385 slow_cold, 0.325 fast_hot LSB (limit 1) | same run |
+| wiring capacitance, each net's extracted couplings summed | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.02 pF on `vcn`, 9.19 pF in all | same run |
+| layout fault (one unit's drain on the next segment's bus) | caught by LVS | same run |
+| compliance | 0.170 LSB, 2.552 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
+| noise at 1 MHz | 16.1 pA/rtHz, 0.133 uA rms integrated, typical | same |
+| function and step settling | 2.551 mA at code 255, 0 code errors, 0.025 us, typical | same |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
 schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
@@ -114,6 +116,7 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make gds` | draws the unit array into `build/gds/alec_sinks.gds` and renews its picture |
 | `make crossings` | runs the shortest benches at the supply, temperature and passive crossings (`crossings/alec_crossings.toml`, outside CI) and writes `doc/crossings.rst`, misses included |
+| `make fs-split` | runs the compliance deck's operating point for 30 seeds with mismatch in one block's devices at a time (outside CI) and writes `doc/fs_split.rst` |
 
 `make sizing` prints the device sizes computed from the gm/ID tables beside the sizes in the
 netlists. `signoff/pending` lists every row and part of the specification that is not met or not
