@@ -26,6 +26,7 @@ crossings: venv tables rtl stimulus gds
 		doc/crossings.rst --report build/signoff/alec_crossings/report.json --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
 # share of each block's devices in the mismatch spread of full scale, outside CI
+# (signoff sim takes 0 or at least 2 samples; only sample 1's deck is used)
 fs-split: venv tables rtl stimulus gds
 	signoff sim signoff/alec.toml compliance --corner typical --samples 2 -j 2 --out build/fs_split/base
 	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_sample_1 \

@@ -23,7 +23,7 @@ from pathlib import Path
 KIT_DEVICES = r"sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|npn13G2|rppd|rhigh|rsil|cap_cmim"
 DEVICE = re.compile(rf"^(x\S*\s.*?\s)({KIT_DEVICES})(\s|$)", re.IGNORECASE)
 
-# group name: (subcircuit, instance-name pattern); "all" keeps every draw, "none" keeps none
+# group name: (subcircuit, instance-name pattern); "all" (None) keeps every draw
 GROUPS = {
     "all": None,
     "core npn pair": ("alec_core", r"xq"),
@@ -53,9 +53,7 @@ def keep_draws(cells, group):
             subckt = None
         match = DEVICE.match(line)
         if match:
-            inside = group is not None and subckt == group[0] and re.match(group[1], low.split()[0])
-            if group is None:
-                inside = True
+            inside = group is None or (subckt == group[0] and re.match(group[1], low.split()[0]))
             if not inside:
                 line = line[: match.end(2)] + " mm_ok=0" + line[match.end(2) :]
         out.append(line)
@@ -73,11 +71,11 @@ def op_deck(run_sp, seed):
     return head + ".control\nop\nprint i(vsense)\n.endc\n.end\n"
 
 
-def run_one(base, folder, cells, deck):
+def run_one(spiceinit, folder, cells, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
-    shutil.copy(base / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(spiceinit, folder / ".spiceinit")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(proc.stdout + proc.stderr)
     if "error: core branch" in proc.stdout or "error: full scale" in proc.stdout:
@@ -108,13 +106,12 @@ def main(argv=None):
     run_sp = (args.base / "run.sp").read_text()
     cells = (args.base / "cells.spice").read_text()
     corner = run_sp.splitlines()[0].lstrip("* ")
-    shutil.copy(args.spiceinit, args.base / ".spiceinit")
     jobs = []
     for name, group in GROUPS.items():
         text = keep_draws(cells, group)
         for seed in range(1, args.seeds + 1):
             folder = args.out / re.sub(r"\W+", "_", name) / f"seed_{seed}"
-            jobs.append((name, (args.base, folder, text, op_deck(run_sp, seed))))
+            jobs.append((name, (args.spiceinit, folder, text, op_deck(run_sp, seed))))
     with ThreadPoolExecutor(args.jobs) as pool:
         futures = [(name, pool.submit(run_one, *job)) for name, job in jobs]
         results = {}
