@@ -90,7 +90,7 @@ Full scale spread over mismatch, second attempt
    With this core the npn13G2 pair is still the largest part, 1.56% of the 2.44% of all devices,
    ahead of the core's PMOS units and cascodes (1.44%), the bias replica (0.89%), the core's NMOS
    pair (0.40%), the core resistors (0.16%) and the unit array (0.09%) (``doc/fs_split.rst``,
-   ``make fs-split`` on commit c1d460d). The worst fast_hot sample keeps only 1% from the row's
+   ``make fs-split`` on commits c1d460d and 392345d, with the same figures). The worst fast_hot sample keeps only 1% from the row's
    upper bound; the next parts to enlarge are the core's PMOS units and the bias replica.
 
 Start-up overshoot with a lagging cascode line
