@@ -28,5 +28,6 @@ let fs_shift_lsb = (vecmax(i(vsense)) - vecmin(i(vsense))) / lsb
 let fs_at_0v9_ma = i(vsense)[0] * 1e3
 echo "fs_shift_lsb = $&fs_shift_lsb"
 echo "fs_at_0v9_ma = $&fs_at_0v9_ma"
+wrdata compliance.dat i(vsense)
 .endc
 .end

@@ -25,7 +25,7 @@ btemp tsense 0 v=temper
 .option reltol=1e-4 method=gear
 
 .control
-save i(vsense) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
+save i(vsense) v(vdd) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
@@ -71,6 +71,7 @@ if overshoot_pct < 0
   let overshoot_pct = 0
 end
 echo "overshoot_pct = $&overshoot_pct"
+wrdata startup.dat i(vsense) v(vdd)
 
 * power-up at code 0 with vddl absent, 100 us late, and first
 * a 50 ns largest step: without it the vddl-first run at fast_hot stopped on a step-size collapse

@@ -31,5 +31,6 @@ let fs_hot_ma = i(vsense)[length(drift) - 1] * 1e3
 echo "fs_drift_pct = $&fs_drift_pct"
 echo "fs_cold_ma = $&fs_cold_ma"
 echo "fs_hot_ma = $&fs_hot_ma"
+wrdata tempco.dat i(vsense)
 .endc
 .end

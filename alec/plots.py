@@ -1,0 +1,161 @@
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+from alec import linearity, steps  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+SIZE = (5.0, 3.2)
+DPI = 110
+SCHEDULE = Path("build/benches/linearity_codes.txt")
+LINEARITY_WINDOW_S = 4e-9
+HOLD_WINDOW_S = 0.1e-6
+
+
+def read_columns(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no record {path}")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise ValueError(f"{path}: expected {2 * count} columns of wrdata, found shape {data.shape}")
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(count)]
+
+
+def run_folder(spec, bench, where):
+    return Path(spec, bench, where.replace(" ", "_"))
+
+
+def worst_sample(values_csv, row):
+    with open(values_csv, newline="") as handle:
+        rows = [line for line in csv.DictReader(handle) if line["row"] == row and "sample" in line["where"]]
+    if not rows:
+        raise ValueError(f"{values_csv}: no mismatch samples of row {row}")
+    return max(rows, key=lambda line: abs(float(line["value"])))["where"]
+
+
+def new_axes(xlabel, ylabel):
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_temperature(spec, out):
+    figure, axes = new_axes("temperature (C)", "full scale (mA)")
+    for corner in CORNERS:
+        temperature, current = read_columns(run_folder(spec, "tempco", corner) / "tempco.dat", 1)
+        axes.plot(temperature, current * 1e3, color=COLOURS[corner], label=corner)
+    axes.legend(fontsize=8)
+    save(figure, out / "fs_temperature.png")
+
+
+def plot_output_voltage(spec, out):
+    figure, axes = new_axes("output node (V)", "full scale (mA)")
+    for corner in CORNERS:
+        voltage, current = read_columns(run_folder(spec, "compliance", corner) / "compliance.dat", 1)
+        axes.plot(voltage, current * 1e3, color=COLOURS[corner], label=corner)
+    axes.legend(fontsize=8)
+    save(figure, out / "fs_output_voltage.png")
+
+
+def plot_noise(spec, out):
+    figure, axes = new_axes("frequency (Hz)", "output noise (pA/rtHz)")
+    for corner in CORNERS:
+        frequency, density = read_columns(run_folder(spec, "noise", corner) / "noise_spectrum.dat", 1)
+        axes.loglog(frequency, density * 1e12, color=COLOURS[corner], label=corner)
+    axes.axhline(30, color="black", linewidth=0.8, linestyle="--")
+    axes.axvline(1e6, color="grey", linewidth=0.6, linestyle=":")
+    axes.legend(fontsize=8)
+    save(figure, out / "noise_spectrum.png")
+
+
+def plot_startup(spec, out):
+    figure, axes = new_axes("time (us)", "laser current (mA)")
+    supply_axes = axes.twinx()
+    supply_axes.set_ylabel("vdd (V)")
+    for corner in CORNERS:
+        time, current, supply = read_columns(run_folder(spec, "startup", corner) / "startup.dat", 2)
+        axes.plot(time * 1e6, current * 1e3, color=COLOURS[corner], label=corner)
+        supply_axes.plot(time * 1e6, supply, color=COLOURS[corner], linewidth=0.6, linestyle=":")
+    axes.set_xlim(0, 100)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, out / "startup.png")
+
+
+def plot_linearity(spec, values_csv, out):
+    where = worst_sample(values_csv, "inl")
+    schedule = steps.read_schedule(SCHEDULE)
+    end_s = steps.record_end(SCHEDULE)
+    times, currents = steps.read_current(run_folder(spec, "linearity", where) / "linearity.dat")
+    stepped, _ = linearity.readings(schedule, times, currents, end_s, LINEARITY_WINDOW_S, HOLD_WINDOW_S)
+    dnl, inl = linearity.errors(stepped)
+    figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    dnl_axes.plot(range(1, len(dnl) + 1), dnl, linewidth=0.8)
+    inl_axes.plot(range(len(inl)), inl, linewidth=0.8)
+    dnl_axes.set_ylabel("DNL (LSB)")
+    inl_axes.set_ylabel("INL (LSB)")
+    inl_axes.set_xlabel("code")
+    for axes in (dnl_axes, inl_axes):
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+    dnl_axes.set_title(where, fontsize=9)
+    save(figure, out / "linearity_worst.png")
+    return where
+
+
+def plot_layout(gds, out):
+    import gdstk
+
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()
+    if len(top) != 1:
+        raise ValueError(f"{gds}: expected one top cell, found {len(top)}")
+    polygons = top[0].get_polygons()
+    layers = sorted({polygon.layer for polygon in polygons})
+    palette = plt.get_cmap("tab20")
+    figure, axes = plt.subplots(figsize=(4.2, 5.2))
+    for index, layer in enumerate(layers):
+        for polygon in (item for item in polygons if item.layer == layer):
+            axes.fill(*polygon.points.T, color=palette(index % 20), alpha=0.35, linewidth=0)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_ylabel("um")
+    axes.set_title(top[0].name, fontsize=9)
+    save(figure, out / "layout.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("signoff", help="output folder of a signoff run of alec.toml")
+    parser.add_argument("gds")
+    parser.add_argument("out")
+    args = parser.parse_args()
+    spec = Path(args.signoff, "spec")
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    plot_temperature(spec, out)
+    plot_output_voltage(spec, out)
+    plot_noise(spec, out)
+    plot_startup(spec, out)
+    where = plot_linearity(spec, spec / "values.csv", out)
+    plot_layout(args.gds, out)
+    print(f"worst linearity sample: {where}")
+
+
+if __name__ == "__main__":
+    main()

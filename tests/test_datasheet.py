@@ -1,0 +1,36 @@
+from pathlib import Path
+
+import pytest
+
+from alec import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def test_minimum_typical_maximum():
+    rows = datasheet.read_rows(CASES / "config.toml")
+    values = datasheet.read_values(CASES / "values.csv")
+    lines, missing = datasheet.table(rows, values, "a test run")
+    text = "\n".join(lines)
+    assert "     - 14.2\n     - 16.1\n     - 17.7\n" in text
+    assert "     - 0.1\n     - 0.2\n     - 0.5\n" in text
+    assert missing == ["model_yield"]
+    assert "not measured" in text
+    assert "at least 99 (stretch)" in text
+    assert "output noise at \\|code\\| 255" in text
+
+
+def test_typical_prefers_the_nominal_run():
+    points = [("typical sample 1", 3.0), ("typical", 1.0), ("slow_cold", 2.0)]
+    assert datasheet.typical(points) == 1.0
+    assert datasheet.typical([("slow_cold", 2.0)]) is None
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError, match="fast_hot"):
+        datasheet.read_values(CASES / "garbled.csv")
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(CASES / "absent.csv")
