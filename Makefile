@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings fs-split tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings fs-split flow tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -32,6 +32,10 @@ fs-split: venv tables rtl stimulus gds
 	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_sample_1 \
 		--spiceinit build/fs_split/base/spice/.spiceinit --seeds 30 --jobs 4 --out build/fs_split/runs \
 		--table doc/fs_split.rst --run "make fs-split on commit $$(git rev-parse --short HEAD)"
+
+# decoder through the stock OpenROAD flow; signoff runs the same script as its flow bench
+flow:
+	flow/run.sh build/flow
 
 venv: build/venv/.done
 

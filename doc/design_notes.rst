@@ -470,3 +470,12 @@ System bench too slow with an analog clock
    With the 50 MHz clock as an analog pulse into a bridge and a 1 ns print step, the system bench
    ran for more than 8 minutes. The clock is now digital (it only reaches the decoder), and the
    print step is 10 ns, which bounds the largest time step. The run then takes about 2 minutes.
+
+Decoder flow
+------------
+
+Power grid did not fit the core
+   At a core utilisation of 40% the core of the decoder was 52.9 um wide, and the platform's power
+   grid stopped the floorplan with PDN-0185 because its TopMetal2 straps, 13.6 um from the edge,
+   did not fit. The utilisation is now 25%, which gives the grid room, and the stock grid is kept
+   (``make flow``).
