@@ -475,7 +475,6 @@ Decoder flow
 ------------
 
 Power grid did not fit the core
-   At a core utilisation of 40% the core of the decoder was 52.9 um wide, and the platform's power
-   grid stopped the floorplan with PDN-0185 because its TopMetal2 straps, 13.6 um from the edge,
-   did not fit. The utilisation is now 25%, which gives the grid room, and the stock grid is kept
-   (``make flow``).
+   At a core utilisation of 40% the platform's power grid stopped the floorplan with PDN-0185,
+   as 52.9 um of width was too little for its TopMetal2 straps at a 13.6 um offset. At 25% the
+   stock grid fits and the whole flow runs (``make flow``).
