@@ -29,4 +29,5 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 # fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# worst slack of each corner, added to the final report
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl
