@@ -470,3 +470,11 @@ System bench too slow with an analog clock
    With the 50 MHz clock as an analog pulse into a bridge and a 1 ns print step, the system bench
    ran for more than 8 minutes. The clock is now digital (it only reaches the decoder), and the
    print step is 10 ns, which bounds the largest time step. The run then takes about 2 minutes.
+
+Decoder flow
+------------
+
+Power grid did not fit the core
+   At a core utilisation of 40% the platform's power grid stopped the floorplan with PDN-0185,
+   as 52.9 um of width was too little for its TopMetal2 straps at a 13.6 um offset. At 25% the
+   stock grid fits and the whole flow runs (``make flow``).
