@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings fs-split flow tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings fs-split flow datasheet tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -36,6 +36,15 @@ fs-split: venv tables rtl stimulus gds
 # decoder through the stock OpenROAD flow; signoff runs the same script as its flow bench
 flow:
 	flow/run.sh build/flow
+
+# datasheet table and curves from the last whole signoff run in build/signoff;
+# RUN names that run, for example RUN=".ci/run on a clean clone of commit 1234567"
+datasheet: venv stimulus
+	@test -n "$(RUN)" || { echo "error: set RUN to the run that made build/signoff" >&2; exit 1; }
+	$(PYTHON) -m alec.datasheet --config signoff/alec.toml --values build/signoff/alec/spec/values.csv \
+		--config signoff/alec_sinks.toml --values build/signoff/alec_sinks/spec/values.csv \
+		--drawn signoff/alec_sinks.toml --run "$(RUN)" doc/datasheet.rst
+	$(PYTHON) -m alec.plots build/signoff/alec doc/plots
 
 venv: build/venv/.done
 

@@ -117,31 +117,9 @@ def plot_linearity(spec, values_csv, out):
     return where
 
 
-def plot_layout(gds, out):
-    import gdstk
-
-    library = gdstk.read_gds(str(gds))
-    top = library.top_level()
-    if len(top) != 1:
-        raise ValueError(f"{gds}: expected one top cell, found {len(top)}")
-    polygons = top[0].get_polygons()
-    layers = sorted({polygon.layer for polygon in polygons})
-    palette = plt.get_cmap("tab20")
-    figure, axes = plt.subplots(figsize=(4.2, 5.2))
-    for index, layer in enumerate(layers):
-        for polygon in (item for item in polygons if item.layer == layer):
-            axes.fill(*polygon.points.T, color=palette(index % 20), alpha=0.35, linewidth=0)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_ylabel("um")
-    axes.set_title(top[0].name, fontsize=9)
-    save(figure, out / "layout.png")
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("signoff", help="output folder of a signoff run of alec.toml")
-    parser.add_argument("gds")
     parser.add_argument("out")
     args = parser.parse_args()
     spec = Path(args.signoff, "spec")
@@ -153,7 +131,6 @@ def main():
     plot_noise(spec, out)
     plot_startup(spec, out)
     where = plot_linearity(spec, spec / "values.csv", out)
-    plot_layout(args.gds, out)
     print(f"worst linearity sample: {where}")
 
 

@@ -29,10 +29,11 @@ let fs_ma = i(vsense) * 1e3
 echo "fs_ma = $&fs_ma"
 
 noise v(isense) vdd dec 20 1k 20Meg
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let integrated_ua = onoise_total * 1e6
 echo "integrated_ua = $&integrated_ua"
-wrdata noise_spectrum.dat onoise_spectrum
 
 noise v(isense) vdd lin 1 1Meg 1Meg 1
 setplot noise3

@@ -34,3 +34,16 @@ def test_garbled_value_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         datasheet.read_values(CASES / "absent.csv")
+
+
+def test_section_replaced_between_marks():
+    text = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
+    result = datasheet.replace_section(text, f"{datasheet.BEGIN}\nnew\n{datasheet.END}")
+    assert result == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
+
+
+def test_section_without_marks_fails():
+    with pytest.raises(ValueError):
+        datasheet.replace_section("head\ntail\n", "new")
+    with pytest.raises(ValueError):
+        datasheet.replace_section(f"{datasheet.END}\n{datasheet.BEGIN}\n", "new")
