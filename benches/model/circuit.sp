@@ -1,0 +1,37 @@
+ALEC output current noise spectrum at code 255, whole circuit
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/alec_array.sp
+.include $ROOT/spice/alec.sp
+.include $ROOT/benches/core_nodeset.inc
+
+vdd vdd 0 dc {vdd} ac 1
+vddl vddl 0 {vddl}
+xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+
+* laser current read through a 0 V source, as 1 V per ampere
+xlaser vdd sense vcsel
+vsense sense out 0
+hsense isense 0 vsense 1
+btemp tsense 0 v=temper
+
+.control
+op
+let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
+  echo "error: core branch outside its running window"
+end
+if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+  echo "error: full scale outside the running window of the core"
+end
+let full_scale_a = i(vsense)
+echo "full_scale_a = $&full_scale_a"
+
+noise v(isense) vdd dec 4 1k 10Meg
+setplot previous
+wrdata circuit_noise.dat onoise_spectrum
+.endc
+.end
