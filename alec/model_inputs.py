@@ -67,9 +67,10 @@ def read_spectrum(path, frequency=None):
 
 def device_lines(netlist, subcircuit):
     """Device lines (instance name, nodes and parameters, as words) of one subcircuit of a netlist."""
+    joined = re.sub(r"\n[ \t]*\+", " ", netlist)
     lines, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
+    for line in joined.splitlines():
+        words = line.split(";")[0].split()
         if not words:
             continue
         keyword = words[0].lower()
@@ -87,10 +88,11 @@ def unit_devices(netlist):
 
     The extracted array holds its devices in alec_sinks, the schematic in alec_sinks_unit.
     """
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.lower(), re.MULTILINE))
     found = {}
     for subcircuit in ("alec_sinks", "alec_sinks_unit"):
         for words in device_lines(netlist, subcircuit):
-            if len(words) > 5 and words[2].lower() in ("vgn", "vcn"):
+            if len(words) > 5 and words[2].lower() in ("vgn", "vcn") and words[5].lower() not in defined:
                 found.setdefault(words[2].lower(), (words[5], " ".join(words[6:])))
     if sorted(found) != ["vcn", "vgn"]:
         raise ValueError("no array device with its gate on vgn and one on vcn")
