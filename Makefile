@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings fs-split tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings fs-split model-records tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -32,6 +32,22 @@ fs-split: venv tables rtl stimulus gds
 	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_sample_1 \
 		--spiceinit build/fs_split/base/spice/.spiceinit --seeds 30 --jobs 4 --out build/fs_split/runs \
 		--table doc/fs_split.rst --run "make fs-split on commit $$(git rev-parse --short HEAD)"
+
+# long model draws at each corner and the INL spread against the linearity bench, outside CI;
+# LINEARITY=no leaves out the 30-sample linearity run, which takes about 25 minutes on two cores
+LINEARITY ?= yes
+MODEL_CORNERS := typical slow_cold fast_hot
+
+model-records: venv tables rtl stimulus gds
+	rm -rf build/model_records
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/alec.toml model --corner $$corner --samples 2 -j 2 --out build/model_records/$$corner || true; \
+	done
+	if [ "$(LINEARITY)" = yes ]; then \
+		signoff sim signoff/alec.toml linearity --corner typical --samples 30 -j 2 --out build/model_records/linearity || true; \
+	fi
+	$(PYTHON) -m alec.model_records build/model_records $(if $(filter yes,$(LINEARITY)),--linearity build/model_records/linearity) \
+		--table doc/model_records.rst --run "make model-records on commit $$(git rev-parse --short HEAD)"
 
 venv: build/venv/.done
 

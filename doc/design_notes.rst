@@ -470,3 +470,17 @@ System bench too slow with an analog clock
    With the 50 MHz clock as an analog pulse into a bridge and a 1 ns print step, the system bench
    ran for more than 8 minutes. The clock is now digital (it only reaches the decoder), and the
    print step is 10 ns, which bounds the largest time step. The run then takes about 2 minutes.
+
+Gate filter read through the supply
+   The first model bench drove the supply with an AC source and took the ratio of ``vgn`` to
+   ``iref`` as the gate filter. At 1 MHz it read 1.31e-3 against 7.8e-4 for the 1.87 Mohm and
+   108 pF of the filter, because the supply also reaches ``vgn`` through ``vcn`` and the array's
+   gate-drain capacitance. Each filter is now driven by its own AC test current into its input node
+   (``iref``, ``xbias.vcng``), one at a time, and reads 7.81e-4 at typical
+   (``signoff sim signoff/alec.toml model --corner typical``).
+
+Noise plot names shift after an ac analysis
+   In a deck that ran ``ac`` twice ahead of ``noise``, ``setplot noise1`` failed, because ngspice
+   named the first noise plot ``noise2``. A one-point noise run also leaves no integrated plot, so
+   ``setplot previous`` after it lands on the operating point. The model decks run every noise
+   analysis over several points and take ``setplot previous``.
