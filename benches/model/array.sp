@@ -35,7 +35,7 @@ noise v(isense) vdd dec 4 1k 10Meg
 setplot previous
 wrdata array_noise.dat onoise_spectrum
 
-* transconductance of each gate line and the output conductance, one test source at a time
+* transconductance of each gate line, one test source at a time
 alter @vgn[acmag] = 1
 ac dec 4 1k 10Meg
 let gate_gm = mag(i(vsense))
@@ -46,6 +46,7 @@ ac dec 4 1k 10Meg
 let cascode_gm = mag(i(vsense))
 wrdata cascode_gm.dat cascode_gm
 
+* output conductance, with out raised above its full-scale voltage
 dc vshift 0 -0.8 -0.05
 wrdata out_sweep.dat v(out) i(vsense)
 .endc
