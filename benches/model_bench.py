@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -38,8 +39,10 @@ class Run:
             deck = deck.replace(token, str(value))
         if "$SIGNOFF" in deck or "$ROOT" in deck:
             raise ValueError(f"{name}.sp: a path token is left")
+        # a result left from an earlier run must never be read as this run's
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
         for file_name, text in (inputs or {}).items():
             (folder / file_name).write_text(text)
         return folder, kit.run(deck, folder)
