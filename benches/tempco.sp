@@ -15,13 +15,12 @@ btemp tsense 0 v=temper
 
 .control
 dc temp -40 85 5
+* the running-window check is counted here rather than voiding the run, so that a core held in its
+* low state fails the core_window row with a value
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
-  echo "error: core branch outside its running window"
-end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
-  echo "error: full scale outside the running window of the core"
-end
+let outside = (ptat lt 0.6) or (ptat gt 1.6) or (v(xdut.ta) lt 0.4) or (i(vsense) lt 1.8e-3) or (i(vsense) gt 3.3e-3)
+let window_misses = mean(outside) * length(outside)
+echo "window_misses = $&window_misses"
 
 meas dc fs_at_27 find i(vsense) at=27
 let drift = abs(i(vsense) / fs_at_27 - 1) * 100

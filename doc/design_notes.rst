@@ -434,6 +434,15 @@ Running-window check too narrow for mismatch
    resistor-only states, where the drop is near zero, and decks with code 255 also hold full scale
    between 1.8 and 3.3 mA, which rejects a low-current solution that the drop alone cannot show.
 
+Low-state fault voided its runs instead of failing a row
+   The planted fault that draws Q2 with four units like Q1 leaves the core on its VBE-over-resistor
+   current, 1.55 mA of full scale at typical. The tempco deck printed its error line at all three
+   corners, which voided the runs, and signoff counts a voided row as an error rather than as a
+   row that the fault moved from pass to fail (``.ci/run`` on a clean clone of commit 97b968b). The
+   tempco deck now counts the points of its sweep that lie outside the running window and prints
+   them as ``window_misses`` for the project row ``core_window`` (at most 0). The fault gives 26 of
+   26 points there, and the fault's entry names that row. The other decks still void their runs.
+
 Operating point lost at slow_cold with mismatch
    Ten of the 30 slow_cold mismatch runs of the linearity bench failed their initial operating
    point, as gmin stepping, source stepping and the transient operating point all failed. With a

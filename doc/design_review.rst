@@ -92,9 +92,10 @@ whole ``signoff run signoff/alec.toml``.
        applied, that full scale lies between 1.8 and 3.3 mA, and otherwise prints an error line,
        which voids the run. The whole-circuit decks start the solver from the running state with
        ``benches/core_nodeset.inc``.
-     - the check in the linearity, noise, tempco, compliance, startup, restart, system, iq and loop
-       decks
-     - every run of that CI run passed the check; the planted fault that pins the core low is not built yet and stands in signoff/pending
+     - the check in the linearity, noise, compliance, startup, restart, system, iq and loop decks,
+       and the project row ``core_window`` (points of the tempco sweep outside the window, at most
+       0); the planted fault ``q2_as_q1`` (Q2 drawn with Q1's four units)
+     - every run of .ci/run on a clean clone of commit 97b968b passed the check; core_window reads 0 at typical and 26 with the fault applied (``signoff sim signoff/alec.toml tempco --corner typical``)
    * - R11
      - The start-up record ended before the gate filter settled, so a settling error measured
        against the record's last value could pass unseen.
