@@ -55,22 +55,13 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_temperature(spec, out):
-    figure, axes = new_axes("temperature (C)", "full scale (mA)")
+def plot_full_scale(spec, bench, xlabel):
+    figure, axes = new_axes(xlabel, "full scale (mA)")
     for corner in CORNERS:
-        temperature, current = read_columns(run_folder(spec, "tempco", corner) / "tempco.dat", 1)
-        axes.plot(temperature, current * 1e3, color=COLOURS[corner], label=corner)
+        sweep, current = read_columns(run_folder(spec, bench, corner) / f"{bench}.dat", 1)
+        axes.plot(sweep, current * 1e3, color=COLOURS[corner], label=corner)
     axes.legend(fontsize=8)
-    save(figure, out / "fs_temperature.png")
-
-
-def plot_output_voltage(spec, out):
-    figure, axes = new_axes("output node (V)", "full scale (mA)")
-    for corner in CORNERS:
-        voltage, current = read_columns(run_folder(spec, "compliance", corner) / "compliance.dat", 1)
-        axes.plot(voltage, current * 1e3, color=COLOURS[corner], label=corner)
-    axes.legend(fontsize=8)
-    save(figure, out / "fs_output_voltage.png")
+    return figure
 
 
 def plot_noise(spec, out):
@@ -126,8 +117,8 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    plot_temperature(spec, out)
-    plot_output_voltage(spec, out)
+    save(plot_full_scale(spec, "tempco", "temperature (C)"), out / "fs_temperature.png")
+    save(plot_full_scale(spec, "compliance", "output node (V)"), out / "fs_output_voltage.png")
     plot_noise(spec, out)
     plot_startup(spec, out)
     where = plot_linearity(spec, spec / "values.csv", out)

@@ -26,15 +26,17 @@ whole ``signoff run signoff/alec.toml``.
        slow_cold and 1322 Hz at fast_hot, and 140 kOhm of rhigh ahead of the ``vcn`` decoupling, so
        the bias noise does not reach the cascodes either. The ``noise`` bench prints the R_f and
        reference shares.
-     - ``noise`` row at every corner, with ``rf_share_pct`` and ``reference_share_pct``
-     - met: 16.1 / 14.2 / 17.7 pA/rtHz at typical / slow_cold / fast_hot (extracted array, .ci/run on a clean clone of commit 6f85d5e); reference share 1.0 / 0.51 / 2.4% and R_f share 1.6 / 0.98 / 2.8% of the noise power (extracted array, ``signoff sim signoff/alec.toml noise`` on commit e2c0fc1)
+     - ``noise`` row at every corner, project rows ``noise_rf_share`` and ``noise_reference_share``
+       (each at most 10% of the noise power at 1 MHz), ``model_noise``, and the planted fault
+       ``one_filter_cap``
+     - met: 16.1 / 14.2 / 17.7 pA/rtHz at typical / slow_cold / fast_hot, R_f share 1.6 / 0.98 / 2.8% and reference share 1.0 / 0.51 / 2.4% of the noise power, model within 1.01 / 1.18 / 0.62% of the transistors, and the fault caught by ``noise_rf_share`` (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R2
      - At slow_cold an unbypassed 26 us filter needs about 190 us to settle to 1%, against 200 us.
      - high
      - An sg13_hv switch across R_f closes while ``byp`` is high; the start-up holds ``byp`` for about
        385 us after the core's release at slow_cold, which also covers a 1 ms supply ramp.
      - ``settle`` row at every corner
-     - met: settle 18.0 / 22.5 / 14.6 us (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: settle 18.0 / 22.5 / 14.6 us (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R3
      - A fixed threshold on the top of branch A can neither exceed the -40 C resistor-only state nor
        stay below the 85 C running top.
@@ -42,47 +44,48 @@ whole ``signoff run signoff/alec.toml``.
      - The start-up compares ``ta`` with two npn13G2 diodes biased from ``vdd``, with 36 mV of
        hysteresis, and injects into ``ng`` while ``ta`` is below them.
      - ``settle``, ``loop``, ``restart_dead`` and ``restart_low`` rows at every corner
-     - met: settle 18.0 / 22.5 / 14.6 us, loop 5.24 / 5.34 / 5.10 dB, restart from zero current 11.4 / 15.4 / 8.55 us and from the resistor-only state 8.05 / 12.0 / 6.52 us (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: settle 18.0 / 22.5 / 14.6 us, loop 5.24 / 5.34 / 5.10 dB, restart from zero current 11.4 / 15.4 / 8.55 us and from the resistor-only state 8.05 / 12.0 / 6.52 us (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R4
      - With ``vddl`` absent or before reset the level-shifter latches land at random and the laser
        can see full scale.
      - high
      - ``alec_vddlok`` holds every level shifter on ``dump`` while ``vddl`` is below about 0.9 V; the
        decoder clears its outputs on an asynchronous reset.
-     - project rows ``vddl_absent``, ``vddl_late``, ``vddl_first`` on the startup bench
-     - met: at most 0.48 uA over the three cases and corners (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - project rows ``vddl_absent``, ``vddl_late``, ``vddl_first`` on the startup bench, and the
+       ``decoder_reset`` row (Icarus reset test from power-up)
+     - met: at most 0.48 uA over the three cases and corners (extracted array), and no unknown output bit after reset (.ci/run on a clean clone of commit 83bc898)
    * - R5
      - The core loop gain reaches -3.0 dB with the NMOS pair at gm/ID of 8, against the 3 dB row.
      - medium
      - NMOS pair 160/2 um at gm/ID of 19 to 26; 2.4 pF on the PMOS gate line sets the dominant pole.
      - ``loop`` row at every corner
-     - met: 5.24 / 5.34 / 5.10 dB (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: 5.24 / 5.34 / 5.10 dB (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R6
      - A 0 to 255 step dips ``vcn`` by about 0.16 V through the cascodes' gate-drain capacitance.
      - medium
      - 12.7 pF of cap_cmim on ``vcn``, fed through 140 kOhm; level shifters make before break.
      - project row ``step_settle`` on the system bench
-     - met: 0.0248 / 0.0253 / 0.0245 us (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: 0.0248 / 0.0253 / 0.0245 us (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R7
      - A unit of 4.5 um2 gives 2.4% sigma at slow_cold, and 30 DNL samples pass only about 90% of
        the time.
      - medium
      - Unit sink 4/2 um, 8 um2.
-     - ``dnl`` and ``inl`` rows over 30 samples at three corners
-     - met: worst DNL 0.213 / 0.242 / 0.190 LSB and worst INL 0.404 / 0.485 / 0.346 LSB over 30 samples at each corner (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - ``dnl`` and ``inl`` rows over 30 samples at three corners, and the ``model_yield`` stretch row
+     - met: worst DNL 0.213 / 0.242 / 0.190 LSB and worst INL 0.404 / 0.485 / 0.346 LSB over 30 samples at each corner, and a model yield of 100% in each of two samples at each corner (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R8
      - A laser model of a diode in series with 50 Ohm and 1 pF has no DC path.
      - medium
      - The bench laser is a diode in series with 50 Ohm from ``vdd`` to ``out``, with 1 pF from
        ``out`` to ``vdd``.
      - ``function_typical`` row
-     - met: 2.551 mA at typical (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: 2.551 mA at typical (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R9
      - Integrated noise at fast_hot reaches about 0.22 uA with the 10 to 18 kHz corner.
      - low
      - As R1.
      - ``noise_integrated`` stretch row
-     - met (stretch): 0.133 / 0.0950 / 0.188 uA rms (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met (stretch): 0.133 / 0.0950 / 0.188 uA rms (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R10
      - An operating point or dc sweep can land on the core's unstable intermediate solution and
        nothing flags it.
@@ -95,7 +98,7 @@ whole ``signoff run signoff/alec.toml``.
      - the check in the linearity, noise, compliance, startup, restart, system, iq and loop decks,
        and the project row ``core_window`` (points of the tempco sweep outside the window, at most
        0); the planted fault ``q2_as_q1`` (Q2 drawn with Q1's four units)
-     - every run of .ci/run on a clean clone of commit 97b968b passed the check; core_window reads 0 at typical and 26 with the fault applied (``signoff sim signoff/alec.toml tempco --corner typical``)
+     - met: every run passed the check, ``core_window`` read 0 at every corner, and the fault was caught by it (.ci/run on a clean clone of commit 83bc898)
    * - R11
      - The start-up record ended before the gate filter settled, so a settling error measured
        against the record's last value could pass unseen.
@@ -104,7 +107,7 @@ whole ``signoff run signoff/alec.toml``.
        core running and ``byp`` low, runs 300 us, and reports the whole record when full scale is
        still outside 1% at its end.
      - ``settle`` row at every corner
-     - met: settle 18.0 / 22.5 / 14.6 us, measured against the operating point (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: settle 18.0 / 22.5 / 14.6 us, measured against the operating point (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R12
      - A start-up detector biased from the core sees nothing at zero current, and the 10 us ramp can
        start the core unaided, so start-up from the dead states was not shown.
@@ -112,7 +115,7 @@ whole ``signoff run signoff/alec.toml``.
      - The detector and its comparison diodes take an always-on bias of about 1 uA from ``vdd``. The
        restart bench holds the core in each dead state at steady supply and releases it.
      - project rows ``restart_dead`` and ``restart_low`` at every corner
-     - met: 11.4 / 15.4 / 8.55 us from zero current and 8.05 / 12.0 / 6.52 us from the resistor-only state (extracted array, .ci/run on a clean clone of commit 6f85d5e)
+     - met: 11.4 / 15.4 / 8.55 us from zero current and 8.05 / 12.0 / 6.52 us from the resistor-only state (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R13
      - Over 30 mismatch samples the end-point LSB spread from 9.19 to 11.13 uA at typical (a sigma of
        full scale near 4.5%) and reached 12.23 uA at fast_hot, a full scale near 3.12 mA, outside
@@ -155,7 +158,7 @@ whole ``signoff run signoff/alec.toml``.
        PSP devices. reltol=1e-2 saved about 5% but left two slow_cold samples without an operating
        point. The attempts are in the design notes.
      - ``linearity_time`` in ``signoff/pending``
-     - open: 85 to 104 / 95 to 115 / 88 to 107 s a run at typical / slow_cold / fast_hot (extracted array, .ci/run on a clean clone of commit 6f85d5e, eight simulations on 8 cores)
+     - open: 84 to 99 / 96 to 115 / 85 to 99 s a run at typical / slow_cold / fast_hot (extracted array, .ci/run on a clean clone of commit 83bc898, eight simulations on 8 cores)
    * - R17
      - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
        ``vgn`` bypassed and ``vcn`` still rising through its filter.

@@ -4,7 +4,9 @@ ALEC is the laser-bias current DAC of one VCSEL lane on IHP SG13G2. It is an 8-b
 sink with a 10 uA step and 2.55 mA at code 255, drawn through the laser from the 3.0 to 3.6 V rail
 into `out`. Its reference is a self-biased bandgap core with no op-amp, and the sink gate line is
 RC-filtered with a corner near 800 Hz, so that at 1 MHz the output noise is the thermal noise of the
-sinks themselves. All figures are untrimmed.
+sinks themselves. The code is registered by a binary-to-thermometer decoder on a 50 MHz clock, and a
+Python model gives the INL yield and the output noise from block simulations. All figures are
+untrimmed. The reference manual is `doc/datasheet.rst`.
 
 ```
           vdd                                                          vdd
@@ -19,53 +21,113 @@ sinks themselves. All figures are untrimmed.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 6f85d5e (27 minutes on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 83bc898 (30 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
 schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
-fixed-seed mismatch samples at each corner, and the worst is given. The rows below the
-specification's own are the project's: power-up with `vddl` absent, late and first, start-up
-overshoot, full scale over the mismatch samples, held against stepped linearity readings, the
-settling of a full-scale code step, and recovery from the core's two dead states.
+fixed-seed mismatch samples at each corner (the model's yield over 2), and the worst is given. The
+model rows come from `alec/model.py`, the decoder rows from its RTL in Icarus and from the stock
+OpenROAD flow, which times its own slow and fast corners. The rows below the specification's own
+are the project's: power-up with `vddl` absent, late and first, start-up overshoot, full scale over
+the mismatch samples, held against stepped linearity readings, the settling of a full-scale code
+step, recovery from the core's two dead states, the core's running window over temperature, and
+the shares of the filter resistor and of the reference in the output noise at 1 MHz.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.213 (worst of 30) | 0.242 (worst of 30) | 0.190 (worst of 30) |
+| dnl | at most 0.5 | LSB | 0.213 (worst of 30) | 0.242 (worst of 30) | 0.19 (worst of 30) |
 | inl | at most 1 | LSB | 0.404 (worst of 30) | 0.485 (worst of 30) | 0.346 (worst of 30) |
 | noise | at most 30 | pA/rtHz | 16.1 | 14.2 | 17.7 |
-| tempco | at most 3 | % | 0.729 | 0.511 | 0.883 |
-| compliance | at most 0.5 | LSB | 0.170 | 0.173 | 0.188 |
-| settle | at most 200 | us | 18.0 | 22.5 | 14.6 |
+| tempco | at most 3 | % | 0.729 | 0.511 | 0.882 |
+| compliance | at most 0.5 | LSB | 0.17 | 0.173 | 0.188 |
+| settle | at most 200 | us | 18 | 22.5 | 14.6 |
 | vce | at most 1.5 | V | 0.665 | 0.756 | 0.583 |
 | iq | at most 200 | uA | 57.5 |  |  |
-| function_typical | at least 2.4735, at most 2.6265 | mA | 2.551 |  |  |
-| function_fs | at least 2.04, at most 3.06 | mA | 2.551 | 2.300 | 2.839 |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.55 |  |  |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.55 | 2.3 | 2.84 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
-| loop | at least 3 | dB | 5.24 | 5.34 | 5.10 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.133 | 0.0950 | 0.188 |
+| loop | at least 3 | dB | 5.24 | 5.34 | 5.1 |
+| model_noise | at most 15 | % | 1.01 | 1.18 | 0.617 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.133 | 0.095 | 0.188 |
+| model_yield (stretch) | at least 99 | % | 100 (worst of 2) | 100 (worst of 2) | 100 (worst of 2) |
+| decoder_bench | at most 0 |  | 0 |  |  |
+| decoder_codes | at least 256 |  | 256 |  |  |
+| decoder_reset | at most 0 |  | 0 |  |  |
+| flow_routing | at most 0 |  | 0 |  |  |
+| flow_setup | at least 0 | ns | 8.92 |  |  |
+| flow_hold | at least 0 | ns | 0.176 |  |  |
+| flow_derate | at least 5 | % | 5 |  |  |
 | vddl_absent | at most 10 | uA | 0.206 | 0.482 | 0.129 |
 | vddl_late | at most 10 | uA | 0.206 | 0.482 | 0.129 |
 | vddl_first | at most 10 | uA | 0.126 | 0.234 | 0.0963 |
 | overshoot | at most 10 | % | 0.276 | 0.486 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.50 to 10.75 | 8.57 to 9.78 | 10.56 to 11.88 |
-| linearity_hold | at most 0.1 | LSB | 0.042 (worst of 30) | 0.061 (worst of 30) | 0.037 (worst of 30) |
+| fs_samples | at least 8, at most 12 | uA | 9.5 to 10.8 | 8.57 to 9.78 | 10.6 to 11.9 |
 | step_settle | at most 1 | us | 0.0248 | 0.0253 | 0.0245 |
 | restart_dead | at most 200 | us | 11.4 | 15.4 | 8.55 |
-| restart_low | at most 200 | us | 8.05 | 12.0 | 6.52 |
+| restart_low | at most 200 | us | 8.05 | 12 | 6.52 |
+| linearity_hold | at most 0.1 | LSB | 0.0421 (worst of 30) | 0.0612 (worst of 30) | 0.0367 (worst of 30) |
+| core_window | at most 0 |  | 0 | 0 | 0 |
+| noise_rf_share | at most 10 | % | 1.6 | 0.977 | 2.79 |
+| noise_reference_share | at most 10 | % | 1.01 | 0.515 | 2.36 |
 
 Over the 30 samples of each corner the sigma of full scale is 2.40, 2.41 and 2.48% at typical,
 slow_cold and fast_hot (`signoff sim signoff/alec.toml linearity --samples 30` on commit e2c0fc1,
 the same circuit in the linearity deck), and its split by block is in `doc/fs_split.rst`.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
-layout fault) and SIGNOFF OPEN on `signoff/alec.toml`, where the circuit fault was caught. Every
-row built so far is met; `signoff/pending` lists the model rows, the decoder's bench, reset test
-and flow rows, and the remaining planted faults, which are not built yet. The linearity bench
-takes 85 to 115 s a run on one thread in that run, over its 60 s budget, and is listed there too.
+layout fault) and SIGNOFF PASS on `signoff/alec.toml`, with every row met and the four planted
+faults caught. `signoff/pending` still lists the run time of the linearity bench, 84 to 115 s a run
+on one thread in that run against a budget of 60 s, which the attempts recorded in
+`doc/design_notes.rst` have not brought down.
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
 c1d460d, the same circuit, extracted array): every row met, listed in `doc/crossings.rst`.
+
+## Model
+
+`alec/model.py` gives the static transfer of the DAC over unit mismatch and its output noise at
+code 255 (`doc/model.rst`). Its command bench `benches/model_bench.py` simulates the parameters at
+the corner and mismatch sample of the run: the unit sigma from 255 single units built of kit
+devices, the output conductance, transconductances and own noise of the extracted array, and the
+filter transfers and input noise of the core and bias. It then runs the whole circuit's `.noise`
+for comparison only. In the run above the model's density at 1 MHz lies within 0.62 to 1.18% of the
+transistors' (`model_noise`, at most 15%), and all 2000 draws of each mismatch sample keep |INL|
+within 1 LSB (`model_yield`, stretch). `make model-records` draws 20,000 times in each run and sets
+the model's INL against the 30 transistor samples at typical, with medians of 0.199 LSB for both
+(`doc/model_records.rst`, commit 54ee8c1 and the same circuit).
+
+## Decoder
+
+`rtl/alec_decoder.sv` registers the code on the rising edge of `clk` into fifteen thermometer lines
+and four binary lines. Its reset is asserted asynchronously and released through two register
+stages. The testbench `benches/alec_decoder_tb.sv` compares the registered outputs with a reference
+model after each clock over every code in rising, falling and shuffled order, with reset pulses
+between clock edges, and the reset test `benches/alec_decoder_reset_tb.sv` counts the output bits
+that are unknown after an asynchronous reset from power-up. `flow/run.sh` takes the decoder through
+the kit's stock OpenROAD flow with a 50 MHz clock, the slow and fast libraries and a 5% derate
+early and late (`make flow`, about 40 s).
+
+| Figure | Result | Limit |
+|---|---|---|
+| mismatches against the reference model | 0 over 256 codes | 0 over 256 |
+| unknown output bits after reset | 0 | 0 |
+| routing violations | 0 | 0 |
+| worst setup slack, slow and fast | 8.92 ns | at least 0 |
+| worst hold slack, slow and fast | 0.176 ns | at least 0 |
+| derate read back from the flow's SDC | 5% | at least 5% |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `triode_as_cascode.patch` | triode device of the cascode bias drawn at the size of the cascode copy | `compliance` |
+| `q2_as_q1.patch` | Q2 drawn with the four units of Q1, so the core holds its low state | `core_window` |
+| `one_filter_cap.patch` | the gate filter keeps one of its twelve capacitors, which also moves the model's noise | `noise_rf_share` |
+| `thermometer_strict_compare.patch` | `>` for `>=` in the decoder's thermometer compare | `decoder_bench` |
+| `drain_on_next_bus.patch` (`alec_sinks`) | one unit's drain on the next segment's bus | LVS |
 
 ## Drawn unit array
 
@@ -89,7 +151,7 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 6f85d5e as the table above, with
+The rows below come from the same clean-clone `.ci/run` of commit 83bc898 as the table above, with
 the 8/1.5 um unit cascode.
 
 | Check | Result (extracted layout) | Run |
@@ -127,8 +189,9 @@ built yet.
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus
 Verilog, KLayout, Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the ihp-sg13g2 kit
-under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
-signed off. While rows stand in `signoff/pending`, `signoff run` ends with SIGNOFF OPEN.
+under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A row of
+`signoff/pending` that fails makes `signoff run` end with SIGNOFF OPEN, and any other failure with
+SIGNOFF FAIL.
 
 ## Layout of the project
 
