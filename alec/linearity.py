@@ -9,6 +9,10 @@ CODES = 256
 THERMOMETER_SEGMENTS = 15
 BINARY_SEGMENTS = 4
 
+# averaging windows of a stepped reading and of a held one
+STEP_WINDOW_S = 4e-9
+HOLD_WINDOW_S = 0.1e-6
+
 
 def split(schedule, holds=steps.HOLD_CODES):
     """The stepped rows and the held rows of a schedule that ends on the held codes."""

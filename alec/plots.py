@@ -1,32 +1,23 @@
 import argparse
-import csv
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
-
-from alec import linearity, steps  # noqa: E402
+from alec import datasheet, linearity, model_inputs, steps  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SIZE = (5.0, 3.2)
 DPI = 110
 SCHEDULE = Path("build/benches/linearity_codes.txt")
-LINEARITY_WINDOW_S = 4e-9
-HOLD_WINDOW_S = 0.1e-6
 
 
 def read_columns(path, count):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no record {path}")
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * count or data.shape[0] < 2:
-        raise ValueError(f"{path}: expected {2 * count} columns of wrdata, found shape {data.shape}")
-    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(count)]
+    """Scale and each vector of a wrdata file of count vectors."""
+    table = model_inputs.read_table(path, 2 * count)
+    return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(count)]
 
 
 def run_folder(spec, bench, where):
@@ -34,11 +25,11 @@ def run_folder(spec, bench, where):
 
 
 def worst_sample(values_csv, row):
-    with open(values_csv, newline="") as handle:
-        rows = [line for line in csv.DictReader(handle) if line["row"] == row and "sample" in line["where"]]
-    if not rows:
+    samples = [(where, value) for where, value in datasheet.read_values(values_csv).get(row, [])
+               if "sample" in where]
+    if not samples:
         raise ValueError(f"{values_csv}: no mismatch samples of row {row}")
-    return max(rows, key=lambda line: abs(float(line["value"])))["where"]
+    return max(samples, key=lambda point: abs(point[1]))[0]
 
 
 def new_axes(xlabel, ylabel):
@@ -93,7 +84,8 @@ def plot_linearity(spec, values_csv, out):
     schedule = steps.read_schedule(SCHEDULE)
     end_s = steps.record_end(SCHEDULE)
     times, currents = steps.read_current(run_folder(spec, "linearity", where) / "linearity.dat")
-    stepped, _ = linearity.readings(schedule, times, currents, end_s, LINEARITY_WINDOW_S, HOLD_WINDOW_S)
+    stepped, _ = linearity.readings(schedule, times, currents, end_s, linearity.STEP_WINDOW_S,
+                                       linearity.HOLD_WINDOW_S)
     dnl, inl = linearity.errors(stepped)
     figure, (dnl_axes, inl_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
     dnl_axes.plot(range(1, len(dnl) + 1), dnl, linewidth=0.8)

@@ -8,15 +8,14 @@ sys.path.insert(0, str(ROOT))
 from alec import linearity, steps  # noqa: E402
 
 SCHEDULE = ROOT / "build" / "benches" / "linearity_codes.txt"
-WINDOW_S = 4e-9
-HOLD_WINDOW_S = 0.1e-6
 
 
 def main():
     schedule = steps.read_schedule(SCHEDULE)
     end_s = steps.record_end(SCHEDULE)
     times, currents = steps.read_current(Path(os.environ["SIGNOFF_DIR"]) / "linearity.dat")
-    stepped, held = linearity.readings(schedule, times, currents, end_s, WINDOW_S, HOLD_WINDOW_S)
+    stepped, held = linearity.readings(schedule, times, currents, end_s, linearity.STEP_WINDOW_S,
+                                       linearity.HOLD_WINDOW_S)
     result = linearity.figures(stepped)
     hold = linearity.worst(linearity.hold_errors(stepped, held))
     result.update(hold_error_lsb=abs(hold), hold_error_signed_lsb=hold)

@@ -133,11 +133,11 @@ def main():
     largest = model.largest_inl(statics, DRAWS, SEED)
     bow = model.largest_inl(dataclasses.replace(statics, unit_sigma=0.0), 1, SEED)[0]
 
-    def density(power):
-        return np.sqrt(model.at_frequency(noise.frequency, power, NOISE_FREQUENCY_HZ))
-
     def at_noise_frequency(values):
         return model.at_frequency(noise.frequency, values, NOISE_FREQUENCY_HZ)
+
+    def density(power):
+        return np.sqrt(at_noise_frequency(power))
 
     model_density = model.output_noise_density(noise, NOISE_FREQUENCY_HZ)
     transistor_density = density(transistor["noise"] ** 2)
