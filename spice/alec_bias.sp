@@ -1,14 +1,18 @@
 .subckt alec_bias vdd vss iref pg pc byp vgn vcn
 
-* replica of two array units
-xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 127.5
+* replica of four array units
+xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 63.75
 xmrc1 iref vcn rd1 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode, same sink drain voltage as the array
 xmrs2 rd2 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
 xmrc2 iref vcn rd2 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
+xmrs3 rd3 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
+xmrc3 iref vcn rd3 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
+xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
+xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
 
 * cascode gate bias
-xmps cd pg vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ; pmos unit source, 10 uA
-xmpc vcng pc cd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ; pmos unit cascode
+xmps cd pg vdd vdd sg13_hv_pmos w=16u l=4u ng=1 ; core pmos unit, 10 uA
+xmpc vcng pc cd vdd sg13_hv_pmos w=16u l=1u ng=1 ; core unit cascode
 xmct vcng vcng cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
 xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
 

@@ -1,16 +1,20 @@
 .subckt alec_core vdd vss iref pg pc ngd ng ta
 
 * branch sources
-xmpa sa pg vdd vdd sg13_hv_pmos w=8u l=2u ; pmos unit, 10 uA, vsd 0.43 V against vdsat 0.24 V at slow_cold
-xmca ngd pc sa vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode, gm/id near 9
-xmpb sb pg vdd vdd sg13_hv_pmos w=8u l=2u ; pmos unit, diode through its cascode
-xmcb pg pc sb vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
+xmpa sa pg vdd vdd sg13_hv_pmos w=16u l=4u ; pmos unit, 10 uA, 64 um2 for mismatch, w/l and vdsat as at 8/2
+xmca ngd pc sa vdd sg13_hv_pmos w=16u l=1u ; unit cascode, gm/id near 9 as at 8/0.5
+xmpb sb pg vdd vdd sg13_hv_pmos w=16u l=4u ; pmos unit, diode through its cascode
+xmcb pg pc sb vdd sg13_hv_pmos w=16u l=1u ; unit cascode
 
 * reference output
-xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=8u l=2u ; two units for 20 uA
-xmcr1 iref pc sr1 vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
-xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=8u l=2u ; unit
-xmcr2 iref pc sr2 vdd sg13_hv_pmos w=8u l=0.5u ; unit cascode
+xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=16u l=4u ; four units for 40 uA
+xmcr1 iref pc sr1 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
+xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
+xmcr2 iref pc sr2 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
+xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
+xmcr3 iref pc sr3 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
+xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
+xmcr4 iref pc sr4 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
 
 * nmos pair
 * l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4
@@ -19,13 +23,25 @@ xmnb pg ng tb vss sg13_hv_nmos w=160u l=2u ng=8 ; matched to xmna, 320 um2 for l
 
 * npn pair
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
-* the kit draws each npn13G2 emitter area with 10% sigma, so q1 is four instances and q2 sixteen,
-* which halves the ptat ratio error against one and four
-xq1_1 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA in four units, 37% of branch a
-xq1_2 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
-xq1_3 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
-xq1_4 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_01 rb rb vss vss npn13G2 Nx=1 selft=0 ; sixteen units for the 1:4 area ratio
+* the kit draws each npn13G2 emitter area with 10% sigma, so q1 is sixteen instances and q2 sixty-four,
+* which quarters the ptat ratio error against one and four
+xq1_01 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA in sixteen units, 37% of branch a
+xq1_02 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_03 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_04 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_05 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_06 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_07 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_08 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_09 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_10 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_11 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_12 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_13 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_14 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_15 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_16 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_01 rb rb vss vss npn13G2 Nx=1 selft=0 ; sixty-four units for the 1:4 area ratio
 xq2_02 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_03 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_04 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
@@ -41,11 +57,59 @@ xq2_13 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_14 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_15 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_16 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_17 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_18 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_19 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_20 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_21 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_22 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_23 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_24 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_25 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_26 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_27 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_28 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_29 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_30 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_31 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_32 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_33 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_34 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_35 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_36 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_37 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_38 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_39 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_40 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_41 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_42 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_43 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_44 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_45 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_46 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_47 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_48 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_49 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_50 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_51 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_52 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_53 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_54 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_55 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_56 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_57 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_58 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_59 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_60 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_61 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_62 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_63 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat and vbe resistors
-xr1 tb rb vss rppd w=1u l=40u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
-xr2a ta vss vss rppd w=1u l=414.5u ; 108 kohm, r1/r2 = 0.097 for flat iref at 27 C
-xr2b tb vss vss rppd w=1u l=414.5u ; matched to xr2a
+xr1 tb rb vss rppd w=1u l=35.8u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
+xr2a ta vss vss rppd w=1u l=424u ; 108 kohm, r1/r2 = 0.097 for flat iref at 27 C
+xr2b tb vss vss rppd w=1u l=424u ; matched to xr2a
 
 * cascode bias
 xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; quarter unit, 2.7 uA, no cascode so it starts with pg alone

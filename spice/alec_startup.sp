@@ -4,14 +4,38 @@
 * the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
 xmpb sb sb vdd vdd sg13_hv_pmos w=1u l=4u ; bias diode, 0.46 uA at typical
 xrb sb vref vss rhigh w=0.5u l=50u b=21 ; 3.3 Mohm sets the bias from vdd
-xqr1 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, eight units against q1's four, so 0.5 uA compares as 0.25 uA did against one q1 unit
-xqr2 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr3 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr4 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr5 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr6 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr7 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
-xqr8 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr01 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, 32 units for the unit density of q1 at 10% of its branch, as eight did against four
+xqr02 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr03 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr04 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr05 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr06 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr07 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr08 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr09 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr10 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr11 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr12 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr13 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr14 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr15 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr16 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr17 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr18 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr19 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr20 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr21 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr22 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr23 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr24 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr25 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr26 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr27 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr28 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr29 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr30 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr31 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr32 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xcsb sb vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the bias line through switching edges
 
 * hysteresis current
