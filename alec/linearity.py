@@ -108,6 +108,16 @@ def hold_errors(stepped, held):
             + [held_dnl[pair] - stepped_dnl[pair] for pair in pairs])
 
 
+def full_scale_ma(held):
+    """Settled current of code 255 in mA, from the held readings."""
+    if CODES - 1 not in held:
+        raise ValueError("code 255 must be held")
+    current = held[CODES - 1]
+    if not math.isfinite(current) or not current > 0:
+        raise ValueError(f"full scale of {current} A is not a positive sink current")
+    return current * 1e3
+
+
 def figures(currents):
     dnl, inl = errors(currents)
     return {"dnl_lsb": abs(worst(dnl)), "inl_lsb": abs(worst(inl)),

@@ -3,7 +3,10 @@
 d1 anode junction vcsel_junction
 r1 junction cathode 50
 c1 cathode anode 1p
-.model vcsel_junction d is=5e-17 n=2 eg=2.3 xti=3
+* cjo gives the junction the depletion charge of a small-aperture vcsel, which a bare exponential
+* lacks. tt stays zero because above threshold the carrier density is clamped, so a diffusion term
+* would add tens of pF at full scale that the laser does not have.
+.model vcsel_junction d is=5e-17 n=2 eg=2.3 xti=3 cjo=0.3p vj=1.2 m=0.5
 .ends
 
 * 1 kOhm output impedance of each logic driver

@@ -18,9 +18,9 @@ def main():
                                        linearity.HOLD_WINDOW_S)
     result = linearity.figures(stepped)
     hold = linearity.worst(linearity.hold_errors(stepped, held))
-    result.update(hold_error_lsb=abs(hold), hold_error_signed_lsb=hold)
+    result.update(hold_error_lsb=abs(hold), hold_error_signed_lsb=hold, fs_ma=linearity.full_scale_ma(held))
     for name in ("dnl_lsb", "inl_lsb", "dnl_signed_lsb", "inl_signed_lsb", "lsb_ua", "hold_error_lsb",
-                 "hold_error_signed_lsb"):
+                 "hold_error_signed_lsb", "fs_ma"):
         print(f"{name} = {result[name]:.6g}")
 
 

@@ -28,6 +28,21 @@ def test_array_group_reaches_extracted_devices():
     assert "mm_ok=0" in lines["xmpa"] and "mm_ok=0" in lines["xq1_1"]
 
 
+@pytest.mark.parametrize("group, members", [
+    ("core npn pair", {"xq1_1", "xq1_16", "xq2_64"}),
+    ("core pmos units and cascodes", {"xmpa", "xmcb", "xmpr4", "xmcr4"}),
+    ("core nmos pair", {"xmna"}),
+    ("core resistors", {"xr1", "xr2b"}),
+    ("core cascode bias", {"xmpk"}),
+    ("bias replica", {"xmrs4", "xmrc4"}),
+    ("bias cascode line", {"xmps", "xmpc"}),
+])
+def test_each_group_draws_exactly_its_devices(group, members):
+    cells = (CASES / "cells.spice").read_text()
+    lines = device_lines(fs_split.keep_draws(cells, fs_split.GROUPS[group]))
+    assert {name for name, line in lines.items() if "mm_ok" not in line} == members
+
+
 def test_all_keeps_every_draw():
     cells = (CASES / "cells.spice").read_text()
     assert "mm_ok" not in fs_split.keep_draws(cells, fs_split.GROUPS["all"])

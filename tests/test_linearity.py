@@ -92,6 +92,19 @@ def test_hold_error_counts_inl_and_dnl():
     assert sorted(linearity.hold_errors(stepped, held)) == pytest.approx([0.0] * 13 + [0.05] * 2, abs=1e-9)
 
 
+@pytest.mark.parametrize("name, expected", [("bow.dat", 2.55), ("hold_gain.dat", 1.03 * 2.55 + 2e-3)])
+def test_full_scale_is_the_held_code_255(name, expected):
+    assert linearity.full_scale_ma(read(name)[1]) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("held, words", [({0: 0.0, 254: 2.54e-3}, "must be held"),
+                                         ({255: float("nan")}, "not a positive"),
+                                         ({255: -2.55e-3}, "not a positive")])
+def test_bad_full_scale_fails(held, words):
+    with pytest.raises(ValueError, match=words):
+        linearity.full_scale_ma(held)
+
+
 def test_short_hold_record_fails():
     with pytest.raises(ValueError, match="outside the trace"):
         read("hold_short.dat")

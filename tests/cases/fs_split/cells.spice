@@ -1,11 +1,25 @@
-* written here for the fs_split tests: two subcircuits in the form of a signoff cells file
+* written here for the fs_split tests: three subcircuits in the form of a signoff cells file
 .subckt alec_sinks vss vgn vcn d
 X0 s vgn vss vss sg13_hv_nmos ad=1.5p pd=8.41u w=4u l=2u pre_layout=0
 X1 d vcn s vss sg13_hv_nmos w=8u l=1.5u pre_layout=0
 .ends alec_sinks
 .subckt alec_core vdd vss ta
-xmpa sa pg vdd vdd sg13_hv_pmos w=8u l=2u ; unit
+xmpa sa pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
+xmcb pg pc sb vdd sg13_hv_pmos w=16u l=1u ; cascode
+xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=16u l=4u ; output unit
+xmcr4 iref pc sr4 vdd sg13_hv_pmos w=16u l=1u ; output cascode
+xmna ngd ngd ta vss sg13_hv_nmos w=160u l=2u ng=8 ; pair
 xq1_1 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_16 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xr1 tb rb vss rppd w=1u l=40u ; resistor
+xr2b tb vss vss rppd w=1u l=424u ; resistor
+xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; cascode bias
 xcp pg vdd cap_cmim w=40u l=40u ; cap
 .ends alec_core
+.subckt alec_bias vdd vss iref
+xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; replica sink
+xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; replica cascode
+xmps cd pg vdd vdd sg13_hv_pmos w=16u l=4u ng=1 ; cascode line source
+xmpc vcng pc cd vdd sg13_hv_pmos w=16u l=1u ng=1 ; cascode line cascode
+.ends alec_bias
