@@ -1,6 +1,7 @@
 ALEC full-scale change with the output node from 0.9 to 2.5 V
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
@@ -19,7 +20,7 @@ let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.
 if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
   echo "error: full scale outside the running window of the core"
 end
 

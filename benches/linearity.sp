@@ -1,6 +1,7 @@
 ALEC static transfer over all 256 codes into the laser load, one code a period
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
@@ -27,13 +28,13 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 .option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10
 
 .control
-save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(fs_window_low) v(fs_window_high)
 tran 5n 257.3u 0 1u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
   echo "error: full scale outside the running window of the core"
 end
 wrdata linearity.dat i(vsense)

@@ -1,6 +1,7 @@
 ALEC recovery at steady supply from the core's two dead states, code 255
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 
@@ -23,13 +24,13 @@ btemp tsense 0 v=temper
 .option reltol=1e-4
 
 .control
-save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp)
+save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp) v(fs_window_low) v(fs_window_high)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
   echo "error: full scale outside the running window of the core"
 end
 let final = i(vsense)

@@ -1,6 +1,7 @@
 ALEC start-up after a supply ramp (10 us unless set) at code 255, and power-up with vddl absent, late and first
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 
@@ -25,13 +26,13 @@ btemp tsense 0 v=temper
 .option reltol=1e-4 method=gear
 
 .control
-save i(vsense) v(vdd) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense)
+save i(vsense) v(vdd) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense) v(fs_window_low) v(fs_window_high) v(vddl) v(setting)
 op
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
   echo "error: full scale outside the running window of the core"
 end
 let final = i(vsense)
@@ -42,6 +43,9 @@ let short_record = v(ramp_time) + 240e-6
 let ramp_us = v(ramp_time) * 1e6
 set record = "$&record"
 set short_record = "$&short_record"
+* the late-vddl record runs on past the bypass release that vddl's arrival restarts
+let late_record = 1m + 10u + 520e-6
+set late_record = "$&late_record"
 set ramp_us = "$&ramp_us"
 let final_ma = final * 1e3
 echo "final_ma = $&final_ma"
@@ -73,28 +77,51 @@ end
 echo "overshoot_pct = $&overshoot_pct"
 wrdata startup.dat i(vsense) v(vdd)
 
-* power-up at code 0 with vddl absent, 100 us late, and first
-* a 50 ns largest step: without it the vddl-first run at fast_hot stopped on a step-size collapse
-alterparam code_on = 0
-alterparam logic_on = 0
-reset
-tran 100n $short_record 0 50n
-let off_absent_ua = vecmax(i(vsense)) * 1e6
-set off_absent_ua = "$&off_absent_ua"
-alterparam logic_on = 1
-alterparam logic_start = 110u
-reset
-tran 100n $short_record 0 50n
-let off_late_ua = vecmax(i(vsense)) * 1e6
-set off_late_ua = "$&off_late_ua"
-alterparam ramp_start = 30u
-alterparam logic_start = 0
-reset
-tran 100n $short_record 0 50n
-let off_first_ua = vecmax(i(vsense)) * 1e6
-set off_first_ua = "$&off_first_ua"
-echo "off_absent_ua = $off_absent_ua"
-echo "off_late_ua = $off_late_ua"
-echo "off_first_ua = $off_first_ua"
+* only the flat setting runs the code-0 power-ups; another setting runs vddl 1 ms late at code 255
+* instead, because a vddl arriving after the bypass has fallen releases the array and the setting
+* together, and full scale would then creep to its value through the gate filter
+if v(setting)[0] > 0
+  alterparam logic_start = 1m
+  reset
+  tran 1u $late_record 0 1u
+  * the slow corner's vddl ends at exactly 1.08 V
+  let threshold = 1.08 * (1 - 1e-6)
+  if vecmax(v(vddl)) < threshold
+    echo "error: vddl never reached 1.08 V in the late run"
+  end
+  let ready = vecmin(time + 1 * (v(vddl) lt threshold))
+  let late_error = abs(i(vsense) / $final - 1)
+  let last_out = vecmax(time * (late_error gt 0.01))
+  let vddl_late_us = (last_out - ready) * 1e6
+  if late_error[length(late_error) - 1] > 0.01
+    let vddl_late_us = (time[length(time) - 1] - ready) * 1e6
+  end
+  echo "vddl_late_us = $&vddl_late_us"
+  wrdata startup_late.dat i(vsense) v(vddl)
+else
+  * power-up at code 0 with vddl absent, 100 us late, and first
+  * a 50 ns largest step: without it the vddl-first run at fast_hot stopped on a step-size collapse
+  alterparam code_on = 0
+  alterparam logic_on = 0
+  reset
+  tran 100n $short_record 0 50n
+  let off_absent_ua = vecmax(i(vsense)) * 1e6
+  set off_absent_ua = "$&off_absent_ua"
+  alterparam logic_on = 1
+  alterparam logic_start = 110u
+  reset
+  tran 100n $short_record 0 50n
+  let off_late_ua = vecmax(i(vsense)) * 1e6
+  set off_late_ua = "$&off_late_ua"
+  alterparam ramp_start = 30u
+  alterparam logic_start = 0
+  reset
+  tran 100n $short_record 0 50n
+  let off_first_ua = vecmax(i(vsense)) * 1e6
+  set off_first_ua = "$&off_first_ua"
+  echo "off_absent_ua = $off_absent_ua"
+  echo "off_late_ua = $off_late_ua"
+  echo "off_first_ua = $off_first_ua"
+end
 .endc
 .end

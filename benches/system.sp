@@ -1,6 +1,7 @@
 ALEC with its decoder on the 50 MHz clock, stepped codes into the laser load
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
@@ -35,13 +36,13 @@ xdrivers at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1 ab3 a
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
 
 .control
-save i(vsense) v(rst_n) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+save i(vsense) v(rst_n) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(fs_window_low) v(fs_window_high)
 tran 10n 38u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < 1.8e-3 or vecmax(i(vsense)) > 3.3e-3
+if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
   echo "error: full scale outside the running window of the core"
 end
 wrdata system.dat i(vsense) v(rst_n)

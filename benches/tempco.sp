@@ -1,6 +1,7 @@
 ALEC full-scale drift from -40 to 85 C
 
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/fs_window.inc
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
@@ -18,18 +19,49 @@ dc temp -40 85 5
 * the running-window check is counted here rather than voiding the run, so that a core held in its
 * low state fails the core_window row with a value
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-let outside = (ptat lt 0.6) or (ptat gt 1.6) or (v(xdut.ta) lt 0.4) or (i(vsense) lt 1.8e-3) or (i(vsense) gt 3.3e-3)
+let outside = (ptat lt 0.6) or (ptat gt 1.6) or (v(xdut.ta) lt 0.4) or (i(vsense) lt v(fs_window_low)) or (i(vsense) gt v(fs_window_high))
 let window_misses = mean(outside) * length(outside)
 echo "window_misses = $&window_misses"
 
 meas dc fs_at_27 find i(vsense) at=27
 let drift = abs(i(vsense) / fs_at_27 - 1) * 100
 let fs_drift_pct = vecmax(drift)
+let last = length(drift) - 1
 let fs_cold_ma = i(vsense)[0] * 1e3
-let fs_hot_ma = i(vsense)[length(drift) - 1] * 1e3
+let fs_27_ma = fs_at_27 * 1e3
+let fs_hot_ma = i(vsense)[last] * 1e3
 echo "fs_drift_pct = $&fs_drift_pct"
 echo "fs_cold_ma = $&fs_cold_ma"
+echo "fs_27_ma = $&fs_27_ma"
 echo "fs_hot_ma = $&fs_hot_ma"
+
+* end-point slope, and the largest departure from the line through the end points
+let span = v(tsense)[last] - v(tsense)[0]
+let slope_pct_k = (i(vsense)[last] - i(vsense)[0]) / (span * fs_at_27) * 100
+let line = i(vsense)[0] + (i(vsense)[last] - i(vsense)[0]) * (v(tsense) - v(tsense)[0]) / span
+let line_error_pct = vecmax(abs(i(vsense) - line)) / fs_at_27 * 100
+echo "slope_pct_k = $&slope_pct_k"
+echo "line_error_pct = $&line_error_pct"
 wrdata tempco.dat i(vsense)
+
+* flat setting at 27 C in the same run, for the shift of the 27 C value
+if v(setting)[0] > 0
+  set fs_27 = "$&fs_at_27"
+  alterparam tc = 0
+  reset
+  dc temp 27 27 1
+  let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
+  if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
+    echo "error: core branch outside its running window in the flat setting"
+  end
+  if vecmin(i(vsense) - v(fs_window_low)) < 0 or vecmax(i(vsense) - v(fs_window_high)) > 0
+    echo "error: full scale outside the running window of the core in the flat setting"
+  end
+  let flat_27 = vecmax(i(vsense))
+  let flat_27_ma = flat_27 * 1e3
+  let fs27_shift_pct = ($fs_27 / flat_27 - 1) * 100
+  echo "flat_27_ma = $&flat_27_ma"
+  echo "fs27_shift_pct = $&fs27_shift_pct"
+end
 .endc
 .end
