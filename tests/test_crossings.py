@@ -60,3 +60,46 @@ def test_drawn_note_names_cells_with_a_layout():
     assert "alec_sinks" in drawn_note(config)
     assert "alec_core" not in drawn_note(config)
     assert drawn_note({"cell": [{"name": "alec_core"}]}) == ""
+
+
+TRACK = Path(__file__).parent / "cases" / "track"
+
+
+def run_track(tmp_path, values, capsys):
+    out = tmp_path / "track.rst"
+    crossings.main([str(TRACK / "config.toml"), str(TRACK / values), str(out), "--run", "a test",
+                    "--title", "Temperature setting records", "--target", "track"])
+    return out.read_text(), capsys.readouterr().out
+
+
+def test_settings_are_judged_apart(tmp_path, capsys):
+    text, printed = run_track(tmp_path, "values.csv", capsys)
+    assert printed.splitlines() == ["missed: track_line at cold tc=2.0", "missed: track_line at hot tc=1.0"]
+    assert "     - cold tc=1.0\n     - 0.4\n     - met" in text
+    assert "     - hot tc=2.0\n     - 0.2\n     - met" in text
+    assert "     - hot tc=3.0\n     - 0.01\n     - met" in text
+
+
+def test_track_document_names_its_title_and_target(tmp_path, capsys):
+    text, _ = run_track(tmp_path, "values.csv", capsys)
+    assert "then run make track" in text
+    assert "Temperature setting records\n===========================\n" in text
+
+
+def test_missing_setting_fails(tmp_path, capsys):
+    with pytest.raises(ValueError, match="no value of row track_line at cold tc=2"):
+        run_track(tmp_path, "missing_setting.csv", capsys)
+
+
+def test_value_at_another_setting_fails(tmp_path, capsys):
+    with pytest.raises(ValueError, match="no value of row track_slope at hot tc=3"):
+        run_track(tmp_path, "wrong_setting.csv", capsys)
+
+
+def test_places_and_settings():
+    assert crossings.parse_where("typical tc=1.0 sample 3") == ("typical", {"tc": "1.0"})
+    assert crossings.covers("slow_cold ramp=1u", "slow_cold", {"ramp": "1u"})
+    assert not crossings.covers("slow_cold ramp=1m", "slow_cold", {"ramp": "1u"})
+    assert not crossings.covers("fast_hot tc=1.0", "slow_cold", {"tc": 1})
+    assert crossings.settings({"at": {"tc": [1, 2], "vdd": 3.0}}) == [{"tc": 1, "vdd": 3.0}, {"tc": 2, "vdd": 3.0}]
+    assert crossings.settings({}) == [{}]
