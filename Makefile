@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings fs-split flow model-records datasheet tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings track fs-split flow model-records datasheet tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -24,6 +24,14 @@ crossings: venv tables rtl stimulus gds
 	signoff run crossings/alec_crossings.toml --only spec -j 4 || true
 	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
 		doc/crossings.rst --report build/signoff/alec_crossings/report.json --run "make crossings on commit $$(git rev-parse --short HEAD)"
+
+# middle temperature settings at the corners of CI, and the rising settings at the crossings, outside CI;
+# the table records misses too
+track: venv tables rtl stimulus gds
+	signoff run track/alec_track.toml --only spec -j 4 || true
+	$(PYTHON) -m alec.crossings track/alec_track.toml build/signoff/alec_track/spec/values.csv \
+		doc/track.rst --report build/signoff/alec_track/report.json --title "Temperature setting records" --target track \
+		--run "make track on commit $$(git rev-parse --short HEAD)"
 
 # share of each block's devices in the mismatch spread of full scale, outside CI
 # (signoff sim takes 0 or at least 2 samples; only sample 1's deck is used)
