@@ -45,14 +45,16 @@ fs-split: venv tables rtl stimulus gds
 flow:
 	flow/run.sh build/flow
 
-# datasheet table and curves from the last whole signoff run in build/signoff;
-# RUN names that run, for example RUN=".ci/run on a clean clone of commit 1234567"
+# datasheet table and curves from the last whole signoff run in build/signoff and the last make track;
+# RUN and TRACK_RUN name those runs, for example RUN=".ci/run on a clean clone of commit 1234567"
 datasheet: venv stimulus
 	@test -n "$(RUN)" || { echo "error: set RUN to the run that made build/signoff" >&2; exit 1; }
+	@test -n "$(TRACK_RUN)" || { echo "error: set TRACK_RUN to the run that made build/signoff/alec_track" >&2; exit 1; }
 	$(PYTHON) -m alec.datasheet --config signoff/alec.toml --values build/signoff/alec/spec/values.csv \
 		--config signoff/alec_sinks.toml --values build/signoff/alec_sinks/spec/values.csv \
-		--drawn signoff/alec_sinks.toml --run "$(RUN)" doc/datasheet.rst
-	$(PYTHON) -m alec.plots build/signoff/alec doc/plots
+		--drawn signoff/alec_sinks.toml --run "$(RUN)" \
+		--settings build/signoff/alec 0,3 "$(RUN)" --settings build/signoff/alec_track 1,2 "$(TRACK_RUN)" doc/datasheet.rst
+	$(PYTHON) -m alec.plots build/signoff/alec doc/plots --track build/signoff/alec_track
 
 # long model draws at each corner and the INL spread against the linearity bench, outside CI;
 # LINEARITY=no leaves out the 30-sample linearity run, which takes about 25 minutes on two cores

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import statistics
 import tomllib
 from pathlib import Path
@@ -15,6 +16,11 @@ SOURCES = {
     "decoder_reset": "RTL",
     "flow": "routed decoder",
 }
+
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+SETTING_FIGURES = ("slope_pct_k", "fs_cold_ma", "fs_27_ma", "fs_hot_ma")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read_rows(config):
@@ -88,6 +94,63 @@ def table(rows, values, run, drawn=False):
     return lines, missing
 
 
+def read_figures(log):
+    """{name: value} of the "name = number" lines of a run's log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def tempco_folder(signoff, setting, corner):
+    """Run folder of the tempco bench at a corner; the flat setting is the deck's own tc = 0."""
+    where = corner if setting == 0 else f"{corner}_tc_{float(setting)}"
+    return Path(signoff, "spec", "tempco", where)
+
+
+def setting_points(signoff, settings, corners=CORNERS):
+    """{(setting, corner): {figure: value}} from the tempco runs of one signoff run folder."""
+    points = {}
+    for setting in settings:
+        for corner in corners:
+            log = tempco_folder(signoff, setting, corner) / "run.log"
+            figures = read_figures(log)
+            missing = [name for name in SETTING_FIGURES if name not in figures]
+            if missing:
+                raise ValueError(f"{log}: no {', '.join(missing)}")
+            points[(setting, corner)] = {name: figures[name] for name in SETTING_FIGURES}
+    return points
+
+
+def setting_table(points, runs):
+    """Table of the end-point slope and full scale at -40, 27 and 85 C for each setting and corner;
+    runs is [(settings, words naming the run)]."""
+    lines = ["Temperature setting", "~~~~~~~~~~~~~~~~~~~", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - ``tc1`` ``tc0``", "     - Corner", "     - Slope (%/K)", "     - Full scale at -40 C (mA)",
+             "     - at 27 C (mA)", "     - at 85 C (mA)"]
+    for setting, corner in sorted(points, key=lambda key: (key[0], CORNERS.index(key[1]))):
+        figures = points[(setting, corner)]
+        lines += [f"   * - {setting >> 1}{setting & 1}", f"     - {corner}", f"     - {figures['slope_pct_k']:.4f}",
+                  f"     - {figures['fs_cold_ma']:.4g}", f"     - {figures['fs_27_ma']:.4g}",
+                  f"     - {figures['fs_hot_ma']:.4g}"]
+    sources = [f"settings {' and '.join(f'{setting >> 1}{setting & 1}' for setting in settings)} from {words}"
+               for settings, words in runs]
+    lines += ["", "The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the"
+              " tempco bench at code 255, on the schematic with the extracted array; " + ", and ".join(sources) + ".",
+              "The kit holds the temperature coefficient of each resistor type fixed over its corners, so the"
+              " spread of the slope shown here leaves out the silicon spread of the coefficients themselves.",
+              "", ".. figure:: plots/fs_settings.png", "",
+              "   Full scale against temperature in the four settings at the typical corner, from the same runs.",
+              ""]
+    return lines
+
+
 def replace_section(text, section):
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise ValueError("the document needs one begin and one end mark of the characteristics")
@@ -100,6 +163,8 @@ def main():
     parser.add_argument("--values", action="append", required=True, help="its spec/values.csv")
     parser.add_argument("--drawn", action="append", default=[], help="configurations of a drawn block")
     parser.add_argument("--run", required=True, help="the run that made the values")
+    parser.add_argument("--settings", nargs=3, action="append", default=[], metavar=("FOLDER", "SETTINGS", "RUN"),
+                        help="a signoff run folder, the settings of its tempco runs (for example 0,3) and the run's words")
     parser.add_argument("out")
     args = parser.parse_args()
     if len(args.config) != len(args.values):
@@ -114,6 +179,13 @@ def main():
         lines += [title, "~" * len(title), ""] + block + [""]
         if missing:
             lines += ["Not measured in that run: " + ", ".join(missing) + ".", ""]
+    if args.settings:
+        points, runs = {}, []
+        for folder, settings, words in args.settings:
+            chosen = [int(setting) for setting in settings.split(",")]
+            points.update(setting_points(folder, chosen))
+            runs.append((chosen, words))
+        lines += setting_table(points, runs)
     lines.append(END)
     document = Path(args.out)
     document.write_text(replace_section(document.read_text(), "\n".join(lines)))

@@ -55,6 +55,21 @@ def plot_full_scale(spec, bench, xlabel):
     return figure
 
 
+def plot_settings(folders):
+    """Full scale against temperature at the typical corner in each setting; folders is
+    [(signoff run folder, settings of its tempco runs)]."""
+    figure, axes = new_axes("temperature (C)", "full scale (mA)")
+    for folder, settings in folders:
+        for setting in settings:
+            run = datasheet.tempco_folder(folder, setting, "typical")
+            temperature, current = read_columns(run / "tempco.dat", 1)
+            axes.plot(temperature, current * 1e3, label=f"tc1 tc0 = {setting >> 1}{setting & 1}")
+    handles, labels = axes.get_legend_handles_labels()
+    order = sorted(range(len(labels)), key=lambda index: labels[index])
+    axes.legend([handles[index] for index in order], [labels[index] for index in order], fontsize=8)
+    return figure
+
+
 def plot_noise(spec, out):
     figure, axes = new_axes("frequency (Hz)", "output noise (pA/rtHz)")
     for corner in CORNERS:
@@ -104,6 +119,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("signoff", help="output folder of a signoff run of alec.toml")
     parser.add_argument("out")
+    parser.add_argument("--track", help="output folder of make track, for the middle temperature settings")
     args = parser.parse_args()
     spec = Path(args.signoff, "spec")
     out = Path(args.out)
@@ -111,6 +127,8 @@ def main():
 
     save(plot_full_scale(spec, "tempco", "temperature (C)"), out / "fs_temperature.png")
     save(plot_full_scale(spec, "compliance", "output node (V)"), out / "fs_output_voltage.png")
+    if args.track:
+        save(plot_settings([(args.signoff, (0, 3)), (args.track, (1, 2))]), out / "fs_settings.png")
     plot_noise(spec, out)
     plot_startup(spec, out)
     where = plot_linearity(spec, spec / "values.csv", out)
