@@ -109,7 +109,7 @@ def read_figures(log):
 
 def tempco_folder(signoff, setting, corner):
     """Run folder of the tempco bench at a corner; the flat setting is the deck's own tc = 0."""
-    where = corner if setting == 0 else f"{corner}_tc_{float(setting)}"
+    where = corner if setting == 0 else f"{corner}_tc_{setting}"
     return Path(signoff, "spec", "tempco", where)
 
 

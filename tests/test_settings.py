@@ -33,7 +33,7 @@ def test_table_lists_settings_in_order_with_their_runs():
 
 
 def test_figure_line_reader():
-    figures = datasheet.read_figures(CASES / "alec" / "spec" / "tempco" / "typical_tc_3.0" / "run.log")
+    figures = datasheet.read_figures(CASES / "alec" / "spec" / "tempco" / "typical_tc_3" / "run.log")
     assert figures["fs_at_27"] == pytest.approx(2.55e-3)
     assert "TEMP" not in figures
 
@@ -50,7 +50,7 @@ def test_missing_run_fails():
 
 def test_flat_setting_is_the_deck_default():
     assert datasheet.tempco_folder("run", 0, "typical") == Path("run/spec/tempco/typical")
-    assert datasheet.tempco_folder("run", 2, "fast_hot") == Path("run/spec/tempco/fast_hot_tc_2.0")
+    assert datasheet.tempco_folder("run", 2, "fast_hot") == Path("run/spec/tempco/fast_hot_tc_2")
 
 
 def test_settings_plot_has_four_rising_curves():
