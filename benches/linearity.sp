@@ -34,7 +34,7 @@ let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.
 if vecmin(ptat) < 0.6 or vecmax(ptat) > 1.6 or vecmin(v(xdut.ta)) < 0.4
   echo "error: core branch outside its running window"
 end
-if vecmax(i(vsense)) < v(fs_window_low)[0] or vecmax(i(vsense)) > v(fs_window_high)[0]
+if vecmax(i(vsense)) < vecmax(v(fs_window_low)) or vecmax(i(vsense)) > vecmax(v(fs_window_high))
   echo "error: full scale outside the running window of the core"
 end
 wrdata linearity.dat i(vsense)
