@@ -93,6 +93,10 @@ if v(setting)[0] > 0
   let late_error = abs(i(vsense) / $final - 1)
   let last_out = vecmax(time * (late_error gt 0.01))
   let vddl_late_us = (last_out - ready) * 1e6
+  * the array can come up before vddl reaches 1.08 V; full scale already held there counts as zero
+  if vddl_late_us < 0
+    let vddl_late_us = 0
+  end
   if late_error[length(late_error) - 1] > 0.01
     let vddl_late_us = (time[length(time) - 1] - ready) * 1e6
   end
