@@ -7,7 +7,8 @@ ALEC reference core alone, iref from -40 to 85 C in one temperature setting
 .param vload = 0.9
 vdd vdd 0 {vdd}
 xcore vdd 0 iref pg pc ng ng ta h0 p0 h1 p1 alec_core
-xstart vdd 0 ng ta pg pc byp alec_startup
+* lok tied high, as with vddl present
+xstart vdd 0 ng ta pg pc byp vdd alec_startup
 btemp tsense 0 v=temper
 
 * switch gates straight from the setting
