@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 BENCHES := system linearity noise tempco compliance startup restart iq loop
 
-.PHONY: all typical test unit signoff crossings fs-split flow model-records datasheet tables sizing rtl stimulus gds venv clean
+.PHONY: all typical test unit signoff crossings track fs-split flow model-records datasheet tables sizing rtl stimulus gds venv clean
 
 all: typical
 
@@ -25,6 +25,14 @@ crossings: venv tables rtl stimulus gds
 	$(PYTHON) -m alec.crossings crossings/alec_crossings.toml build/signoff/alec_crossings/spec/values.csv \
 		doc/crossings.rst --report build/signoff/alec_crossings/report.json --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
+# middle temperature settings at the corners of CI, and the rising settings at the crossings, outside CI;
+# the table records misses too
+track: venv tables rtl stimulus gds
+	signoff run track/alec_track.toml --only spec -j 4 || true
+	$(PYTHON) -m alec.crossings track/alec_track.toml build/signoff/alec_track/spec/values.csv \
+		doc/track.rst --report build/signoff/alec_track/report.json --title "Temperature setting records" --target track \
+		--run "make track on commit $$(git rev-parse --short HEAD)"
+
 # share of each block's devices in the mismatch spread of full scale, outside CI
 # (signoff sim takes 0 or at least 2 samples; only sample 1's deck is used)
 FS_SPLIT_JOBS ?= 4
@@ -39,14 +47,16 @@ fs-split: venv tables rtl stimulus gds
 flow:
 	flow/run.sh build/flow
 
-# datasheet table and curves from the last whole signoff run in build/signoff;
-# RUN names that run, for example RUN=".ci/run on a clean clone of commit 1234567"
+# datasheet table and curves from the last whole signoff run in build/signoff and the last make track;
+# RUN and TRACK_RUN name those runs, for example RUN=".ci/run on a clean clone of commit 1234567"
 datasheet: venv stimulus
 	@test -n "$(RUN)" || { echo "error: set RUN to the run that made build/signoff" >&2; exit 1; }
+	@test -n "$(TRACK_RUN)" || { echo "error: set TRACK_RUN to the run that made build/signoff/alec_track" >&2; exit 1; }
 	$(PYTHON) -m alec.datasheet --config signoff/alec.toml --values build/signoff/alec/spec/values.csv \
 		--config signoff/alec_sinks.toml --values build/signoff/alec_sinks/spec/values.csv \
-		--drawn signoff/alec_sinks.toml --run "$(RUN)" doc/datasheet.rst
-	$(PYTHON) -m alec.plots build/signoff/alec doc/plots
+		--drawn signoff/alec_sinks.toml --run "$(RUN)" \
+		--settings build/signoff/alec 0,3 "$(RUN)" --settings build/signoff/alec_track 1,2 "$(TRACK_RUN)" doc/datasheet.rst
+	$(PYTHON) -m alec.plots build/signoff/alec doc/plots --track build/signoff/alec_track
 
 # long model draws at each corner and the INL spread against the linearity bench, outside CI;
 # LINEARITY=no leaves out the 30-sample linearity run, which takes about 25 minutes on two cores
