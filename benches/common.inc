@@ -35,3 +35,24 @@ rb0 ab0 b0 1k
 xdrivers level level level level level level level level level level level level level level level level level level level
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 driver_resistors
 .ends
+
+* temperature setting pins from tc (0 to 3) as vddl logic through the same 1 kOhm
+* the bits are worked out as .param lines, because floor() written inside the b-source braces gave wrong levels
+.subckt tc_lines vddl tc0 tc1 setting=0
+.param bit1 = {floor(setting / 2)}
+.param bit0 = {setting - 2 * bit1}
+bd0 d0 0 v = v(vddl) * {bit0}
+bd1 d1 0 v = v(vddl) * {bit1}
+r0 d0 tc0 1k
+r1 d1 tc1 1k
+.ends
+
+* switch gates of the core straight from tc, for decks that run the core without its level shifters
+.subckt tc_gates vdd h0 p0 h1 p1 setting=0
+.param bit1 = {floor(setting / 2)}
+.param bit0 = {setting - 2 * bit1}
+bh0 h0 0 v = v(vdd) * {bit0}
+bp0 p0 0 v = v(vdd) * {1 - bit0}
+bh1 h1 0 v = v(vdd) * {bit1}
+bp1 p1 0 v = v(vdd) * {1 - bit1}
+.ends

@@ -7,7 +7,9 @@ ALEC static transfer over all 256 codes into the laser load, one code a period
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+.param tc = 0
+xtc vddl tc0 tc1 tc_lines setting={tc}
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tc0 tc1 alec
 xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper

@@ -1,7 +1,11 @@
 ALEC core loop gain, broken between the branch A diode and the NMOS pair gate line
 
-xcore vdd 0 iref pg pc ngd ng ta alec_core
-xstart vdd 0 ng ta pg pc byp alec_startup
+.include $ROOT/benches/common.inc
+
+.param tc = 0
+xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
+xcore vdd 0 iref pg pc ngd ng ta h0 p0 h1 p1 alec_core
+xstart vdd 0 ng ta pg pc byp vdd alec_startup
 xbias vdd 0 iref pg pc byp vgn vcn alec_bias
 vdd vdd 0 {vdd}
 btemp tsense 0 v=temper

@@ -8,7 +8,9 @@ ALEC recovery at steady supply from the core's two dead states, code 255
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
-xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 alec
+.param tc = 0
+xtc vddl tc0 tc1 tc_lines setting={tc}
+xdut vdd vddl 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tc0 tc1 alec
 xlaser vdd sense vcsel
 vsense sense out 0
 btemp tsense 0 v=temper

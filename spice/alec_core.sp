@@ -1,4 +1,4 @@
-.subckt alec_core vdd vss iref pg pc ngd ng ta
+.subckt alec_core vdd vss iref pg pc ngd ng ta h0 p0 h1 p1
 
 * branch sources
 xmpa sa pg vdd vdd sg13_hv_pmos w=8u l=2u ; pmos unit, 10 uA, vsd 0.43 V against vdsat 0.24 V at slow_cold
@@ -42,10 +42,33 @@ xq2_14 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_15 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_16 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
-* ptat and vbe resistors
+* ptat resistor
 xr1 tb rb vss rppd w=1u l=40u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
-xr2a ta vss vss rppd w=1u l=414.5u ; 108 kohm, r1/r2 = 0.097 for flat iref at 27 C
-xr2b tb vss vss rppd w=1u l=414.5u ; matched to xr2a
+
+* vbe resistors in two segments of r2/3 and 2r2/3
+* r2 is 106.6 kohm at 27 C typical, r1/r2 = 0.097 for flat iref. Each piece is its segment's value less
+* the on-resistance of the switch left closed across the other piece, so the segment holds its value in
+* both settings. Lengths are (value - heads) / (ohm per um): rppd w=1u 256.9 ohm/um and 70 ohm,
+* rhigh w=2u 708.3 ohm/um and 80 ohm, at 27 C typical from a resistance run.
+xr2a_p0 ta a0 vss rppd w=1u l=137.36u ; 35.36 kohm, segment 0 less 159 ohm of xsa_p0
+xr2a_h0 a0 a01 vss rhigh w=2u l=49.79u ; 35.35 kohm, segment 0 less 172 ohm of xsa_h0
+xr2a_p1 a01 a1 vss rppd w=1u l=275.68u ; 70.90 kohm, segment 1 less 141 ohm of xsa_p1
+xr2a_h1 a1 vss vss rhigh w=2u l=99.95u ; 70.88 kohm, segment 1 less 159 ohm of xsa_h1
+xr2b_p0 tb b0 vss rppd w=1u l=137.36u ; matched to xr2a_p0
+xr2b_h0 b0 b01 vss rhigh w=2u l=49.79u ; matched to xr2a_h0, 300 um2 of rhigh in each r2
+xr2b_p1 b01 b1 vss rppd w=1u l=275.68u ; matched to xr2a_p1
+xr2b_h1 b1 vss vss rhigh w=2u l=99.95u ; matched to xr2a_h1
+
+* segment switches
+* hK closes across segment K's rppd piece, so its rhigh piece is in circuit; pK the other way round
+xsa_h0 ta h0 a0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 175 ohm at slow_cold with its source at the branch top, 0.16% of r2
+xsa_p0 a0 p0 a01 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0, 0.24% of r2 at fast_hot at most
+xsa_h1 a01 h1 a1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0
+xsa_p1 a1 p1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0
+xsb_h0 tb h0 b0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_h0
+xsb_p0 b0 p0 b01 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_p0
+xsb_h1 b01 h1 b1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_h1
+xsb_p1 b1 p1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_p1
 
 * cascode bias
 xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; quarter unit, 2.7 uA, no cascode so it starts with pg alone

@@ -1,4 +1,4 @@
-.subckt alec_startup vdd vss ng ta pg pc byp
+.subckt alec_startup vdd vss ng ta pg pc byp lok
 
 * always-on bias
 * the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
@@ -43,8 +43,13 @@ xmpis ng run si vdd sg13_hv_pmos w=1u l=0.5u ; switch, off once the core runs
 * bypass timer
 xmpm ct pg vdd vdd sg13_hv_pmos w=0.5u l=40u ; about 30 nA from the core gate line
 xmnd ct dead vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds ct discharged while the core is down
+xmnl ct lokb vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds ct discharged while vddl is absent, so the interval restarts when it arrives
 xct ct vss cap_cmim w=73u l=73u ; 8 pF, byp falls about 385 us after release at slow_cold, so on a 1 ms supply ramp
 * vgn stays bypassed until the supply gives the core and the replica their headroom
+
+* lock inverse
+xmlkp lokb lok vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ; minimum, lok moves only with vddl
+xmlkn lokb lok vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum
 
 * byp driver
 xmp6 tn ct vdd vdd sg13_hv_pmos w=0.5u l=10u ; long channel limits crossing current on the slow ramp

@@ -3,12 +3,15 @@ ALEC model input: reference and bias noise ahead of the gate filters, and the fi
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/common.inc
 .include inputs.inc
 
 * core, start-up and bias as in alec, with the unit array as the load of vgn and vcn
+.param tc = 0
 .subckt reference vdd vss vgn vcn seg
-xcore vdd vss iref pg pc ng ng ta alec_core
-xstart vdd vss ng ta pg pc byp alec_startup
+xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
+xcore vdd vss iref pg pc ng ng ta h0 p0 h1 p1 alec_core
+xstart vdd vss ng ta pg pc byp vdd alec_startup
 xbias vdd vss iref pg pc byp vgn vcn alec_bias
 xsinks vss vgn vcn seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg alec_sinks
 cw_iref iref vss 50f

@@ -1,0 +1,61 @@
+ALEC temperature-setting level shifter: break before make at both edges, and the flat state without vddl
+
+.include $ROOT/spice/alec_vddlok.sp
+
+.param logic_on = 1
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl * logic_on}
+vin drive 0 pwl(0 0 2u 0 2.001u {vddl * logic_on} 4u {vddl * logic_on} 4.001u 0)
+rin drive in 1k
+xlok vdd vddl 0 lok alec_vddlok
+xdut vdd vddl 0 in lok hi lo alec_tcshift
+
+* load of each output: the gates of two segment switches with their channels near the branch top, and the wire
+vch channel 0 0.5
+xhia channel hi channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xhib channel hi channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xloa channel lo channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xlob channel lo channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
+cwhi hi 0 30f
+cwlo lo 0 30f
+
+.control
+* the gaps are read at 0.3 V, below the hv nmos threshold at every corner, so a falling output is
+* counted as on for longer and a rising one as on sooner than the switch itself would be
+let level = 0.3
+tran 20p 6u
+meas tran lo_off when v(lo) = 0.3 fall = 1
+meas tran hi_on when v(hi) = 0.3 rise = 1
+meas tran hi_off when v(hi) = 0.3 fall = 1
+meas tran lo_on when v(lo) = 0.3 rise = 1
+let gap_rise_ns = (hi_on - lo_off) * 1e9
+let gap_fall_ns = (lo_on - hi_off) * 1e9
+let gap_ns = gap_rise_ns
+if gap_fall_ns < gap_ns
+  let gap_ns = gap_fall_ns
+end
+let both = (v(hi) lt v(lo)) * v(hi) + (v(hi) ge v(lo)) * v(lo)
+let overlap_v = vecmax(both)
+echo "gap_rise_ns = $&gap_rise_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
+echo "gap_ns = $&gap_ns"
+echo "overlap_v = $&overlap_v"
+
+* the input edges must have moved both outputs rail to rail
+if lo_off < 2e-6 or hi_on < 2e-6 or hi_off < 4e-6 or lo_on < 4e-6
+  echo "error: an output crossed before its input edge"
+end
+if vecmax(v(hi)) < 0.9 * v(vdd)[0] or v(lo)[length(v(lo)) - 1] < 0.9 * v(vdd)[0]
+  echo "error: an output did not reach vdd"
+end
+
+* without vddl the shifter must hold lo high and hi low
+alterparam logic_on = 0
+reset
+tran 20p 6u
+let flat_lo_v = vecmin(v(lo))
+let flat_hi_v = vecmax(v(hi))
+echo "flat_lo_v = $&flat_lo_v"
+echo "flat_hi_v = $&flat_hi_v"
+.endc
+.end
