@@ -3,7 +3,7 @@ ALEC reference core alone, iref from -40 to 85 C in one temperature setting
 .include $ROOT/benches/fs_window.inc
 
 .param tc = 0
-.param iref_nominal = 20u
+.param iref_nominal = 40u
 .param vload = 0.9
 vdd vdd 0 {vdd}
 xcore vdd 0 iref pg pc ng ng ta h0 p0 h1 p1 alec_core
