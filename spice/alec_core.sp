@@ -107,21 +107,23 @@ xq2_63 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat resistor
-xr1 tb rb vss rppd w=1u l=35.8u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
+xr1 tb rb vss rppd w=1u l=33.76u ; 8.74 kohm, ptat drop near 36 mV
 
 * vbe resistors in two segments of r2/3 and 2r2/3
-* r2 is 109.0 kohm at 27 C typical, r1/r2 = 0.097 for flat iref. Each piece is its segment's value less
-* the on-resistance of the switch left closed across the other piece, so the segment holds its value in
-* both settings. Lengths are (value - heads) / (ohm per um): rppd w=1u 256.9 ohm/um and 70 ohm,
-* rhigh w=2u 708.3 ohm/um and 80 ohm, at 27 C typical from a resistance run.
-xr2a_p0 ta a0 vss rppd w=1u l=140.53u ; 36.17 kohm, segment 0 less 159 ohm of xsa_p0
-xr2a_h0 a0 a01 vss rhigh w=2u l=50.94u ; 36.16 kohm, segment 0 less 172 ohm of xsa_h0
-xr2a_p1 a01 a1 vss rppd w=1u l=282.01u ; 72.52 kohm, segment 1 less 141 ohm of xsa_p1
-xr2a_h1 a1 vss vss rhigh w=2u l=102.25u ; 72.50 kohm, segment 1 less 159 ohm of xsa_h1
-xr2b_p0 tb b0 vss rppd w=1u l=140.53u ; matched to xr2a_p0
-xr2b_h0 b0 b01 vss rhigh w=2u l=50.94u ; matched to xr2a_h0, 306 um2 of rhigh in each r2
-xr2b_p1 b01 b1 vss rppd w=1u l=282.01u ; matched to xr2a_p1
-xr2b_h1 b1 vss vss rhigh w=2u l=102.25u ; matched to xr2a_h1
+* r2 is 114.7 kohm at 27 C typical and r1/r2 = 0.076, which leaves the flat setting at +0.013 %/K, so the
+* rising settings, whose steps are only 0.045 %/K, sit within their tolerance at both sheet corners.
+* Each piece is its segment's value less the on-resistance of the switch left closed across the other
+* piece, so the segment holds its value in both settings. Lengths are (value - heads) / (ohm per um):
+* rppd w=1u 256.9 ohm/um and 70 ohm, rhigh w=2u 708.3 ohm/um and 80 ohm, at 27 C typical from a
+* resistance run.
+xr2a_p0 ta a0 vss rppd w=1u l=147.93u ; 38.07 kohm, segment 0 less 159 ohm of xsa_p0
+xr2a_h0 a0 a01 vss rhigh w=2u l=53.62u ; 38.06 kohm, segment 0 less 172 ohm of xsa_h0
+xr2a_p1 a01 a1 vss rppd w=1u l=296.83u ; 76.33 kohm, segment 1 less 141 ohm of xsa_p1
+xr2a_h1 a1 vss vss rhigh w=2u l=107.62u ; 76.31 kohm, segment 1 less 159 ohm of xsa_h1
+xr2b_p0 tb b0 vss rppd w=1u l=147.93u ; matched to xr2a_p0
+xr2b_h0 b0 b01 vss rhigh w=2u l=53.62u ; matched to xr2a_h0, 322 um2 of rhigh in each r2
+xr2b_p1 b01 b1 vss rppd w=1u l=296.83u ; matched to xr2a_p1
+xr2b_h1 b1 vss vss rhigh w=2u l=107.62u ; matched to xr2a_h1
 
 * segment switches
 * hK closes across segment K's rppd piece, so its rhigh piece is in circuit; pK the other way round
