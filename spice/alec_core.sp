@@ -1,20 +1,20 @@
 .subckt alec_core vdd vss iref pg pc ngd ng ta
 
 * branch sources
-xmpa sa pg vdd vdd sg13_hv_pmos w=16u l=4u ; pmos unit, 10 uA, 64 um2 for mismatch, w/l and vdsat as at 8/2
-xmca ngd pc sa vdd sg13_hv_pmos w=16u l=1u ; unit cascode, gm/id near 9 as at 8/0.5
-xmpb sb pg vdd vdd sg13_hv_pmos w=16u l=4u ; pmos unit, diode through its cascode
-xmcb pg pc sb vdd sg13_hv_pmos w=16u l=1u ; unit cascode
+xmpa sa pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, 10 uA, 256 um2 for mismatch, w/l and vdsat as at 8/2
+xmca ngd pc sa vdd sg13_hv_pmos w=32u l=2u ; unit cascode, w/l and gm/id as at 8/0.5
+xmpb sb pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, diode through its cascode
+xmcb pg pc sb vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * reference output
-xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=16u l=4u ; four units for 40 uA
-xmcr1 iref pc sr1 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
-xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
-xmcr2 iref pc sr2 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
-xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
-xmcr3 iref pc sr3 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
-xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
-xmcr4 iref pc sr4 vdd sg13_hv_pmos w=16u l=1u ; unit cascode
+xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=32u l=8u ; four units for 40 uA
+xmcr1 iref pc sr1 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
+xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmcr2 iref pc sr2 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
+xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmcr3 iref pc sr3 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
+xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmcr4 iref pc sr4 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * nmos pair
 * l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4
