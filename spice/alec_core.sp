@@ -25,7 +25,7 @@ xmnb pg ng tb vss sg13_hv_nmos w=160u l=2u ng=8 ; matched to xmna, 320 um2 for l
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
 * the kit draws each npn13G2 emitter area with 10% sigma, so q1 is sixteen instances and q2 sixty-four,
 * which quarters the ptat ratio error against one and four
-xq1_01 ta ta vss vss npn13G2 Nx=1 selft=0 ; 3.7 uA in sixteen units, 37% of branch a
+xq1_01 ta ta vss vss npn13G2 Nx=1 selft=0 ; about 4 uA in sixteen units, 40% of branch a
 xq1_02 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_03 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_04 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
@@ -107,8 +107,8 @@ xq2_63 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat and vbe resistors
-xr1 tb rb vss rppd w=1u l=35.8u ; 10.5 kohm, ptat drop 39 mV at 3.7 uA
-xr2a ta vss vss rppd w=1u l=424u ; 108 kohm, r1/r2 = 0.097 for flat iref at 27 C
+xr1 tb rb vss rppd w=1u l=35.8u ; 9.27 kohm, ptat drop 39 mV at 4.2 uA
+xr2a ta vss vss rppd w=1u l=424u ; 109.0 kohm, r1/r2 = 0.085 for flat full scale at 27 C
 xr2b tb vss vss rppd w=1u l=424u ; matched to xr2a
 
 * cascode bias
