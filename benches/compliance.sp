@@ -4,6 +4,7 @@ ALEC full-scale change with the output node from 0.9 to 2.5 V
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

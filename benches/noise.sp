@@ -4,6 +4,7 @@ ALEC output current noise at code 255
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}

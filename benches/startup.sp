@@ -10,6 +10,8 @@ ALEC start-up after a supply ramp (10 us unless set) at code 255, and power-up w
 .param logic_on = 1
 .param code_on = 1
 * no running-state nodeset here, because it would also seed the transient's start at zero supply
+* the switch gates alone are seeded, which leaves the zero-supply start unique
+.include $ROOT/benches/tc_nodeset.inc
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {vdd})
 vramp ramp_time 0 {ramp}
 vddl vddl 0 dc {vddl} pwl(0 0 {logic_start} 0 {logic_start + 10u} {logic_on * vddl})

@@ -4,6 +4,7 @@ ALEC with its decoder on the 50 MHz clock, stepped codes into the laser load
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

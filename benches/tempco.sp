@@ -4,6 +4,7 @@ ALEC full-scale drift from -40 to 85 C
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

@@ -3,6 +3,7 @@ ALEC model input: reference and bias noise ahead of the gate filters, and the fi
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 .include $ROOT/benches/common.inc
 .include inputs.inc
 

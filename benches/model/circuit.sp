@@ -6,6 +6,7 @@ ALEC output current noise spectrum at code 255, whole circuit
 .include $ROOT/spice/alec_array.sp
 .include $ROOT/spice/alec.sp
 .include $ROOT/benches/core_nodeset.inc
+.include $ROOT/benches/tc_nodeset.inc
 
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}
