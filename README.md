@@ -11,10 +11,10 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 ```
           vdd                                                          vdd
            |                                                            |
-   alec_startup --> alec_core --iref 20 uA--> alec_bias                 laser (bench model)
+   alec_startup --> alec_core --iref 40 uA--> alec_bias                 laser (bench model)
       |  byp (timer) --------------------------^   |  vgn (R_f, C_f, bypass)   |
-      |                                            |  vcn (decoupled)          out
-      |                                            v                           |
+      |        tc1, tc0 --> alec_tcshift x2 --^    |  vcn (decoupled)          out
+      |        (R2 type ratio, h0 p0 h1 p1)        v                           |
    code[7:0], clk --> alec_decoder --t1..t15, b0..b3--> alec_lshift x19 --> alec_steer x19 <-- alec_sinks
                       (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units)
 ```
@@ -220,6 +220,7 @@ SIGNOFF FAIL.
 | `out` | output | 0.9 to 2.5 V | sink current into the laser cathode |
 | `t1` ... `t15` | input | `vddl` logic | thermometer lines of the upper nibble |
 | `b0` ... `b3` | input | `vddl` logic | binary lines of 1, 2, 4 and 8 units |
+| `tc0`, `tc1` | input | `vddl` logic, static | temperature setting of full scale, 00 flat |
 
 The bench laser is a junction diode in series with 50 Ohm from `vdd` to `out`, with 1 pF from `out`
 to `vdd`.
