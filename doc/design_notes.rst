@@ -93,6 +93,19 @@ Full scale spread over mismatch, second attempt
    ``make fs-split`` on commits c1d460d and 392345d, with the same figures). The worst fast_hot sample keeps only 1% from the row's
    upper bound; the next parts to enlarge are the core's PMOS units and the bias replica.
 
+Rising settings off their nominal slope at the sheet corners
+   With R1/R2 set for a flat setting of -0.004 %/K, the core alone (``reference`` bench, no mismatch)
+   gave a top-setting slope of 0.138, 0.154 and 0.120 %/K at typical, slow_cold and fast_hot, so
+   fast_hot missed its nominal 0.15 %/K by 0.030 against the 0.025 of ``track_slope``. The whole
+   range from all rppd to all rhigh in R2 is only 0.132 to 0.142 %/K, so the steps are about
+   0.045 %/K rather than 0.05, and the type ratio moves every setting by up to 0.021 %/K between
+   the sheet corners. R1 and R2 were set again (8.74 and 114.7 kOhm) for a flat setting of
+   +0.013 %/K, which puts the largest error at 0.022 %/K over the three corners and settings
+   (``signoff sim signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on the merged circuit,
+   schematic). Over 30 slow_cold samples at tc=1 the slope then spread with a sigma of 0.0034 %/K,
+   from the npn13G2 area draws in the PTAT term, and the largest error reached 0.033 %/K, so the row
+   stands pending.
+
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
    ``vgn`` is bypassed (schematic, signoff run of commit 807a780). The cascode line ``vcn`` rises
