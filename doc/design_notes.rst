@@ -101,7 +101,8 @@ Rising settings off their nominal slope at the sheet corners
    0.045 %/K rather than 0.05, and the type ratio moves every setting by up to 0.021 %/K between
    the sheet corners. R1 and R2 were set again (8.74 and 114.7 kOhm) for a flat setting of
    +0.013 %/K, which puts the largest error at 0.022 %/K over the three corners and settings
-   (``signoff sim signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on the merged circuit,
+   (``signoff sim signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on commit 2090668, with
+   16/4 um core PMOS units, before the 32/8 um units were merged,
    schematic). Over 30 slow_cold samples at tc=1 the slope then spread with a sigma of 0.0034 %/K,
    from the npn13G2 area draws in the PTAT term, and the largest error reached 0.033 %/K, so the row
    stands pending.
