@@ -392,6 +392,14 @@ Linearity operating point lost at slow_cold with reltol=1e-2
    with up to twelve simulations on the machine's 8 cores (extracted array, ``signoff sim
    signoff/alec.toml linearity --samples 30`` on commit e2c0fc1).
 
+Linearity operating point lost at fast_hot with the larger core
+   In the clean-clone ``.ci/run`` of commit 33ebfdc the linearity deck of fast_hot sample 15 failed
+   its operating point with the KLU solver, after dynamic gmin stepping, true gmin stepping, source
+   stepping and the transient operating point had all failed. With the default sparse solver the
+   same deck reached the running state through dynamic gmin stepping and ran its whole record in
+   191 s with eight other simulations on the machine (run by hand from the deck that signoff
+   wrote). The deck now uses the default solver.
+
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with
    "timestep too small" after 30 to 200 codes, whatever the tolerances. PWL sources with a
