@@ -108,23 +108,24 @@ if v(setting)[0] > 0
   wrdata startup_late.dat i(vsense) v(vddl)
 else
   * power-up at code 0 with vddl absent, 100 us late, and first
-  * a 50 ns largest step: without it the vddl-first run at fast_hot stopped on a step-size collapse
+  * a 20 ns largest step: without a bound the vddl-first run at fast_hot stopped on a step-size collapse,
+  * and at 50 ns the vddl-absent and late runs at slow_cold stopped in q1 with the larger core
   alterparam code_on = 0
   alterparam logic_on = 0
   reset
-  tran 100n $short_record 0 50n
+  tran 100n $short_record 0 20n
   let off_absent_ua = vecmax(i(vsense)) * 1e6
   set off_absent_ua = "$&off_absent_ua"
   alterparam logic_on = 1
   alterparam logic_start = 110u
   reset
-  tran 100n $short_record 0 50n
+  tran 100n $short_record 0 20n
   let off_late_ua = vecmax(i(vsense)) * 1e6
   set off_late_ua = "$&off_late_ua"
   alterparam ramp_start = 30u
   alterparam logic_start = 0
   reset
-  tran 100n $short_record 0 50n
+  tran 100n $short_record 0 20n
   let off_first_ua = vecmax(i(vsense)) * 1e6
   set off_first_ua = "$&off_first_ua"
   echo "off_absent_ua = $off_absent_ua"

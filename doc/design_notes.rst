@@ -480,6 +480,14 @@ Running-state nodeset broke the start-up transient
    default reltol, trapezoidal integration or the KLU solver each removed. The bench uses KLU, and
    its three corners were run again before the change was taken.
 
+Code-0 power-ups stalled at slow_cold with the larger core
+   In the same ``.ci/run`` the startup deck at slow_cold stopped with "timestep too small" in Q1's
+   npn13G2 model 15.6 us into the power-up at code 0 with ``vddl`` absent, and the run was voided, so
+   the flat rows of that deck had no value there. With a largest step of 20 ns in the three code-0
+   power-ups in place of 50 ns the deck ran through at slow_cold (0.46, 0.46 and 0.27 uA with
+   ``vddl`` absent, late and first), and so did the KLU solver, which the notes above show stalling
+   other corners. The deck now takes 20 ns (decks that signoff wrote, run by hand).
+
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
    too small" in Q1's npn13G2 model 8.6 us into the ramp, with the deck as it was before the ramp
