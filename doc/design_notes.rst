@@ -107,6 +107,25 @@ Rising settings off their nominal slope at the sheet corners
    from the npn13G2 area draws in the PTAT term, and the largest error reached 0.033 %/K, so the row
    stands pending.
 
+Rising settings out of reach of the half-step tolerance
+   ``track_slope`` has now been tried three times against its 0.025 %/K: with the flat setting at
+   -0.004 %/K (0.030 %/K at fast_hot in the top setting, core alone, no mismatch), at +0.013 %/K
+   with 16/4 um core PMOS units (0.033 %/K over 30 slow_cold samples at tc=1) and at +0.013 %/K
+   with the merged 32/8 um units (0.0286 %/K, 8 of the 270 samples outside, clean-clone .ci/run of
+   commit 33ebfdc). Without mismatch the core's slopes are 0.058 / 0.103 / 0.147 %/K at typical,
+   0.072 / 0.120 / 0.163 %/K at slow_cold and 0.042 / 0.082 / 0.129 %/K at fast_hot in the settings
+   01 / 10 / 11 (``signoff sim signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on commit
+   6c3a2bf, schematic). The spread between the corners is 0.029, 0.038 and 0.034 %/K, because the
+   rhigh and rppd sheet corners move R2 against R1 (iref at 27 C in the top setting is 6.7% below the
+   flat one at slow_cold and 10.9% above it at fast_hot) and the PTAT and VBE shares of
+   ``iref`` with it. The npn13G2 area draws add a sigma of 0.0023 to 0.0034 %/K, so the worst of 30
+   samples lies about 0.006 to 0.008 %/K beyond the corner means. Over the 270 samples of that run
+   the signed errors span -0.0248 to +0.0286 %/K, 0.053 %/K in all against the 0.050 %/K window,
+   and the middle setting alone spans 0.049 %/K. No trim of R1 and R2 can place all three settings
+   inside the window (the best one leaves 0.0267 %/K), since the steps are fixed at about 0.045 %/K
+   by the two sheet temperature coefficients and the thirds of R2. The row stays in the pending
+   list with its best figure.
+
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
    ``vgn`` is bypassed (schematic, signoff run of commit 807a780). The cascode line ``vcn`` rises
