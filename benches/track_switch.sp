@@ -39,11 +39,14 @@ rd1 d1 tc1 1k
 .csparam down_s = {switch_down}
 
 .control
-save i(vsense) v(xdut.byp) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+save i(vsense) v(vdd) v(xdut.byp) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+save v(xdut.h0) v(xdut.p0) v(xdut.h1) v(xdut.p1)
 
-* settled full scale in the new setting, then in the starting one
+* both settings are read before the first reset, which evaluates the parameters again from the altered tc
 let first_setting = start_setting
 let second_setting = new_setting
+
+* settled full scale in the new setting
 alterparam tc = $&second_setting
 reset
 op
@@ -53,22 +56,34 @@ if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
 end
 let fs_to = i(vsense)
 set fs_to = "$&fs_to"
+
+* the record starts from its own operating point in the starting setting, which gives fs_from
+* a 10 us largest step is enough, because the edges are breakpoints and the settling after them
+* has a time constant of 100 us or more
 alterparam tc = $&first_setting
 reset
-op
-let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
-if ptat < 0.6 or ptat > 1.6 or v(xdut.ta) < 0.4
+tran 1u $&record_s 0 10u
+let ptat = (v(xdut.xcore.tb)[0] - v(xdut.xcore.rb)[0]) / (8.617e-5 * (v(tsense)[0] + 273.15) * ln(4))
+if ptat < 0.6 or ptat > 1.6 or v(xdut.ta)[0] < 0.4
   echo "error: core branch outside its running window in the starting setting"
 end
-let fs_from = i(vsense)
-set fs_from = "$&fs_from"
-let supply = v(vdd)
-set supply = "$&supply"
 
-tran 1u $&record_s 0 2u
-let fs_from = $fs_from
+* switch gates in the starting setting, the new one and the starting one again
+let seen = (v(xdut.h0) - v(xdut.p0) + 2 * (v(xdut.h1) - v(xdut.p1)) + 3 * v(vdd)) / (2 * v(vdd))
+let before_s = up_s / 2
+let during_s = down_s - 10e-6
+let after_s = record_s - 10e-6
+meas tran seen_before find seen at = $&before_s
+meas tran seen_during find seen at = $&during_s
+meas tran seen_after find seen at = $&after_s
+let seen_error = abs(seen_before - first_setting) + abs(seen_during - second_setting) + abs(seen_after - first_setting)
+if seen_error > 0.1 or abs(seen_during - seen_before) < 0.9
+  echo "error: the switch gates do not show a change from the starting setting to the new one and back"
+end
+
+let fs_from = i(vsense)[0]
+let supply = v(vdd)[0]
 let fs_to = $fs_to
-let supply = $supply
 let switch_up_s = up_s
 let switch_down_s = down_s
 let fs_from_ma = fs_from * 1e3
