@@ -515,6 +515,15 @@ Start-up transient stalled with the extracted array
    29.3 us as well, with an overshoot of 10.9% against 11.3% on the schematic
    (``signoff sim signoff/alec.toml startup --corner slow_cold``).
 
+Setting change read after its own reset
+   A rework of the ``track_switch`` control block read the starting setting after the first
+   ``reset``. ``.csparam`` values are evaluated again at each reset from the altered ``tc``, so the
+   whole record ran in the new setting, and the three rows read met with no change in the record
+   (``signoff sim signoff/alec.toml track_switch --corner slow_cold,fast_hot`` on an uncommitted
+   edit). Both settings are now read before the first reset, and the deck reads the switch gates
+   10 us into the record, 10 us before the change back and 10 us before its end, and voids the run
+   unless they show the starting setting, the new one and the starting one again.
+
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port
    of the core and takes the parent's net name. Benches probe ``xdut.ta``.
