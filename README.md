@@ -153,6 +153,8 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `q2_as_q1.patch` | Q2 drawn with the four units of Q1, so the core holds its low state | `core_window` |
 | `one_filter_cap.patch` | the gate filter keeps one of its twelve capacitors, which also moves the model's noise | `noise_rf_share` |
 | `thermometer_strict_compare.patch` | `>` for `>=` in the decoder's thermometer compare | `decoder_bench` |
+| `r2b_gates_exchanged.patch` | the gates of segment 1's two switches exchanged in R2b only, so R2a and R2b follow temperature apart in the top setting | `track_line` |
+| `tc_make_before_break.patch` | the setting pins shifted by the array's make-before-break level shifter, so both switches of a segment conduct for a moment at a change | `track_switch_byp` |
 | `drain_on_next_bus.patch` (`alec_sinks`) | one unit's drain on the next segment's bus | LVS |
 
 ## Drawn unit array
