@@ -11,7 +11,7 @@ xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
 xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
 
 * cascode gate bias
-xmps cd pg vdd vdd sg13_hv_pmos w=32u l=8u ng=1 ; core pmos unit, 10 uA
+xmps cd pg vdd vdd sg13_hv_pmos w=48u l=12u ng=1 ; core pmos unit, 10 uA
 xmpc vcng pc cd vdd sg13_hv_pmos w=32u l=2u ng=1 ; core unit cascode
 xmct vcng vcng cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
 xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners

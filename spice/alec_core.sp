@@ -1,19 +1,19 @@
 .subckt alec_core vdd vss iref pg pc ngd ng ta h0 p0 h1 p1
 
 * branch sources
-xmpa sa pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, 10 uA, 256 um2 for mismatch, w/l and vdsat as at 8/2
+xmpa sa pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, 10 uA, 576 um2 for mismatch, w/l and vdsat as at 8/2
 xmca ngd pc sa vdd sg13_hv_pmos w=32u l=2u ; unit cascode, w/l and gm/id as at 8/0.5
-xmpb sb pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, diode through its cascode
+xmpb sb pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, diode through its cascode
 xmcb pg pc sb vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * reference output
-xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=32u l=8u ; four units for 40 uA
+xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=48u l=12u ; four units for 40 uA
 xmcr1 iref pc sr1 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr2 iref pc sr2 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr3 iref pc sr3 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr4 iref pc sr4 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * nmos pair
