@@ -1,25 +1,25 @@
 .subckt alec_core vdd vss iref pg pc ngd ng ta h0 p0 h1 p1
 
 * branch sources
-xmpa sa pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, 10 uA, 256 um2 for mismatch, w/l and vdsat as at 8/2
+xmpa sa pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, 10 uA, 576 um2 for mismatch, w/l and vdsat as at 8/2
 xmca ngd pc sa vdd sg13_hv_pmos w=32u l=2u ; unit cascode, w/l and gm/id as at 8/0.5
-xmpb sb pg vdd vdd sg13_hv_pmos w=32u l=8u ; pmos unit, diode through its cascode
+xmpb sb pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, diode through its cascode
 xmcb pg pc sb vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * reference output
-xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=32u l=8u ; four units for 40 uA
+xmpr1 sr1 pg vdd vdd sg13_hv_pmos w=48u l=12u ; four units for 40 uA
 xmcr1 iref pc sr1 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr2 sr2 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr2 iref pc sr2 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr3 iref pc sr3 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
-xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=32u l=8u ; unit
+xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr4 iref pc sr4 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * nmos pair
 * l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4
-xmna ngd ngd ta vss sg13_hv_nmos w=160u l=2u ng=8 ; weak inversion, gm/id 22 at typical and 19 at fast_hot
-xmnb pg ng tb vss sg13_hv_nmos w=160u l=2u ng=8 ; matched to xmna, 320 um2 for low offset
+xmna ngd ngd ta vss sg13_hv_nmos w=640u l=2u ng=32 ; weak inversion, 1280 um2 so the pair's offset stays near 0.2 mV
+xmnb pg ng tb vss sg13_hv_nmos w=640u l=2u ng=32 ; matched to xmna
 
 * npn pair
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
