@@ -27,7 +27,9 @@ btemp tsense 0 v=temper
 
 * gear with the default sparse solver: with the extracted array and the 140 kohm vcn filter, KLU or
 * reltol=1e-3 left one corner's transient with "timestep too small" (design notes)
-.option reltol=1e-4 method=gear
+* trtol=1 takes the step down ahead of the start-up's release, whose hysteresis flip otherwise
+* stalled the power-up in q1 at slow_cold in the 10 setting
+.option reltol=1e-4 method=gear trtol=1
 
 .control
 save i(vsense) v(vdd) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense) v(fs_window_low) v(fs_window_high) v(vddl) v(setting)

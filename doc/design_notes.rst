@@ -507,6 +507,17 @@ Code-0 power-ups stalled at slow_cold with the larger core
    ``vddl`` absent, late and first), and so did the KLU solver, which the notes above show stalling
    other corners. The deck now takes 20 ns (decks that signoff wrote, run by hand).
 
+Power-up stalled at the start-up's release in the 10 setting
+   ``make track`` on commit 3d4ea4d voided the startup run at slow_cold in the 10 setting: the
+   10 us power-up stopped with "timestep too small" in Q1's npn13G2 model 15.38 us into the ramp,
+   at the same time with a 50 ns largest step and with gmin=1e-11. A trapezoidal run shows the
+   start-up's comparison node stepping down by 26 mV within about 10 ns there, as its hysteresis
+   current switches off on release. With trtol=1 in place of the default 7 the first 60 us of
+   the power-up ran through in all twelve corner and setting cases (decks that signoff wrote,
+   run by hand), and a whole typical run in the 11 setting took 326 s of CPU against 294 s with
+   the same figures (settling 15.8585 against 15.8588 us, overshoot 0.275% in both). The deck now
+   runs with trtol=1.
+
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
    too small" in Q1's npn13G2 model 8.6 us into the ramp, with the deck as it was before the ramp
