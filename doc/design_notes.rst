@@ -93,6 +93,19 @@ Full scale spread over mismatch, second attempt
    ``make fs-split`` on commits c1d460d and 392345d, with the same figures). The worst fast_hot sample keeps only 1% from the row's
    upper bound; the next parts to enlarge are the core's PMOS units and the bias replica.
 
+Full scale spread over mismatch, third attempt
+   With 16 and 64 npn13G2 units, 32/8 um core PMOS units and four replica units, the sigma of full
+   scale over the 30 linearity samples read 1.38, 1.25 and 1.51% at typical, slow_cold and
+   fast_hot (clean-clone .ci/run of commit 33ebfdc), so fast_hot missed the 1.5% of ``fs_sigma``.
+   The split at typical put the npn13G2 pair at 0.83%, the replica at 0.61%, the NMOS pair at 0.46%
+   and the core PMOS units at 0.35% of 1.40% (``doc/fs_split.rst``, ``make fs-split`` on commit
+   6c3a2bf). The compliance deck's operating point over the same 30 seeds estimates the row, since
+   its samples draw the same mismatch: 1.38, 1.25 and 1.51% at the three corners before the change
+   (population sigma, ``signoff sim signoff/alec.toml compliance --samples 30``). Four times the
+   NMOS pair's area (640/2 um) alone left fast_hot at 1.51%. With 48/12 um core PMOS units and the
+   bias block's copy at the same size as well, at the same W/L, the estimate reads 1.30, 1.16 and
+   1.45% (commit 3fb672a). Settling after the 10 us ramp grew from 21.7 to 28.5 us at slow_cold.
+
 Rising settings off their nominal slope at the sheet corners
    With R1/R2 set for a flat setting of -0.004 %/K, the core alone (``reference`` bench, no mismatch)
    gave a top-setting slope of 0.138, 0.154 and 0.120 %/K at typical, slow_cold and fast_hot, so
