@@ -23,7 +23,9 @@ btemp tsense 0 v=temper
 .ic v(xdut.ta)={0.5 * low_state} v(xdut.xcore.tb)={0.5 * low_state} v(xdut.xcore.rb)={0.5 * low_state}
 + v(xdut.ng)={0.5 * low_state} v(xdut.pg)={vdd - 0.5 * low_state}
 
-.option reltol=1e-4
+* gmin=1e-11: with the larger core the held operating point of the low state at typical failed every
+* stepping method at the default gmin, and ngspice's transient op, which drops the .ic, started it running
+.option reltol=1e-4 gmin=1e-11
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp) v(fs_window_low) v(fs_window_high)
@@ -46,6 +48,9 @@ let dead_us = recover * 1e6
 if error[length(error) - 1] > 0.01
   let dead_us = 250
 end
+if start_ua > 0.1 * $final * 1e6
+  echo "error: the dead state was not held at the start of the transient"
+end
 echo "dead_start_ua = $&start_ua"
 echo "dead_us = $&dead_us"
 
@@ -58,6 +63,9 @@ meas tran recover when error = 0.01 cross = last
 let low_us = recover * 1e6
 if error[length(error) - 1] > 0.01
   let low_us = 250
+end
+if start_ua > 0.1 * $final * 1e6
+  echo "error: the low state was not held at the start of the transient"
 end
 echo "low_start_ua = $&start_ua"
 echo "low_us = $&low_us"

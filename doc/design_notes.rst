@@ -539,6 +539,18 @@ Start-up transient stalled with the extracted array
    29.3 us as well, with an overshoot of 10.9% against 11.3% on the schematic
    (``signoff sim signoff/alec.toml startup --corner slow_cold``).
 
+Restart from the low state began in the running state
+   With the 48/12 um core PMOS units and the 640/2 um NMOS pair, the restart deck at typical
+   printed no recovery time from the low state (``signoff sim signoff/alec.toml restart`` on the
+   merge of those sizes): its output began at 2523 uA. The operating point with the low state held
+   by ``.ic`` failed every gmin and source stepping, and ngspice then fell back to its transient
+   operating point, which ignores ``.ic``, so the core started running. At gmin=1e-11 the held
+   operating point solves at the three corners (1.29 uA, 3.9e-5 uA and 31.6 uA at typical,
+   slow_cold and fast_hot, against 1.31, 3.9e-5 and 31.8 uA before the change), while
+   gminsteps=100 lost slow_cold and fast_hot instead (decks that signoff wrote, run by hand). The
+   deck now runs at gmin=1e-11 and voids a run whose transient does not begin below a tenth of
+   full scale.
+
 Setting change read after its own reset
    A rework of the ``track_switch`` control block read the starting setting after the first
    ``reset``. ``.csparam`` values are evaluated again at each reset from the altered ``tc``, so the
