@@ -186,3 +186,60 @@ whole ``signoff run signoff/alec.toml``.
      - ``settle_ramp``, ``vce_ramp``, ``vddl_absent_ramp``, ``restart_dead`` and ``restart_low`` in
        ``make crossings``
      - met: settle 8.6 / 15.2 us after 1 us / 1 ms ramps at fast_hot and 14.9 / -120 us (settled before the ramp ended) at slow_cold, highest npn13G2 collector-emitter voltage 0.756 V, at most 3.53 uA at code 0 with ``vddl`` absent, late or first; restart at most 15.4 us from zero current and 12.0 us from the resistor-only state over the five crossings; every row met at every crossing (extracted array, ``make crossings`` on commit c1d460d, doc/crossings.rst)
+   * - R20
+     - The replica units that set the mirror ratio sit in the bias block, far from the array's
+       centroid, with other neighbours and no dummies, so gradients between the two places go
+       straight into full scale and no simulation shows them.
+     - medium
+     - Not built yet. The replica units are to move into the drawn array, inside its dummy ring,
+       with their centroid on the array's.
+     - LVS of ``alec_sinks`` with the replica ports, ``fs_samples`` and ``segments_inl`` on the
+       extracted array
+     - open: ``replica_in_array`` in ``signoff/pending``
+   * - R21
+     - Full-scale sigma was 2.40 to 2.48% over the 30 linearity samples, and the highest fast_hot
+       sample kept only about 1% from the upper end of ``fs_samples``.
+     - high
+     - 16 and 64 npn13G2 units, 48/12 um core PMOS units, a 640/2 um NMOS pair, 40 uA of ``iref``
+       from four output units into four replica units, and at least 280 um2 of rhigh in each R2. The
+       bench laser carries 0.3 pF of junction capacitance.
+     - project row ``fs_sigma`` (at most 1.5%, 30 samples, three corners), ``fs_samples``,
+       ``doc/fs_split.rst``
+     - open until the whole run reads it: 1.30 / 1.16 / 1.45% estimated at typical / slow_cold / fast_hot from the compliance deck's operating point over the same 30 seeds (commit 3fb672a, see the design notes), against 1.38 / 1.25 / 1.51% from the linearity samples before (clean-clone .ci/run of commit 33ebfdc)
+   * - R22
+     - The sheet corners of rhigh and rppd differ, so the type ratio is a process variable: in
+       the top setting full scale at 27 C moves by -7.6% and +12.6% against the flat setting at the
+       slow and fast corners, the slopes move by about 0.011 %/K, and full scale at fast_hot and
+       85 C reaches about 3.4 mA.
+     - high
+     - Running windows taken from the setting and the corner, a slope tolerance of half a step,
+       27 C agreement held at typical only, and the output stack held compliant in the top setting.
+     - project rows ``track_slope`` (30 core samples, three settings, three corners),
+       ``track_fs27``, ``track_line``, ``track_compliance``
+     - ``track_slope`` open, out of reach after three recorded attempts: 0.0286 %/K at worst over 270 core samples (clean-clone .ci/run of commit 33ebfdc, design notes). Met: ``track_fs27`` -0.003% at typical, with -6.7% and +10.9% printed at slow_cold and fast_hot; ``track_line`` 0.62 / 0.59 / 0.66%; ``track_compliance`` 0.169 / 0.194 / 0.233 LSB (``signoff sim signoff/alec.toml BENCH`` on the circuit of commit 7534c71, schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit 361e702, every row met)
+   * - R23
+     - A change of ``tc`` through the array's make-before-break shifter turns both switches of a
+       segment on for about 1 ns, R2 collapses, the start-up finds a dead core and bypasses the
+       gate filter for about 385 us.
+     - medium
+     - ``alec_tcshift``, a break-before-make level shifter on ``vdd`` for each of ``tc0`` and
+       ``tc1``, flat while ``vddl`` is absent.
+     - project rows ``track_switch``, ``track_switch_band`` and ``track_switch_byp`` (00 to 11 and
+       back at code 255, slow_cold and fast_hot), and the planted fault ``tc_make_before_break``
+     - met: settling within 931 / 342 us at slow_cold / fast_hot, 0 LSB outside the band, ``byp`` at most 7.1e-6 of ``vdd`` (``signoff sim signoff/alec.toml track_switch`` on commit b681906, schematic core); the fault reads 1.00 of ``vdd`` on ``byp`` and 1.07 LSB outside the band at slow_cold (commit 205b21c)
+   * - R24
+     - With ``vddl`` arriving after ``byp`` has fallen, the array and the setting are released with
+       the filter in circuit, and in the top setting full scale creeps to its value with a time
+       constant of 120 to 320 us.
+     - medium
+     - The start-up holds ``byp`` while ``alec_vddlok`` finds ``vddl`` absent and restarts its
+       interval when ``vddl`` arrives.
+     - project row ``track_vddl_late`` (``vddl`` 1 ms late in the top setting, three corners)
+     - met: 0 / 2.6 / 1.1 us at typical / slow_cold / fast_hot (``signoff sim signoff/alec.toml startup`` on the circuit of commit 7534c71, schematic core with the extracted array)
+   * - R25
+     - The benches of the temperature setting add about an hour of CPU to CI.
+     - medium
+     - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
+       corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
+     - CI time printed by ``.ci/run``, ``make track``
+     - open: the clean-clone .ci/run of commit 6c3a2bf took 3102 s against the 45-minute aim, with the linearity bench about 70% of the simulation time (``linearity_time``); ``make track`` takes 21 minutes on four jobs (commit 361e702)
