@@ -70,9 +70,10 @@ the shares of the filter resistor and of the reference in the output noise at 1 
 | noise_rf_share | at most 10 | % | 1.6 | 0.977 | 2.79 |
 | noise_reference_share | at most 10 | % | 1.01 | 0.515 | 2.36 |
 
-Over the 30 samples of each corner the sigma of full scale is 2.40, 2.41 and 2.48% at typical,
-slow_cold and fast_hot (`signoff sim signoff/alec.toml linearity --samples 30` on commit e2c0fc1,
-the same circuit in the linearity deck), and its split by block is in `doc/fs_split.rst`.
+The sigma of full scale over the 30 linearity samples is a project row, ``fs_sigma``, of at most
+1.5%. With the present core it is estimated at 1.30, 1.16 and 1.45% at typical, slow_cold and
+fast_hot from the compliance deck's operating point over the same seeds (commit 3fb672a), and its
+split by block is in `doc/fs_split.rst`.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
 layout fault) and SIGNOFF PASS on `signoff/alec.toml`, with every row met and the four planted
@@ -109,6 +110,29 @@ Each switch pair is driven by an `alec_tcshift` level shifter on `vdd`, whose tw
 break-before-make, so a change of setting only raises R2 for a moment. The shifters hold the flat
 setting while `vddl` is absent, and the start-up keeps the gate filter bypassed until `vddl` has
 arrived, restarting its interval when it does.
+
+The rows of the rising settings, on the schematic core with the extracted array:
+
+| Row | Limit | Setting | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| track_line | at most 1.0% | 11 | 0.62 | 0.59 | 0.66 | A |
+| track_fs27 | within 2% at typical | 11 | -0.003 | -6.7 (printed) | +10.9 (printed) | A |
+| track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.1 | 18.6 | A |
+| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.194 | 0.233 | A |
+| track_settle | at most 200 us | 11 | 19.7 | 29.0 | 15.2 | A |
+| track_overshoot | at most 10% | 11 | 0.28 | 0.51 | 0.14 | A |
+| track_vce | at most 1.5 V | 11 | 0.63 | 0.73 | 0.54 | A |
+| track_vddl_late | at most 200 us | 11 | 0 | 2.6 | 1.1 | A |
+| track_switch | at most 2 ms | 00 to 11 and back | | 931 us | 342 us | B |
+| track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | B |
+| track_slope | at most 0.025 %/K | 01, 10, 11 | | 0.0286 (worst of 270, unmet) | | C |
+| every row of `doc/track.rst` | as there | 01, 10 | met | met | met | D |
+
+A is `signoff sim signoff/alec.toml BENCH` on the circuit of commit 7534c71, B the same on commit
+b681906, C the clean-clone `.ci/run` of commit 33ebfdc on the core before its PMOS units and NMOS
+pair were enlarged, and D `make track` on commit 361e702, which also runs the rising settings at
+four crossings. `track_slope` is out of reach of its half-step tolerance (design notes) and stands
+in `signoff/pending`.
 
 ## Model
 
