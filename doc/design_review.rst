@@ -205,7 +205,7 @@ whole ``signoff run signoff/alec.toml``.
        bench laser carries 0.3 pF of junction capacitance.
      - project row ``fs_sigma`` (at most 1.5%, 30 samples, three corners), ``fs_samples``,
        ``doc/fs_split.rst``
-     - open until the whole run reads it: 1.30 / 1.16 / 1.45% estimated at typical / slow_cold / fast_hot from the compliance deck's operating point over the same 30 seeds (commit 3fb672a, see the design notes), against 1.38 / 1.25 / 1.51% from the linearity samples before (clean-clone .ci/run of commit 33ebfdc)
+     - met: 1.30 / 1.16 / 1.45% at typical / slow_cold / fast_hot over the 30 linearity samples (clean-clone .ci/run of commit 313ed00), against 1.38 / 1.25 / 1.51% before (clean-clone .ci/run of commit 33ebfdc)
    * - R22
      - The sheet corners of rhigh and rppd differ, so the type ratio is a process variable: in
        the top setting full scale at 27 C moves by -7.6% and +12.6% against the flat setting at the
