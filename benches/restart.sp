@@ -23,9 +23,7 @@ btemp tsense 0 v=temper
 .ic v(xdut.ta)={0.5 * low_state} v(xdut.xcore.tb)={0.5 * low_state} v(xdut.xcore.rb)={0.5 * low_state}
 + v(xdut.ng)={0.5 * low_state} v(xdut.pg)={vdd - 0.5 * low_state}
 
-* gmin=1e-11: with the larger core the held operating point of the low state at typical failed every
-* stepping method at the default gmin, and ngspice's transient op, which drops the .ic, started it running
-.option reltol=1e-4 gmin=1e-11
+.option reltol=1e-4
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(xdut.byp) v(fs_window_low) v(fs_window_high)
@@ -54,8 +52,12 @@ end
 echo "dead_start_ua = $&start_ua"
 echo "dead_us = $&dead_us"
 
+* gmin=1e-11 for the low state only: with the larger core its held operating point at typical failed
+* every stepping method at the default gmin, and ngspice's transient op, which drops the .ic, started it
+* running, while the zero-current state needs the default
 alterparam low_state = 1
 reset
+option gmin=1e-11
 tran 100n 250u 0 20n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)

@@ -547,9 +547,13 @@ Restart from the low state began in the running state
    operating point, which ignores ``.ic``, so the core started running. At gmin=1e-11 the held
    operating point solves at the three corners (1.29 uA, 3.9e-5 uA and 31.6 uA at typical,
    slow_cold and fast_hot, against 1.31, 3.9e-5 and 31.8 uA before the change), while
-   gminsteps=100 lost slow_cold and fast_hot instead (decks that signoff wrote, run by hand). The
-   deck now runs at gmin=1e-11 and voids a run whose transient does not begin below a tenth of
-   full scale.
+   gminsteps=100 lost slow_cold and fast_hot instead (decks that signoff wrote, run by hand). With
+   gmin=1e-11 for the whole deck, however, the held operating point of the zero-current state fell
+   back to the transient operating point at fast_hot and failed at typical (clean-clone .ci/run of
+   commit 313ed00), so the deck now sets gmin=1e-11 after the reset for the low state only. Run by
+   hand on the decks of that run, both states are then held at the three corners (6.6e-5, 3.9e-5
+   and 0.052 uA at the start from zero current, 1.29, 3.9e-5 and 31.6 uA from the low state). A run
+   whose transient does not begin below a tenth of full scale is voided.
 
 Setting change read after its own reset
    A rework of the ``track_switch`` control block read the starting setting after the first
