@@ -27,9 +27,7 @@ btemp tsense 0 v=temper
 
 * gear with the default sparse solver: with the extracted array and the 140 kohm vcn filter, KLU or
 * reltol=1e-3 left one corner's transient with "timestep too small" (design notes)
-* trtol=1 takes the step down ahead of the start-up's release, whose hysteresis flip otherwise
-* stalled the power-up in q1 at slow_cold in the 10 setting
-.option reltol=1e-4 method=gear trtol=1
+.option reltol=1e-4 method=gear
 
 .control
 save i(vsense) v(vdd) v(ramp_time) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(xdut.xstart.vref) v(tsense) v(fs_window_low) v(fs_window_high) v(vddl) v(setting)
@@ -56,7 +54,13 @@ set ramp_us = "$&ramp_us"
 let final_ma = final * 1e3
 echo "final_ma = $&final_ma"
 
+* trtol=1 takes the step down ahead of the start-up's release, whose hysteresis flip otherwise
+* stalled the power-up in q1 at slow_cold in the 10 setting; the later runs keep the default, since with
+* trtol=1 throughout, the code-0 power-ups at a 20 ns largest step outran the 30-minute time-out of a
+* clean-clone run on a loaded machine
+option trtol=1
 tran 50n $record
+option trtol=7
 let vce_max_v = vecmax(v(xdut.ta))
 if vecmax(v(xdut.xcore.rb)) > vce_max_v
   let vce_max_v = vecmax(v(xdut.xcore.rb))

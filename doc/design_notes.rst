@@ -528,8 +528,10 @@ Power-up stalled at the start-up's release in the 10 setting
    current switches off on release. With trtol=1 in place of the default 7 the first 60 us of
    the power-up ran through in all twelve corner and setting cases (decks that signoff wrote,
    run by hand), and a whole typical run in the 11 setting took 326 s of CPU against 294 s with
-   the same figures (settling 15.8585 against 15.8588 us, overshoot 0.275% in both). The deck now
-   runs with trtol=1.
+   the same figures (settling 15.8585 against 15.8588 us, overshoot 0.275% in both). With trtol=1
+   for the whole deck, the three code-0 power-ups at a 20 ns largest step outran the 30-minute
+   time-out at all three corners in the clean-clone .ci/run of commit 313ed00, on a machine loaded
+   near 11 on 8 cores, so the deck now sets trtol=1 for the 10 us power-up only.
 
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
