@@ -566,6 +566,13 @@ Setting change read after its own reset
    10 us into the record, 10 us before the change back and 10 us before its end, and voids the run
    unless they show the starting setting, the new one and the starting one again.
 
+System transient stalled at fast_hot with the larger core
+   With the 48/12 um core PMOS units and the 640/2 um NMOS pair, the system bench at fast_hot
+   stopped with "timestep too small" in the bench laser's diode 15.02 us into its record
+   (clean-clone .ci/run of commit 313ed00), which voids ``function_fs``, ``function_codes`` and
+   ``step_settle`` there. trtol=1 stops at the same time (the deck of that run, by hand). The
+   cause is not yet found, and the deck is unchanged.
+
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port
    of the core and takes the parent's net name. Benches probe ``xdut.ta``.
