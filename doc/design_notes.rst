@@ -104,7 +104,12 @@ Full scale spread over mismatch, third attempt
    (population sigma, ``signoff sim signoff/alec.toml compliance --samples 30``). Four times the
    NMOS pair's area (640/2 um) alone left fast_hot at 1.51%. With 48/12 um core PMOS units and the
    bias block's copy at the same size as well, at the same W/L, the estimate reads 1.30, 1.16 and
-   1.45% (commit 3fb672a). Settling after the 10 us ramp grew from 21.7 to 28.5 us at slow_cold.
+   1.45% (commit 3fb672a), and the linearity samples read the same 1.30, 1.16 and 1.45% (clean-clone
+   .ci/run of commit 313ed00). Settling after the 10 us ramp grew from 21.7 to 28.5 us at slow_cold.
+   The 640/2 um pair stalled the system transient at fast_hot (below), so the pair is now 320/2 um,
+   twice its former area, with which the estimate at fast_hot reads 1.47%; with the 160/2 um pair
+   and the 48/12 um PMOS units it read 1.50% (``signoff sim signoff/alec.toml compliance --corner
+   fast_hot --samples 30``, by hand on copies of commit df24085).
 
 Rising settings off their nominal slope at the sheet corners
    With R1/R2 set for a flat setting of -0.004 %/K, the core alone (``reference`` bench, no mismatch)
@@ -570,8 +575,9 @@ System transient stalled at fast_hot with the larger core
    With the 48/12 um core PMOS units and the 640/2 um NMOS pair, the system bench at fast_hot
    stopped with "timestep too small" in the bench laser's diode 15.02 us into its record
    (clean-clone .ci/run of commit 313ed00), which voids ``function_fs``, ``function_codes`` and
-   ``step_settle`` there. trtol=1 stops at the same time (the deck of that run, by hand). The
-   cause is not yet found, and the deck is unchanged.
+   ``step_settle`` there. trtol=1 stops at the same time (the deck of that run, by hand). With the
+   pair at 320/2 or 160/2 um in the same deck, the first 25 us, past the start-up's release, run
+   through, so the pair is now 320/2 um.
 
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port

@@ -18,8 +18,8 @@ xmcr4 iref pc sr4 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * nmos pair
 * l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4
-xmna ngd ngd ta vss sg13_hv_nmos w=640u l=2u ng=32 ; weak inversion, 1280 um2 so the pair's offset stays near 0.2 mV
-xmnb pg ng tb vss sg13_hv_nmos w=640u l=2u ng=32 ; matched to xmna
+xmna ngd ngd ta vss sg13_hv_nmos w=320u l=2u ng=16 ; weak inversion, 640 um2 for the offset of the pair
+xmnb pg ng tb vss sg13_hv_nmos w=320u l=2u ng=16 ; matched to xmna
 
 * npn pair
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K

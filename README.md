@@ -71,8 +71,9 @@ the shares of the filter resistor and of the reference in the output noise at 1 
 | noise_reference_share | at most 10 | % | 1.01 | 0.515 | 2.36 |
 
 The sigma of full scale over the 30 linearity samples is a project row, ``fs_sigma``, of at most
-1.5%. With the present core it reads 1.30, 1.16 and 1.45% at typical, slow_cold and fast_hot
-(linearity samples of the clean-clone `.ci/run` of commit 313ed00), and its
+1.5%. With a 640/2 um NMOS pair it read 1.30, 1.16 and 1.45% at typical, slow_cold and fast_hot
+(linearity samples of the clean-clone `.ci/run` of commit 313ed00). The pair is now 320/2 um,
+with which the compliance deck's operating point over the same seeds gives 1.47% at fast_hot, and its
 split by block is in `doc/fs_split.rst`.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
