@@ -28,8 +28,10 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 * loose step tolerance; the step is set by the edges' breakpoints, and the readings move by less than
 * 0.003 LSB against trtol=50; reltol stays at its default, because 1e-2 left the operating point of two
 * slow_cold mismatch samples unsolved
-* default sparse solver: with KLU the operating point of fast_hot sample 15 failed every stepping method
-.option trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10
+* KLU, about a quarter less CPU than the sparse solver with the readings within 0.0005 LSB; at the default
+* gmin the operating point of fast_hot sample 15 failed every stepping method on KLU, and at gmin=1e-11
+* all 90 samples solve
+.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10 gmin=1e-11
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(fs_window_low) v(fs_window_high)
