@@ -442,7 +442,7 @@ Linearity operating point lost at fast_hot with the larger core
    copies of the deck, ``signoff sim signoff/alec.toml linearity --samples 30`` on a scratch copy
    of commit 1100e43). Whole records of fast_hot samples 14 and 15 and slow_cold sample 1 then took
    145, 145 and 151 CPU-s against 179, 190 and 201 on the sparse solver at the default gmin, run side
-   by side, and dnl, inl and full scale moved by at most 0.00001 LSB, 0.00001 LSB and 0.01%,
+   by side, and dnl, inl and full scale moved by at most 0.00001 LSB, 0.00002 LSB and 0.01%,
    the held reading by at most 0.0005 LSB (decks that ``signoff sim`` wrote, run by hand,
    extracted array). The deck runs KLU at gmin=1e-11. A largest step of 2 us in place of 1 us
    saved only 2 to 5 s more and was not taken.
