@@ -13,11 +13,15 @@ test: unit signoff
 unit: venv tables rtl stimulus
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn when all have ended
 signoff: venv tables rtl stimulus gds
-	status=0; for config in signoff/*.toml; do \
+	status=0; pids=""; logs=""; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; logs="$$logs $$log"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do cat $$log; done; exit $$status
 
 # corner crossings outside CI; the table records misses too
 crossings: venv tables rtl stimulus gds

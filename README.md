@@ -228,7 +228,7 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 | Command | What it does |
 |---|---|
 | `make` | builds the Python environment, the gm/ID tables and the decoder, then simulates the whole DAC at typical and prints its figures |
-| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side, printing each log when all have ended |
 | `make gds` | draws the unit array into `build/gds/alec_sinks.gds` and renews its picture |
 | `make crossings` | runs the shortest benches at the supply, temperature and passive crossings (`crossings/alec_crossings.toml`, outside CI) and writes `doc/crossings.rst`, misses included |
 | `make fs-split` | runs the compliance deck's operating point for 30 seeds with mismatch in one block's devices at a time (outside CI) and writes `doc/fs_split.rst` |
