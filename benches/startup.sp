@@ -93,7 +93,9 @@ wrdata startup.dat i(vsense) v(vdd)
 if v(setting)[0] > 0
   alterparam logic_start = 1m
   reset
-  tran 1u $late_record 0 1u
+  * a 200 ns largest step: at 1 us the run at slow_cold in the 11 setting stopped on a step-size
+  * collapse about 21 us in, as the start-up released the core, with trtol=1 as well
+  tran 1u $late_record 0 200n
   * the slow corner's vddl ends at exactly 1.08 V
   let threshold = 1.08 * (1 - 1e-6)
   if vecmax(v(vddl)) < threshold

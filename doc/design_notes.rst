@@ -548,6 +548,20 @@ Power-up stalled at the start-up's release in the 10 setting
    time-out at all three corners in the clean-clone .ci/run of commit 313ed00, on a machine loaded
    near 11 on 8 cores, so the deck now sets trtol=1 for the 10 us power-up only.
 
+Late-vddl power-up stalled at slow_cold with the 320/2 um pair
+   With the 320/2 um NMOS pair, the startup deck's run with ``vddl`` 1 ms late stopped with
+   "timestep too small" at slow_cold in every rising setting: in Q1's npn13G2 model 2.2 us into
+   the ramp in the 01 and 10 settings (``make track`` on commit fdd4cca) and in the start-up's
+   comparison diode 21.0 us in, as the start-up released the core, in the 11 setting
+   (``signoff sim signoff/alec.toml startup --corner slow_cold`` on commit 1100e43). That run took a
+   1 us largest step. trtol=1 stopped at the same time at slow_cold and stopped the typical run at
+   1.5 us, and a 0.5 pF capacitor on the comparison node only moved the stop to Q1 at 20.3 us. With a
+   200 ns largest step the run goes through at slow_cold in the 01, 10 and 11 settings (2.2, 2.7
+   and 3.1 us from ``vddl`` at 1.08 V to full scale within 1%) and in the 11 setting at typical
+   and fast_hot (0 and 0.5 us), at about 180 to 215 CPU-s a run with ten other simulations on the
+   machine (decks that signoff wrote, run by hand with the 10 us power-up cut to 20 ns). The deck
+   now takes 200 ns there.
+
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
    too small" in Q1's npn13G2 model 8.6 us into the ramp, with the deck as it was before the ramp
