@@ -1,4 +1,4 @@
-ALEC start-up after a supply ramp (10 us unless set) at code 255, and power-up with vddl absent, late and first
+ALEC start-up after a supply ramp (10 us unless set) at code 255, and in a rising setting with vddl 1 ms late
 
 .include $ROOT/benches/common.inc
 .include $ROOT/benches/fs_window.inc
@@ -43,10 +43,8 @@ let final = i(vsense)
 set final = "$&final"
 * the record runs on past the release of byp, about 385 us after the core starts at slow_cold
 let record = v(ramp_time) + 590e-6
-let short_record = v(ramp_time) + 240e-6
 let ramp_us = v(ramp_time) * 1e6
 set record = "$&record"
-set short_record = "$&short_record"
 * the late-vddl record runs on past the bypass release that vddl's arrival restarts
 let late_record = 1m + 10u + 520e-6
 set late_record = "$&late_record"
@@ -55,9 +53,7 @@ let final_ma = final * 1e3
 echo "final_ma = $&final_ma"
 
 * trtol=1 takes the step down ahead of the start-up's release, whose hysteresis flip otherwise
-* stalled the power-up in q1 at slow_cold in the 10 setting; the later runs keep the default, since with
-* trtol=1 throughout, the code-0 power-ups at a 20 ns largest step outran the 30-minute time-out of a
-* clean-clone run on a loaded machine
+* stalled the power-up in q1 at slow_cold in the 10 setting; the late-vddl run keeps the default
 option trtol=1
 tran 50n $record
 option trtol=7
@@ -87,9 +83,9 @@ end
 echo "overshoot_pct = $&overshoot_pct"
 wrdata startup.dat i(vsense) v(vdd)
 
-* only the flat setting runs the code-0 power-ups; another setting runs vddl 1 ms late at code 255
-* instead, because a vddl arriving after the bypass has fallen releases the array and the setting
-* together, and full scale would then creep to its value through the gate filter
+* a rising setting also runs vddl 1 ms late at code 255, because a vddl arriving after the bypass
+* has fallen releases the array and the setting together, and full scale would then creep to its
+* value through the gate filter; the power-ups at code 0 are the power_off deck's
 if v(setting)[0] > 0
   alterparam logic_start = 1m
   reset
@@ -114,31 +110,6 @@ if v(setting)[0] > 0
   end
   echo "vddl_late_us = $&vddl_late_us"
   wrdata startup_late.dat i(vsense) v(vddl)
-else
-  * power-up at code 0 with vddl absent, 100 us late, and first
-  * a 20 ns largest step: without a bound the vddl-first run at fast_hot stopped on a step-size collapse,
-  * and at 50 ns the vddl-absent and late runs at slow_cold stopped in q1 with the larger core
-  alterparam code_on = 0
-  alterparam logic_on = 0
-  reset
-  tran 100n $short_record 0 20n
-  let off_absent_ua = vecmax(i(vsense)) * 1e6
-  set off_absent_ua = "$&off_absent_ua"
-  alterparam logic_on = 1
-  alterparam logic_start = 110u
-  reset
-  tran 100n $short_record 0 20n
-  let off_late_ua = vecmax(i(vsense)) * 1e6
-  set off_late_ua = "$&off_late_ua"
-  alterparam ramp_start = 30u
-  alterparam logic_start = 0
-  reset
-  tran 100n $short_record 0 20n
-  let off_first_ua = vecmax(i(vsense)) * 1e6
-  set off_first_ua = "$&off_first_ua"
-  echo "off_absent_ua = $off_absent_ua"
-  echo "off_late_ua = $off_late_ua"
-  echo "off_first_ua = $off_first_ua"
 end
 .endc
 .end

@@ -535,6 +535,16 @@ Code-0 power-ups stalled at slow_cold with the larger core
    ``vddl`` absent, late and first), and so did the KLU solver, which the notes above show stalling
    other corners. The deck now takes 20 ns (decks that signoff wrote, run by hand).
 
+Start-up run near the 30-minute time-out
+   In the flat setting the startup deck ran the 10 us power-up at code 255 and then the three
+   power-ups at code 0 at a 20 ns largest step, one after another. At slow_cold the whole run took
+   1454 s with seven to eleven simulations on the machine's 8 cores (``signoff sim
+   signoff/alec.toml startup --corner slow_cold`` on commit 1100e43), close to the 30 minutes a run
+   may take, and in the clean-clone .ci/run of commit 313ed00 all three flat runs timed out. The
+   code-0 power-ups are now the ``power_off`` deck, one case a run (``off_case`` 1, 2 and 3 for
+   ``vddl`` absent, 100 us late and first), so the three records run side by side; at slow_cold
+   they read 0.46192, 0.46192 and 0.26659 uA as before the split.
+
 Power-up stalled at the start-up's release in the 10 setting
    ``make track`` on commit 3d4ea4d voided the startup run at slow_cold in the 10 setting: the
    10 us power-up stopped with "timestep too small" in Q1's npn13G2 model 15.38 us into the ramp,
