@@ -89,8 +89,10 @@ wrdata startup.dat i(vsense) v(vdd)
 if v(setting)[0] > 0
   alterparam logic_start = 1m
   reset
-  * a 200 ns largest step: at 1 us the run at slow_cold in the 11 setting stopped on a step-size
-  * collapse about 21 us in, as the start-up released the core, with trtol=1 as well
+  * a 200 ns largest step and gmin=1e-11: at 1 us the run at slow_cold in the 11 setting stopped on
+  * a step-size collapse about 21 us in, as the start-up released the core, with trtol=1 as well,
+  * and at 200 ns alone the typical run stopped in q1 13.5 us in
+  option gmin=1e-11
   tran 1u $late_record 0 200n
   * the slow corner's vddl ends at exactly 1.08 V
   let threshold = 1.08 * (1 - 1e-6)

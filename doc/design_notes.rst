@@ -569,8 +569,15 @@ Late-vddl power-up stalled at slow_cold with the 320/2 um pair
    200 ns largest step the run goes through at slow_cold in the 01, 10 and 11 settings (2.2, 2.7
    and 3.1 us from ``vddl`` at 1.08 V to full scale within 1%) and in the 11 setting at typical
    and fast_hot (0 and 0.5 us), at about 180 to 215 CPU-s a run with ten other simulations on the
-   machine (decks that signoff wrote, run by hand with the 10 us power-up cut to 20 ns). The deck
-   now takes 200 ns there.
+   machine (decks that signoff wrote, run by hand with the 10 us power-up cut to 20 ns). In the
+   whole deck, however, the typical run in the 11 setting then stopped in Q1 13.5 us in, after the
+   10 us power-up before it had run through (``signoff sim signoff/alec.toml startup --corner
+   typical`` on commit 22a753d); itl4=100 did not help, and neither did it at slow_cold with a 1 us
+   step. With gmin=1e-11 set for that run alone, the whole deck runs through at typical and
+   slow_cold in the 11 setting, with trtol=1 or without, and reads 0 and 3.1 us (decks of those
+   runs, by hand, 435 to 473 CPU-s a run with four simulations on the machine). The run now takes
+   a 200 ns largest step at gmin=1e-11. The vddl-absent state it starts in is the one that the
+   ``power_off`` deck holds to a 20 ns step, and the notes above show that run stalling at 50 ns.
 
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
