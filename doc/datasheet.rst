@@ -15,10 +15,10 @@ Block diagram
 
           vdd                                                          vdd
            |                                                            |
-   alec_startup --> alec_core --iref 20 uA--> alec_bias                 laser (bench model)
+   alec_startup --> alec_core --iref 40 uA--> alec_bias                 laser (bench model)
       |  byp (timer) --------------------------^   |  vgn (R_f, C_f, bypass)   |
-      |                                            |  vcn (decoupled)          out
-      |                                            v                           |
+      |        tc1, tc0 --> alec_tcshift x2 --^    |  vcn (decoupled)          out
+      |        (R2 type ratio, h0 p0 h1 p1)        v                           |
    code[7:0], clk --> alec_decoder --t1..t15, b0..b3--> alec_lshift x19 --> alec_steer x19 <-- alec_sinks
                       (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units)
 
@@ -26,19 +26,27 @@ Operation
 ---------
 
 Reference
-   An npn13G2 pair at 1:4 emitter area (four and sixteen unit devices) is held at equal currents by
-   matched, cascoded sg13_hv PMOS sources and a weak-inversion NMOS pair. The PTAT drop across R1
-   and the VBE-over-R2 currents of both branches add to a reference that is flat at 27 C. Two
-   PMOS units copy it into `iref` (20 uA).
+   An npn13G2 pair at 1:4 emitter area (sixteen and sixty-four unit devices) is held at equal
+   currents by matched, cascoded sg13_hv PMOS sources (48/12 um units) and a weak-inversion NMOS
+   pair (320/2 um). The PTAT drop across R1 and the VBE-over-R2 currents of both branches add to a
+   reference that is flat at 27 C in the setting 00. Four PMOS units copy it into `iref` (40 uA).
+
+Temperature setting
+   R2 is two segments in series, of one third and two thirds of its value, and each segment is an
+   rppd piece and an rhigh piece of equal value at 27 C, one of them shorted by an sg13_hv switch.
+   rhigh has the more negative temperature coefficient, so the static pins `tc1` `tc0` make full
+   scale rise with temperature by about 0.05, 0.10 and 0.15 %/K in the settings 01, 10 and 11,
+   with 00 flat. Each switch pair is driven by an `alec_tcshift` level shifter on `vdd` with
+   break-before-make outputs, and the shifters hold the flat setting while `vddl` is absent.
 
 Start-up
-   A comparison diode of eight npn13G2 units, fed from `vdd`, injects current into the core's gate
+   A comparison diode of thirty-two npn13G2 units, fed from `vdd`, injects current into the core's gate
    line until Q1 carries about 10% of its branch current, and releases with hysteresis. A timer
    then holds `byp` high for about 385 us at slow_cold, which bypasses both gate filters so the
    output settles within the 200 us of the specification after a supply ramp.
 
 Bias and filters
-   `iref` flows into a replica of two array units. Its gate voltage reaches the sinks through
+   `iref` flows into a replica of four array units. Its gate voltage reaches the sinks through
    R_f (rhigh, 1.87 MOhm) and C_f (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates).
    The cascode gate `vcn` comes from a PMOS unit into a cascode copy over a triode device, through
    a 140 kOhm rhigh and 12.6 pF of cap_cmim, which sets its pole near 90 kHz.
@@ -88,6 +96,10 @@ Ports
      - input
      - ``vddl`` logic
      - binary lines of 1, 2, 4 and 8 units
+   * - ``tc0``, ``tc1``
+     - input
+     - ``vddl`` logic, static
+     - temperature setting of full scale, 00 flat
 
 The decoder ``alec_decoder`` drives the nineteen lines.
 
@@ -149,8 +161,8 @@ Operating conditions
 
 The three corners are typical (tt, 3.3 V, 27 C, ``vddl`` 1.2 V), slow_cold (ss, 3.0 V, -40 C, 1.08 V,
 worst-case resistors, capacitors and bipolars) and fast_hot (ff, 3.6 V, 85 C, 1.32 V, best case).
-The bench laser is a junction diode in series with 50 Ohm from ``vdd`` to ``out``, with 1 pF from
-``out`` to ``vdd``.
+The bench laser is a junction diode (0.3 pF of depletion capacitance at zero bias) in series with
+50 Ohm from ``vdd`` to ``out``, with 1 pF from ``out`` to ``vdd``.
 
 Electrical characteristics
 --------------------------
@@ -183,81 +195,81 @@ Rows of ``signoff/alec.toml``
      - From
    * - dnl
      - largest \|DNL\| over the 256 codes into the VCSEL load, in each of 30 fixed-seed mismatch samples
-     - 0.08014
-     - 0.155
-     - 0.2417
+     - 0.06574
+     - 0.1453
+     - 0.3377
      - LSB
      - at most 0.5
      - schematic, extracted array
    * - inl
      - largest \|INL\| against the end-point line, same sweeps as dnl
-     - 0.1061
-     - 0.1991
-     - 0.4854
+     - 0.1244
+     - 0.2087
+     - 0.6057
      - LSB
      - at most 1
      - schematic, extracted array
    * - noise
      - output current noise at 1 MHz, code 255, from .noise
-     - 14.2
-     - 16.1
-     - 17.68
+     - 14.06
+     - 15.99
+     - 17.53
      - pA/rtHz
      - at most 30
      - schematic, extracted array
    * - tempco
      - largest departure of full scale from its own 27 C value over -40 to 85 C
-     - 0.5109
-     - 0.7287
-     - 0.8825
+     - 0.8109
+     - 1.049
+     - 1.354
      - %
      - at most 3
      - schematic, extracted array
    * - compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V
-     - 0.1695
-     - 0.1695
-     - 0.1879
+     - 0.1693
+     - 0.1693
+     - 0.1886
      - LSB
      - at most 0.5
      - schematic, extracted array
    * - settle
      - from the start of a 10 us supply ramp until full scale stays within 1% of its final value
-     - 14.64
-     - 18.05
-     - 22.46
+     - 15.25
+     - 18.95
+     - 26.78
      - us
      - at most 200
      - schematic, extracted array
    * - vce
      - highest collector-emitter voltage of any npn13G2 during and after the supply ramp
-     - 0.5831
-     - 0.6647
-     - 0.7564
+     - 0.5433
+     - 0.6316
+     - 0.7293
      - V
      - at most 1.5
      - schematic, extracted array
    * - iq
      - supply current with the array current excluded, taken from a transient
-     - 57.46
-     - 57.46
-     - 57.46
+     - 77.74
+     - 77.74
+     - 77.74
      - uA
      - at most 200
      - schematic, extracted array
    * - function_typical
      - code 255 registered by the decoder on the 50 MHz clock, whole circuit into the VCSEL load
-     - 2.551
-     - 2.551
-     - 2.551
+     - 2.537
+     - 2.537
+     - 2.537
      - mA
      - at least 2.4735, at most 2.6265
      - schematic, extracted array
    * - function_fs
      - untrimmed full scale within 20% of 2.55 mA at every corner
-     - 2.3
-     - 2.551
-     - 2.839
+     - 2.253
+     - 2.537
+     - 2.86
      - mA
      - at least 2.04, at most 3.06
      - schematic, extracted array
@@ -271,25 +283,25 @@ Rows of ``signoff/alec.toml``
      - schematic, extracted array
    * - loop
      - how far the core loop gain stays below unity at every frequency
-     - 5.102
-     - 5.24
-     - 5.338
+     - 5.164
+     - 5.314
+     - 5.452
      - dB
      - at least 3
      - schematic, extracted array
    * - model_noise
      - model output noise at code 255 and 1 MHz against transistor .noise at the same corner
-     - 0.6168
-     - 1.014
-     - 1.177
+     - 1.314
+     - 1.314
+     - 1.368
      - %
      - at most 15
      - model
    * - noise_integrated
      - output current noise integrated from 1 kHz to 20 MHz at code 255
-     - 0.09503
-     - 0.1326
-     - 0.188
+     - 0.07735
+     - 0.09886
+     - 0.126
      - uA rms
      - at most 0.2 (stretch)
      - schematic, extracted array
@@ -359,73 +371,81 @@ Rows of ``signoff/alec.toml``
      - routed decoder
    * - vddl_absent
      - highest laser current during power-up at code 0 with vddl absent
-     - 0.1293
-     - 0.2059
-     - 0.4818
+     - 0.1381
+     - 
+     - 0.4619
      - uA
      - at most 10
      - schematic, extracted array
    * - vddl_late
      - highest laser current during power-up at code 0 with vddl arriving 100 us after vdd
-     - 0.1293
-     - 0.2059
-     - 0.4818
+     - 0.1381
+     - 
+     - 0.4619
      - uA
      - at most 10
      - schematic, extracted array
    * - vddl_first
      - highest laser current during power-up at code 0 with vddl up before vdd
-     - 0.09633
-     - 0.1261
-     - 0.2339
+     - 0.1014
+     - 
+     - 0.2666
      - uA
      - at most 10
      - schematic, extracted array
    * - overshoot
      - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255
-     - 0.1491
-     - 0.2757
-     - 0.4859
+     - 0.1487
+     - 0.2758
+     - 0.4883
      - %
      - at most 10
      - schematic, extracted array
    * - fs_samples
      - end-point LSB of the linearity sweep in each of 30 fixed-seed mismatch samples, full scale between 2.04 and 3.06 mA
-     - 8.566
-     - 9.993
-     - 11.88
+     - 8.64
+     - 9.941
+     - 11.59
      - uA
      - at least 8, at most 12
      - schematic, extracted array
+   * - fs_sigma
+     - sigma of the settled full scale over its mean across the 30 fixed-seed mismatch samples of the linearity sweep, as a fraction
+     - 0.01201
+     - 
+     - 0.01492
+     - 
+     - at most 0.015
+     - schematic, extracted array
    * - step_settle
      - time from a 0 to 255 or 255 to 0 code change until the laser current stays within 1 LSB of its final value
-     - 0.02455
-     - 0.02484
-     - 0.02529
+     - 0.02497
+     - 0.02513
+     - 0.02526
      - us
      - at most 1
      - schematic, extracted array
    * - restart_dead
      - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
-     - 8.549
-     - 11.42
-     - 15.4
+     - 8.697
+     - 12.61
+     - 20.2
      - us
      - at most 200
      - schematic, extracted array
    * - restart_low
      - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
-     - 6.516
-     - 8.046
-     - 12
+     - 6.98
+     - 8.897
+     - 13.23
      - us
      - at most 200
      - schematic, extracted array
    * - linearity_hold
      - largest change of INL and DNL at codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and their five adjacent pairs when read after 24 us holds instead of stepped, each set against its own end points
-     - 0.03575
-     - 0.04139
-     - 0.06119
+     - 0.03566
+     - 0.04128
+     - 0.06083
      - LSB
      - at most 0.1
      - schematic, extracted array
@@ -439,22 +459,118 @@ Rows of ``signoff/alec.toml``
      - schematic, extracted array
    * - noise_rf_share
      - share of the filter resistor's own noise in the output noise power at code 255 and 1 MHz
-     - 0.9765
-     - 1.605
-     - 2.788
+     - 0.9744
+     - 1.624
+     - 2.88
      - %
      - at most 10
      - schematic, extracted array
    * - noise_reference_share
      - share of the core and start-up noise in the output noise power at code 255 and 1 MHz
-     - 0.5147
-     - 1.006
-     - 2.364
+     - 0.04717
+     - 0.08031
+     - 0.1679
      - %
      - at most 10
      - schematic, extracted array
+   * - track_slope
+     - departure of the core's iref end-point slope, (I(85 C) - I(-40 C)) / (125 K x I(27 C)), from 0.05 %/K a setting step, in each of 30 fixed-seed mismatch samples
+     - 7.169e-05
+     - 
+     - 0.02806
+     - %/K
+     - at most 0.025
+     - schematic, extracted array
+   * - track_fs27
+     - change of full scale at 27 C in the top setting against the flat setting of the same run
+     - -0.003558
+     - 
+     - -0.003558
+     - %
+     - at least -2, at most 2
+     - schematic, extracted array
+   * - track_line
+     - largest departure of full scale in the top setting from the straight line through its -40 and 85 C values, in % of its 27 C value
+     - 0.5874
+     - 
+     - 0.6516
+     - %
+     - at most 1
+     - schematic, extracted array
+   * - track_noise
+     - output current noise at 1 MHz, code 255, from .noise, in the top setting
+     - 13.15
+     - 
+     - 18.66
+     - pA/rtHz
+     - at most 30
+     - schematic, extracted array
+   * - track_compliance
+     - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting
+     - 0.1693
+     - 
+     - 0.2341
+     - LSB
+     - at most 0.5
+     - schematic, extracted array
+   * - track_settle
+     - from the start of a 10 us supply ramp until full scale stays within 1% of its final value, in the top setting
+     - 14.85
+     - 
+     - 27.23
+     - us
+     - at most 200
+     - schematic, extracted array
+   * - track_overshoot
+     - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255, in the top setting
+     - 0.1443
+     - 
+     - 0.5097
+     - %
+     - at most 10
+     - schematic, extracted array
+   * - track_vce
+     - highest collector-emitter voltage of any npn13G2 during the start-up at code 255, in the top setting
+     - 0.5434
+     - 
+     - 0.7293
+     - V
+     - at most 1.5
+     - schematic, extracted array
+   * - track_vddl_late
+     - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
+     - 0
+     - 
+     - 3.1
+     - us
+     - at most 200
+     - schematic, extracted array
+   * - track_switch
+     - at code 255, with tc changed from 00 to 11 and back, the longer of the two times from a change until the laser current stays within 1% of the new setting's operating-point value
+     - 341.8
+     - 
+     - 931.9
+     - us
+     - at most 2000
+     - schematic, extracted array
+   * - track_switch_band
+     - largest excursion of the laser current outside the band between the two settings' operating-point values widened by 1 LSB, while tc changes from 00 to 11 and back at code 255
+     - 0
+     - 
+     - 0
+     - LSB
+     - at most 0
+     - schematic, extracted array
+   * - track_switch_byp
+     - highest voltage of byp as a fraction of vdd while tc changes from 00 to 11 and back at code 255, where 0.1 lies below the bypass switch's threshold
+     - 2.917e-06
+     - 
+     - 6.742e-06
+     - 
+     - at most 0.1
+     - schematic, extracted array
 
-From .ci/run on a clean clone of commit 83bc898.
+From clean-clone .ci/run of commit 7a5c6ad.
 
 Rows of ``signoff/alec_sinks.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -480,14 +596,106 @@ Rows of ``signoff/alec_sinks.toml``
      - at most 1
      - extracted array
 
-From .ci/run on a clean clone of commit 83bc898.
+From clean-clone .ci/run of commit 7a5c6ad.
+
+Temperature setting
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``tc1`` ``tc0``
+     - Corner
+     - Slope (%/K)
+     - Full scale at -40 C (mA)
+     - at 27 C (mA)
+     - at 85 C (mA)
+   * - 00
+     - typical
+     - 0.0128
+     - 2.512
+     - 2.538
+     - 2.552
+   * - 00
+     - slow_cold
+     - 0.0170
+     - 2.256
+     - 2.287
+     - 2.304
+   * - 00
+     - fast_hot
+     - 0.0096
+     - 2.827
+     - 2.85
+     - 2.862
+   * - 01
+     - typical
+     - 0.0588
+     - 2.423
+     - 2.538
+     - 2.609
+   * - 01
+     - slow_cold
+     - 0.0727
+     - 2.108
+     - 2.231
+     - 2.311
+   * - 01
+     - fast_hot
+     - 0.0430
+     - 2.84
+     - 2.942
+     - 2.998
+   * - 10
+     - typical
+     - 0.1039
+     - 2.342
+     - 2.538
+     - 2.672
+   * - 10
+     - slow_cold
+     - 0.1215
+     - 1.987
+     - 2.18
+     - 2.318
+   * - 10
+     - fast_hot
+     - 0.0825
+     - 2.853
+     - 3.045
+     - 3.167
+   * - 11
+     - typical
+     - 0.1483
+     - 2.271
+     - 2.538
+     - 2.741
+   * - 11
+     - slow_cold
+     - 0.1644
+     - 1.886
+     - 2.134
+     - 2.325
+   * - 11
+     - fast_hot
+     - 0.1296
+     - 2.866
+     - 3.161
+     - 3.378
+
+The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit 7a5c6ad, and settings 01 and 10 from make track on commit abe8b4d.
+The kit holds the temperature coefficient of each resistor type fixed over its corners, so the spread of the slope shown here leaves out the silicon spread of the coefficients themselves.
+
+.. figure:: plots/fs_settings.png
+
+   Full scale against temperature in the four settings at the typical corner, from the same runs.
 
 .. end of characteristics
 
 Typical performance
 -------------------
 
-The curves come from the runs of ``.ci/run`` on a clean clone of commit 83bc898 (schematic with
+The curves come from the runs of ``.ci/run`` on a clean clone of commit 7a5c6ad (schematic with
 the extracted array), drawn by ``make datasheet``. Each corner's nominal run is shown, and the
 linearity plot is that of the worst of the 90 mismatch samples.
 
@@ -519,9 +727,11 @@ linearity plot is that of the worst of the 90 mismatch samples.
 Verification
 ------------
 
-That run ended SIGNOFF PASS on ``signoff/alec.toml`` and on ``signoff/alec_sinks.toml``, the drawn
-array's own configuration with DRC, LVS and extraction. Each planted fault in ``tests/faults/``
-turned a passing row into a failing one in the same run.
+That run ended SIGNOFF OPEN on ``signoff/alec.toml``, with every row met except ``track_slope``,
+which stands in ``signoff/pending`` as out of reach after three recorded attempts (0.0281 %/K at
+worst over 270 core samples, against 0.025), and SIGNOFF PASS on ``signoff/alec_sinks.toml``, the
+drawn array's own configuration with DRC, LVS and extraction. Each planted fault in
+``tests/faults/`` turned a passing row into a failing one in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -530,14 +740,19 @@ turned a passing row into a failing one in the same run.
      - Caught by
    * - triode device of the cascode bias drawn at the cascode copy's size
      - ``compliance``
-   * - Q2 drawn with the four units of Q1, so the core holds its low state
+   * - Q2 drawn with the sixteen units of Q1, so the core holds its low state
      - ``core_window``
    * - gate filter with one of its twelve capacitors, which also raises the model's noise
      - ``noise_rf_share``
    * - ``>`` for ``>=`` in the decoder's thermometer compare
      - ``decoder_bench``
+   * - the gates of segment 1's two switches exchanged in R2b only
+     - ``track_line``
+   * - the setting pins shifted by the array's make-before-break level shifter
+     - ``track_switch_byp``
    * - one unit's drain on the next segment's bus
      - LVS of ``alec_sinks``
 
-The linearity bench takes 84 to 115 s a run on one thread in that run, against a budget of 60 s,
-and stands open in ``signoff/pending``. Every figure is untrimmed.
+The linearity bench takes 109 to 194 s a run on one thread in that run, with eight simulations
+on the machine's 8 cores, against a budget of 60 s, and stands open in ``signoff/pending``. Every
+figure is untrimmed.

@@ -21,7 +21,7 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 83bc898 (30 minutes on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 7a5c6ad (50 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
 schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
@@ -31,24 +31,25 @@ OpenROAD flow, which times its own slow and fast corners. The rows below the spe
 are the project's: power-up with `vddl` absent, late and first, start-up overshoot, full scale over
 the mismatch samples, held against stepped linearity readings, the settling of a full-scale code
 step, recovery from the core's two dead states, the core's running window over temperature, and
-the shares of the filter resistor and of the reference in the output noise at 1 MHz.
+the shares of the filter resistor and of the reference in the output noise at 1 MHz. All of them
+are judged in the flat setting, `tc1` `tc0` = 00; the rising settings have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.213 (worst of 30) | 0.242 (worst of 30) | 0.19 (worst of 30) |
-| inl | at most 1 | LSB | 0.404 (worst of 30) | 0.485 (worst of 30) | 0.346 (worst of 30) |
-| noise | at most 30 | pA/rtHz | 16.1 | 14.2 | 17.7 |
-| tempco | at most 3 | % | 0.729 | 0.511 | 0.882 |
-| compliance | at most 0.5 | LSB | 0.17 | 0.173 | 0.188 |
-| settle | at most 200 | us | 18 | 22.5 | 14.6 |
-| vce | at most 1.5 | V | 0.665 | 0.756 | 0.583 |
-| iq | at most 200 | uA | 57.5 |  |  |
-| function_typical | at least 2.4735, at most 2.6265 | mA | 2.55 |  |  |
-| function_fs | at least 2.04, at most 3.06 | mA | 2.55 | 2.3 | 2.84 |
+| dnl | at most 0.5 | LSB | 0.293 (worst of 30) | 0.338 (worst of 30) | 0.253 (worst of 30) |
+| inl | at most 1 | LSB | 0.511 (worst of 30) | 0.606 (worst of 30) | 0.442 (worst of 30) |
+| noise | at most 30 | pA/rtHz | 16.0 | 14.1 | 17.5 |
+| tempco | at most 3 | % | 1.05 | 1.35 | 0.811 |
+| compliance | at most 0.5 | LSB | 0.169 | 0.175 | 0.189 |
+| settle | at most 200 | us | 18.9 | 26.8 | 15.3 |
+| vce | at most 1.5 | V | 0.632 | 0.729 | 0.543 |
+| iq | at most 200 | uA | 77.7 |  |  |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.54 |  |  |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.54 | 2.25 | 2.86 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
-| loop | at least 3 | dB | 5.24 | 5.34 | 5.1 |
-| model_noise | at most 15 | % | 1.01 | 1.18 | 0.617 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.133 | 0.095 | 0.188 |
+| loop | at least 3 | dB | 5.31 | 5.45 | 5.16 |
+| model_noise | at most 15 | % | 1.31 | 1.32 | 1.37 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.0989 | 0.0773 | 0.126 |
 | model_yield (stretch) | at least 99 | % | 100 (worst of 2) | 100 (worst of 2) | 100 (worst of 2) |
 | decoder_bench | at most 0 |  | 0 |  |  |
 | decoder_codes | at least 256 |  | 256 |  |  |
@@ -57,34 +58,40 @@ the shares of the filter resistor and of the reference in the output noise at 1 
 | flow_setup | at least 0 | ns | 8.92 |  |  |
 | flow_hold | at least 0 | ns | 0.176 |  |  |
 | flow_derate | at least 5 | % | 5 |  |  |
-| vddl_absent | at most 10 | uA | 0.206 | 0.482 | 0.129 |
-| vddl_late | at most 10 | uA | 0.206 | 0.482 | 0.129 |
-| vddl_first | at most 10 | uA | 0.126 | 0.234 | 0.0963 |
-| overshoot | at most 10 | % | 0.276 | 0.486 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.5 to 10.8 | 8.57 to 9.78 | 10.6 to 11.9 |
-| step_settle | at most 1 | us | 0.0248 | 0.0253 | 0.0245 |
-| restart_dead | at most 200 | us | 11.4 | 15.4 | 8.55 |
-| restart_low | at most 200 | us | 8.05 | 12 | 6.52 |
-| linearity_hold | at most 0.1 | LSB | 0.0421 (worst of 30) | 0.0612 (worst of 30) | 0.0367 (worst of 30) |
+| vddl_absent | at most 10 | uA | 0.208 | 0.462 | 0.138 |
+| vddl_late | at most 10 | uA | 0.208 | 0.462 | 0.138 |
+| vddl_first | at most 10 | uA | 0.144 | 0.267 | 0.101 |
+| overshoot | at most 10 | % | 0.276 | 0.488 | 0.149 |
+| fs_samples | at least 8, at most 12 | uA | 9.73 to 10.2 | 8.64 to 9.07 | 11.0 to 11.6 |
+| fs_sigma | at most 0.015 | of the mean | 0.0134 | 0.0120 | 0.0149 |
+| step_settle | at most 1 | us | 0.0251 | 0.0253 | 0.0250 |
+| restart_dead | at most 200 | us | 12.6 | 20.2 | 8.70 |
+| restart_low | at most 200 | us | 8.90 | 13.2 | 6.98 |
+| linearity_hold | at most 0.1 | LSB | 0.0421 (worst of 30) | 0.0608 (worst of 30) | 0.0367 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
-| noise_rf_share | at most 10 | % | 1.6 | 0.977 | 2.79 |
-| noise_reference_share | at most 10 | % | 1.01 | 0.515 | 2.36 |
+| noise_rf_share | at most 10 | % | 1.62 | 0.974 | 2.88 |
+| noise_reference_share | at most 10 | % | 0.0803 | 0.0472 | 0.168 |
 
-The sigma of full scale over the 30 linearity samples is a project row, ``fs_sigma``, of at most
-1.5%. With a 640/2 um NMOS pair it read 1.30, 1.16 and 1.45% at typical, slow_cold and fast_hot
-(linearity samples of the clean-clone `.ci/run` of commit 313ed00). The pair is now 320/2 um,
-with which the compliance deck's operating point over the same seeds gives 1.47% at fast_hot, and its
-split by block is in `doc/fs_split.rst`.
+`fs_sigma` is the sigma of full scale over its mean across the 30 linearity samples. Its split by
+block, 30 seeds with mismatch in one group of devices at a time at typical, is in
+`doc/fs_split.rst` (`make fs-split` on commit fdd4cca, the same circuit): 1.35% with all devices,
+of which the npn13G2 pair gives 0.83%, the replica 0.62%, the NMOS pair 0.32% and the PMOS units
+0.23%.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
-layout fault) and SIGNOFF PASS on `signoff/alec.toml`, with every row met and the four planted
-faults caught. `signoff/pending` still lists the run time of the linearity bench, 84 to 115 s a run
-on one thread in that run against a budget of 60 s, which the attempts recorded in
+layout fault) and SIGNOFF OPEN on `signoff/alec.toml`: every row above and every row of the
+temperature setting below is met except `track_slope`, which stands in `signoff/pending` as out of
+reach after three recorded attempts, and the six planted faults were caught. `signoff/pending` also
+lists the run time of the linearity bench, 109 to 194 s a run on one thread in that run with eight
+simulations on the 8 cores, against a budget of 60 s, which the attempts recorded in
 `doc/design_notes.rst` have not brought down.
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
-c1d460d, the same circuit, extracted array): every row met, listed in `doc/crossings.rst`.
+c1d460d, extracted array): every row met, listed in `doc/crossings.rst`. That was before the core's
+npn13G2 arrays, PMOS units and NMOS pair were enlarged and the setting was added, and the crossings
+have not been run again on the present circuit; `make track` runs the rising settings at four of
+them.
 
 ## Temperature setting
 
@@ -116,24 +123,26 @@ The rows of the rising settings, on the schematic core with the extracted array:
 
 | Row | Limit | Setting | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| track_line | at most 1.0% | 11 | 0.62 | 0.59 | 0.66 | A |
-| track_fs27 | within 2% at typical | 11 | -0.003 | -6.7 (printed) | +10.9 (printed) | A |
-| track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.1 | 18.6 | A |
-| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.194 | 0.233 | A |
-| track_settle | at most 200 us | 11 | 19.7 | 29.0 | 15.2 | A |
-| track_overshoot | at most 10% | 11 | 0.28 | 0.51 | 0.14 | A |
-| track_vce | at most 1.5 V | 11 | 0.63 | 0.73 | 0.54 | A |
-| track_vddl_late | at most 200 us | 11 | 0 | 2.6 | 1.1 | A |
-| track_switch | at most 2 ms | 00 to 11 and back | | 931 us | 342 us | B |
-| track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | B |
-| track_slope | at most 0.025 %/K | 01, 10, 11 | | 0.0286 (worst of 270, unmet) | | C |
-| every row of `doc/track.rst` | as there | 01, 10 | met | met | met | D |
+| track_line | at most 1.0% | 11 | 0.617 | 0.587 | 0.652 | A |
+| track_fs27 | within 2% at typical | 11 | -0.0036 | -6.7 (printed) | +10.9 (printed) | A |
+| track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.1 | 18.7 | A |
+| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.194 | 0.234 | A |
+| track_settle | at most 200 us | 11 | 18.9 | 27.2 | 14.8 | A |
+| track_overshoot | at most 10% | 11 | 0.276 | 0.510 | 0.144 | A |
+| track_vce | at most 1.5 V | 11 | 0.632 | 0.729 | 0.543 | A |
+| track_vddl_late | at most 200 us | 11 | 0 | 3.1 | 1.2 | A |
+| track_switch | at most 2 ms | 00 to 11 and back | | 932 us | 342 us | A |
+| track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
+| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 2.9e-6 | 6.7e-6 | A |
+| track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
+| every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is `signoff sim signoff/alec.toml BENCH` on the circuit of commit 7534c71, B the same on commit
-b681906, C the clean-clone `.ci/run` of commit 33ebfdc on the core before its PMOS units and NMOS
-pair were enlarged, and D `make track` on commit 361e702, which also runs the rising settings at
-four crossings. `track_slope` is out of reach of its half-step tolerance (design notes) and stands
-in `signoff/pending`.
+A is the clean-clone `.ci/run` of commit 7a5c6ad above, and B `make track` on commit abe8b4d,
+which also runs the rising settings at four crossings. Its late-`vddl` power-ups took a 200 ns
+largest step at the default gmin, where the deck now sets gmin=1e-11 for that run (design notes);
+the circuit is the same. The 27 C values at slow_cold and fast_hot come from the `tempco` runs of
+A, as in the datasheet's settings table. `track_slope` is out of reach of its half-step tolerance
+(design notes) and stands in `signoff/pending`.
 
 ## Model
 
@@ -142,11 +151,11 @@ code 255 (`doc/model.rst`). Its command bench `benches/model_bench.py` simulates
 the corner and mismatch sample of the run: the unit sigma from 255 single units built of kit
 devices, the output conductance, transconductances and own noise of the extracted array, and the
 filter transfers and input noise of the core and bias. It then runs the whole circuit's `.noise`
-for comparison only. In the run above the model's density at 1 MHz lies within 0.62 to 1.18% of the
+for comparison only. In the run above the model's density at 1 MHz lies within 1.31 to 1.37% of the
 transistors' (`model_noise`, at most 15%), and all 2000 draws of each mismatch sample keep |INL|
 within 1 LSB (`model_yield`, stretch). `make model-records` draws 20,000 times in each run and sets
 the model's INL against the 30 transistor samples at typical, with medians of 0.199 LSB for both
-(`doc/model_records.rst`, commit 54ee8c1 and the same circuit).
+(`doc/model_records.rst`, commit 54ee8c1, before the core was enlarged; not run again since).
 
 ## Decoder
 
@@ -175,7 +184,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | Patch | Slip | Caught by |
 |---|---|---|
 | `triode_as_cascode.patch` | triode device of the cascode bias drawn at the size of the cascode copy | `compliance` |
-| `q2_as_q1.patch` | Q2 drawn with the four units of Q1, so the core holds its low state | `core_window` |
+| `q2_as_q1.patch` | Q2 drawn with the sixteen units of Q1, so the core holds its low state | `core_window` |
 | `one_filter_cap.patch` | the gate filter keeps one of its twelve capacitors, which also moves the model's noise | `noise_rf_share` |
 | `thermometer_strict_compare.patch` | `>` for `>=` in the decoder's thermometer compare | `decoder_bench` |
 | `r2b_gates_exchanged.patch` | the gates of segment 1's two switches exchanged in R2b only, so R2a and R2b follow temperature apart in the top setting | `track_line` |
@@ -204,7 +213,7 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 83bc898 as the table above, with
+The rows below come from the same clean-clone `.ci/run` of commit 7a5c6ad as the table above, with
 the 8/1.5 um unit cascode.
 
 | Check | Result (extracted layout) | Run |
@@ -214,9 +223,9 @@ the 8/1.5 um unit cascode.
 | segments_inl, worst of 30 samples | 0.353 typical, 0.385 slow_cold, 0.325 fast_hot LSB (limit 1) | same run |
 | wiring capacitance, each net's extracted couplings summed | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.02 pF on `vcn`, 9.19 pF in all | same run |
 | layout fault (one unit's drain on the next segment's bus) | caught by LVS | same run |
-| compliance | 0.170 LSB, 2.552 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
-| noise at 1 MHz | 16.1 pA/rtHz, 0.133 uA rms integrated, typical | same |
-| function and step settling | 2.551 mA at code 255, 0 code errors, 0.025 us, typical | same |
+| compliance | 0.169 LSB, 2.537 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
+| noise at 1 MHz | 16.0 pA/rtHz, 0.0989 uA rms integrated, typical | same |
+| function and step settling | 2.537 mA at code 255, 0 code errors, 0.025 us, typical | same |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
 schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
