@@ -62,9 +62,11 @@ if offcase = 3
   alterparam ramp_start = 30u
 end
 reset
-* a 20 ns largest step: without a bound the vddl-first run at fast_hot stopped on a step-size collapse,
-* and at 50 ns the vddl-absent and late runs at slow_cold stopped in q1 with the larger core
-tran 100n $record 0 20n
+* a 50 ns largest step at gmin=1e-11: without a bound the vddl-first run at fast_hot stopped on a
+* step-size collapse, and at 50 ns and the default gmin the vddl-absent and late runs at slow_cold
+* stopped in q1 with the larger core
+option gmin=1e-11
+tran 100n $record 0 50n
 let off_ua = vecmax(i(vsense)) * 1e6
 echo "off_ua = $&off_ua"
 .endc

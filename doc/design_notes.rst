@@ -545,6 +545,13 @@ Start-up run near the 30-minute time-out
    ``vddl`` absent, 100 us late and first), so the three records run side by side; at slow_cold
    they read 0.46192, 0.46192 and 0.26659 uA as before the split.
 
+   Each of these runs took about 270 s at a 20 ns largest step (clean-clone .ci/run of commit
+   7a5c6ad). At gmin=1e-11, the fix of the late-vddl run above, a 50 ns step runs all nine cases
+   through in about 140 s each, and the readings move by at most 0.019 uA (0.267 to 0.248 uA at
+   slow_cold with ``vddl`` first; the others by at most 0.005 uA), against the row's 10 uA
+   (``signoff sim signoff/alec.toml power_off --corner typical,slow_cold,fast_hot`` on a copy of
+   commit 7a5c6ad with the change). The deck now takes 50 ns at gmin=1e-11.
+
 Power-up stalled at the start-up's release in the 10 setting
    ``make track`` on commit 3d4ea4d voided the startup run at slow_cold in the 10 setting: the
    10 us power-up stopped with "timestep too small" in Q1's npn13G2 model 15.38 us into the ramp,
