@@ -445,7 +445,9 @@ Linearity operating point lost at fast_hot with the larger core
    by side, and dnl, inl and full scale moved by at most 0.00001 LSB, 0.00002 LSB and 0.01%,
    the held reading by at most 0.0005 LSB (decks that ``signoff sim`` wrote, run by hand,
    extracted array). The deck runs KLU at gmin=1e-11. A largest step of 2 us in place of 1 us
-   saved only 2 to 5 s more and was not taken.
+   saved 2 to 5 s more on the same three samples (143, 142 and 145 CPU-s), with dnl, inl and full
+   scale unchanged to the printed digits and the held reading within 0.0004 LSB of the 1 us run,
+   since the 24 us holds are the only stretches where the step grows that far; the deck takes it.
 
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with
