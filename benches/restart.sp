@@ -38,7 +38,9 @@ end
 let final = i(vsense)
 set final = "$&final"
 
-tran 100n 250u 0 20n
+* a 50 ns largest step; the 20 ns taken after a stall at one crossing on an earlier core cost twice
+* the CPU and moved no reading by more than 0.003 us at the three corners
+tran 100n 250u 0 50n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last
@@ -58,7 +60,7 @@ echo "dead_us = $&dead_us"
 alterparam low_state = 1
 reset
 option gmin=1e-11
-tran 100n 250u 0 20n
+tran 100n 250u 0 50n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last

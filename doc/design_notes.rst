@@ -596,6 +596,16 @@ Start-up transient stalled with the extracted array
    29.3 us as well, with an overshoot of 10.9% against 11.3% on the schematic
    (``signoff sim signoff/alec.toml startup --corner slow_cold``).
 
+Restart deck at twice the CPU of its step
+   After the restart transient stopped at 50 ns at the crossing ff, 3.6 V, -40 C (R19, commit
+   0d5a4be), both of the deck's transients took a 20 ns largest step, and a run took 500 to 586 s
+   in the clean-clone .ci/run of commit 7a5c6ad. With the present core and gmin=1e-11 for the low
+   state, a 50 ns step runs both transients through at the three corners in 244 to 318 s, and the
+   recovery times move by at most 0.003 us (20.207 and 13.236 us at slow_cold against 20.205 and
+   13.235; ``signoff sim signoff/alec.toml restart --corner typical,slow_cold,fast_hot`` on a copy of
+   commit 0475836 with the change). The deck now takes 50 ns. The crossings have not been run with
+   it, so the crossing that stopped before is open until ``make crossings`` runs again.
+
 Restart from the low state began in the running state
    With the 48/12 um core PMOS units and the 640/2 um NMOS pair, the restart deck at typical
    printed no recovery time from the low state (``signoff sim signoff/alec.toml restart`` on the
