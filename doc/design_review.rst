@@ -182,7 +182,8 @@ whole ``signoff run signoff/alec.toml``.
        -40 C stopped with "timestep too small" at a 50 ns largest step. Every other row met.
      - medium
      - An 8 pF timer capacitor holds ``byp`` about 385 us after the core's release at slow_cold; the
-       restart deck takes a 20 ns largest step.
+       restart deck took a 20 ns largest step, and with the present core takes 50 ns again, which
+       the crossings have not run yet (design notes).
      - ``settle_ramp``, ``vce_ramp``, ``vddl_absent_ramp``, ``restart_dead`` and ``restart_low`` in
        ``make crossings``
      - met: settle 8.6 / 15.2 us after 1 us / 1 ms ramps at fast_hot and 14.9 / -120 us (settled before the ramp ended) at slow_cold, highest npn13G2 collector-emitter voltage 0.756 V, at most 3.53 uA at code 0 with ``vddl`` absent, late or first; restart at most 15.4 us from zero current and 12.0 us from the resistor-only state over the five crossings; every row met at every crossing (extracted array, ``make crossings`` on commit c1d460d, doc/crossings.rst)
