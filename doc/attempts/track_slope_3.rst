@@ -8,12 +8,12 @@ Change
 
 Runs
    Clean-clone ``.ci/run`` of commit 33ebfdc (32/8 um units), of commit 313ed00 (48/12 um units,
-   640/2 um pair) and of commit 7a5c6ad (48/12 um units, 320/2 um pair), 30 samples in each of the
-   settings 01, 10 and 11 at the three corners, 270 in all.
+   640/2 um pair) and of commits 7a5c6ad and a4078bd (48/12 um units, 320/2 um pair), 30 samples
+   in each of the settings 01, 10 and 11 at the three corners, 270 in all.
 
 Figure
-   0.0286 %/K with 8 of 270 outside, 0.0277 %/K with 7 outside, and 0.0281 %/K with 7 outside
-   (slow_cold, 01 setting), against 0.025 %/K.
+   0.0286 %/K with 8 of 270 outside, 0.0277 %/K with 7 outside, and 0.0281 %/K with 7 outside in
+   both of the last two runs (slow_cold, 01 setting), against 0.025 %/K.
 
 Finding
    Without mismatch the corner means of each setting spread by 0.029 to 0.038 %/K (commit 6c3a2bf),

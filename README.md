@@ -21,7 +21,7 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 7a5c6ad (50 minutes on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit a4078bd (44 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
 schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
@@ -58,16 +58,16 @@ are judged in the flat setting, `tc1` `tc0` = 00; the rising settings have their
 | flow_setup | at least 0 | ns | 8.92 |  |  |
 | flow_hold | at least 0 | ns | 0.176 |  |  |
 | flow_derate | at least 5 | % | 5 |  |  |
-| vddl_absent | at most 10 | uA | 0.208 | 0.462 | 0.138 |
-| vddl_late | at most 10 | uA | 0.208 | 0.462 | 0.138 |
-| vddl_first | at most 10 | uA | 0.144 | 0.267 | 0.101 |
+| vddl_absent | at most 10 | uA | 0.209 | 0.463 | 0.136 |
+| vddl_late | at most 10 | uA | 0.209 | 0.463 | 0.136 |
+| vddl_first | at most 10 | uA | 0.139 | 0.248 | 0.100 |
 | overshoot | at most 10 | % | 0.276 | 0.488 | 0.149 |
 | fs_samples | at least 8, at most 12 | uA | 9.73 to 10.2 | 8.64 to 9.07 | 11.0 to 11.6 |
 | fs_sigma | at most 0.015 | of the mean | 0.0134 | 0.0120 | 0.0149 |
 | step_settle | at most 1 | us | 0.0251 | 0.0253 | 0.0250 |
 | restart_dead | at most 200 | us | 12.6 | 20.2 | 8.70 |
 | restart_low | at most 200 | us | 8.90 | 13.2 | 6.98 |
-| linearity_hold | at most 0.1 | LSB | 0.0421 (worst of 30) | 0.0608 (worst of 30) | 0.0367 (worst of 30) |
+| linearity_hold | at most 0.1 | LSB | 0.0419 (worst of 30) | 0.0607 (worst of 30) | 0.0369 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
 | noise_rf_share | at most 10 | % | 1.62 | 0.974 | 2.88 |
 | noise_reference_share | at most 10 | % | 0.0803 | 0.0472 | 0.168 |
@@ -82,7 +82,7 @@ The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segment
 layout fault) and SIGNOFF OPEN on `signoff/alec.toml`: every row above and every row of the
 temperature setting below is met except `track_slope`, which stands in `signoff/pending` as out of
 reach after three recorded attempts, and the six planted faults were caught. `signoff/pending` also
-lists the run time of the linearity bench, 109 to 194 s a run on one thread in that run with eight
+lists the run time of the linearity bench, 115 to 171 s a run on one thread in that run with eight
 simulations on the 8 cores, against a budget of 60 s, which the attempts recorded in
 `doc/design_notes.rst` have not brought down.
 
@@ -137,7 +137,7 @@ The rows of the rising settings, on the schematic core with the extracted array:
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit 7a5c6ad above, and B `make track` on commit abe8b4d,
+A is the clean-clone `.ci/run` of commit a4078bd above, and B `make track` on commit abe8b4d,
 which also runs the rising settings at four crossings. Its late-`vddl` power-ups took a 200 ns
 largest step at the default gmin, where the deck now sets gmin=1e-11 for that run (design notes);
 the circuit is the same. The 27 C values at slow_cold and fast_hot come from the `tempco` runs of
@@ -213,7 +213,7 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 7a5c6ad as the table above, with
+The rows below come from the same clean-clone `.ci/run` of commit a4078bd as the table above, with
 the 8/1.5 um unit cascode.
 
 | Check | Result (extracted layout) | Run |
