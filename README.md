@@ -91,7 +91,8 @@ start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossi
 c1d460d, extracted array): every row met, listed in `doc/crossings.rst`. That was before the core's
 npn13G2 arrays, PMOS units and NMOS pair were enlarged and the setting was added, and the crossings
 have not been run again on the present circuit; `make track` runs the rising settings at four of
-them.
+them. The restart deck now takes a 50 ns largest step, which stopped the restart at ff, 3.6 V, -40 C
+on an earlier core (design notes), so that crossing stays open until the crossings run again.
 
 ## Temperature setting
 
