@@ -54,10 +54,13 @@ def limit_text(row):
 
 
 def typical(points):
-    nominal = [value for where, value in points if where == "typical"]
+    """The typical corner's nominal run, also under a row's own parameters ("typical tc=3"),
+    or else the median of its samples."""
+    at_typical = [(where, value) for where, value in points if where.split()[0] == "typical"]
+    nominal = [value for where, value in at_typical if "sample" not in where]
     if nominal:
-        return nominal[0]
-    samples = [value for where, value in points if where.startswith("typical sample")]
+        return nominal[0] if len(nominal) == 1 else statistics.median(nominal)
+    samples = [value for where, value in at_typical if "sample" in where]
     return statistics.median(samples) if samples else None
 
 

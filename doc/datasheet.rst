@@ -369,27 +369,75 @@ Rows of ``signoff/alec.toml``
      - %
      - at least 5
      - routed decoder
+   * - track_settle
+     - from the start of a 10 us supply ramp until full scale stays within 1% of its final value, in the top setting
+     - 14.85
+     - 18.95
+     - 27.23
+     - us
+     - at most 200
+     - schematic, extracted array
+   * - track_overshoot
+     - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255, in the top setting
+     - 0.1443
+     - 0.2755
+     - 0.5097
+     - %
+     - at most 10
+     - schematic, extracted array
+   * - track_vce
+     - highest collector-emitter voltage of any npn13G2 during the start-up at code 255, in the top setting
+     - 0.5434
+     - 0.6316
+     - 0.7293
+     - V
+     - at most 1.5
+     - schematic, extracted array
+   * - track_vddl_late
+     - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
+     - 0
+     - 0
+     - 3.1
+     - us
+     - at most 200
+     - schematic, extracted array
+   * - restart_dead
+     - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
+     - 8.696
+     - 12.61
+     - 20.21
+     - us
+     - at most 200
+     - schematic, extracted array
+   * - restart_low
+     - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
+     - 6.982
+     - 8.898
+     - 13.24
+     - us
+     - at most 200
+     - schematic, extracted array
    * - vddl_absent
      - highest laser current during power-up at code 0 with vddl absent
-     - 0.1381
-     - 
-     - 0.4619
+     - 0.136
+     - 0.2094
+     - 0.4634
      - uA
      - at most 10
      - schematic, extracted array
    * - vddl_late
      - highest laser current during power-up at code 0 with vddl arriving 100 us after vdd
-     - 0.1381
-     - 
-     - 0.4619
+     - 0.136
+     - 0.2094
+     - 0.4634
      - uA
      - at most 10
      - schematic, extracted array
    * - vddl_first
      - highest laser current during power-up at code 0 with vddl up before vdd
-     - 0.1014
-     - 
-     - 0.2666
+     - 0.1004
+     - 0.1394
+     - 0.2482
      - uA
      - at most 10
      - schematic, extracted array
@@ -425,27 +473,11 @@ Rows of ``signoff/alec.toml``
      - us
      - at most 1
      - schematic, extracted array
-   * - restart_dead
-     - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
-     - 8.697
-     - 12.61
-     - 20.2
-     - us
-     - at most 200
-     - schematic, extracted array
-   * - restart_low
-     - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
-     - 6.98
-     - 8.897
-     - 13.23
-     - us
-     - at most 200
-     - schematic, extracted array
    * - linearity_hold
      - largest change of INL and DNL at codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and their five adjacent pairs when read after 24 us holds instead of stepped, each set against its own end points
-     - 0.03566
-     - 0.04128
-     - 0.06083
+     - 0.03584
+     - 0.04112
+     - 0.06071
      - LSB
      - at most 0.1
      - schematic, extracted array
@@ -476,7 +508,7 @@ Rows of ``signoff/alec.toml``
    * - track_slope
      - departure of the core's iref end-point slope, (I(85 C) - I(-40 C)) / (125 K x I(27 C)), from 0.05 %/K a setting step, in each of 30 fixed-seed mismatch samples
      - 7.169e-05
-     - 
+     - 0.004243
      - 0.02806
      - %/K
      - at most 0.025
@@ -484,7 +516,7 @@ Rows of ``signoff/alec.toml``
    * - track_fs27
      - change of full scale at 27 C in the top setting against the flat setting of the same run
      - -0.003558
-     - 
+     - -0.003558
      - -0.003558
      - %
      - at least -2, at most 2
@@ -492,7 +524,7 @@ Rows of ``signoff/alec.toml``
    * - track_line
      - largest departure of full scale in the top setting from the straight line through its -40 and 85 C values, in % of its 27 C value
      - 0.5874
-     - 
+     - 0.6167
      - 0.6516
      - %
      - at most 1
@@ -500,7 +532,7 @@ Rows of ``signoff/alec.toml``
    * - track_noise
      - output current noise at 1 MHz, code 255, from .noise, in the top setting
      - 13.15
-     - 
+     - 15.99
      - 18.66
      - pA/rtHz
      - at most 30
@@ -508,42 +540,10 @@ Rows of ``signoff/alec.toml``
    * - track_compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting
      - 0.1693
-     - 
+     - 0.1693
      - 0.2341
      - LSB
      - at most 0.5
-     - schematic, extracted array
-   * - track_settle
-     - from the start of a 10 us supply ramp until full scale stays within 1% of its final value, in the top setting
-     - 14.85
-     - 
-     - 27.23
-     - us
-     - at most 200
-     - schematic, extracted array
-   * - track_overshoot
-     - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255, in the top setting
-     - 0.1443
-     - 
-     - 0.5097
-     - %
-     - at most 10
-     - schematic, extracted array
-   * - track_vce
-     - highest collector-emitter voltage of any npn13G2 during the start-up at code 255, in the top setting
-     - 0.5434
-     - 
-     - 0.7293
-     - V
-     - at most 1.5
-     - schematic, extracted array
-   * - track_vddl_late
-     - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
-     - 0
-     - 
-     - 3.1
-     - us
-     - at most 200
      - schematic, extracted array
    * - track_switch
      - at code 255, with tc changed from 00 to 11 and back, the longer of the two times from a change until the laser current stays within 1% of the new setting's operating-point value
@@ -570,7 +570,7 @@ Rows of ``signoff/alec.toml``
      - at most 0.1
      - schematic, extracted array
 
-From clean-clone .ci/run of commit 7a5c6ad.
+From clean-clone .ci/run of commit a4078bd.
 
 Rows of ``signoff/alec_sinks.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -596,7 +596,7 @@ Rows of ``signoff/alec_sinks.toml``
      - at most 1
      - extracted array
 
-From clean-clone .ci/run of commit 7a5c6ad.
+From clean-clone .ci/run of commit a4078bd.
 
 Temperature setting
 ~~~~~~~~~~~~~~~~~~~
@@ -683,7 +683,7 @@ Temperature setting
      - 3.161
      - 3.378
 
-The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit 7a5c6ad, and settings 01 and 10 from make track on commit abe8b4d.
+The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit a4078bd, and settings 01 and 10 from make track on commit a4078bd.
 The kit holds the temperature coefficient of each resistor type fixed over its corners, so the spread of the slope shown here leaves out the silicon spread of the coefficients themselves.
 
 .. figure:: plots/fs_settings.png

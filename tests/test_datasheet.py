@@ -26,6 +26,13 @@ def test_typical_prefers_the_nominal_run():
     assert datasheet.typical([("slow_cold", 2.0)]) is None
 
 
+def test_typical_under_a_rows_own_parameters():
+    points = [("slow_cold tc=3", 27.2), ("typical tc=3", 18.9), ("fast_hot tc=3", 14.8)]
+    assert datasheet.typical(points) == 18.9
+    samples = [("typical tc=1 sample 1", 0.01), ("typical tc=1 sample 2", 0.03), ("slow_cold tc=1 sample 1", 0.5)]
+    assert datasheet.typical(samples) == pytest.approx(0.02)
+
+
 def test_garbled_value_fails():
     with pytest.raises(ValueError, match="fast_hot"):
         datasheet.read_values(CASES / "garbled.csv")
