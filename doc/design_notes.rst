@@ -588,6 +588,20 @@ Late-vddl power-up stalled at slow_cold with the 320/2 um pair
    a 200 ns largest step at gmin=1e-11. The vddl-absent state it starts in is the one that the
    ``power_off`` deck holds to a 20 ns step, and the notes above show that run stalling at 50 ns.
 
+   ``make track`` on commit a4078bd then voided the startup runs at slow_cold in the 01 and 10
+   settings: at gmin=1e-11 their late-vddl power-up stopped 21.6 us in, on ``sa`` and in Q1, where
+   at the default gmin it had run through (``make track`` on commit abe8b4d). The stops do not come
+   from the 10 us power-up before it in the same ngspice run: a deck with the late-vddl run alone
+   (op, then the run) stops at typical in the 11 setting at the default gmin and at slow_cold in
+   the 01 and 10 settings at gmin=1e-11, each at the same time as in the whole deck, and passes the
+   other cases (``signoff sim`` of such a deck at the three corners and settings 01, 10 and 11, on
+   a branch of commit a4078bd). Before ``vddl`` arrives the circuit is the same in every setting,
+   since the setting lines follow ``vddl``, but the switch gates are seeded per setting at the zero
+   supply start, so each setting takes its own path. The case stays open in ``signoff/pending``;
+   the ``power_off`` deck runs the same vddl-absent state through at a 50 ns step and gmin=1e-11
+   in all nine cases, so the next attempt is the late run at that step, in a deck of its own so
+   that its longer record runs beside the 10 us power-up.
+
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
    too small" in Q1's npn13G2 model 8.6 us into the ramp, with the deck as it was before the ramp

@@ -136,14 +136,17 @@ The rows of the rising settings, on the schematic core with the extracted array:
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
 | track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 2.9e-6 | 6.7e-6 | A |
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
-| every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
+| every row of `doc/track.rst` | as there | 01, 10 | met | start-up rows voided (unmet) | met | B |
 
-A is the clean-clone `.ci/run` of commit a4078bd above, and B `make track` on commit abe8b4d,
-which also runs the rising settings at four crossings. Its late-`vddl` power-ups took a 200 ns
-largest step at the default gmin, where the deck now sets gmin=1e-11 for that run (design notes);
-the circuit is the same. The 27 C values at slow_cold and fast_hot come from the `tempco` runs of
-A, as in the datasheet's settings table. `track_slope` is out of reach of its half-step tolerance
-(design notes) and stands in `signoff/pending`.
+A is the clean-clone `.ci/run` of commit a4078bd above, and B `make track` on the same commit,
+which also runs the rising settings at four crossings. In B the startup runs at slow_cold in the
+settings 01 and 10 stopped with "timestep too small" 21.6 us into their late-`vddl` power-up,
+which voids `track_settle`, `track_overshoot`, `track_vce` and `track_vddl_late` there; every
+other row of `doc/track.rst` is met. On commit abe8b4d, whose late-`vddl` run took the default
+gmin, all 14 rows were met, but that deck stopped at typical in the top setting (design notes).
+The 27 C values at slow_cold and fast_hot come from the `tempco` runs of A, as in the datasheet's
+settings table. `track_slope` is out of reach of its half-step tolerance (design notes) and stands
+in `signoff/pending`, as do the voided runs of B.
 
 ## Model
 
