@@ -599,8 +599,12 @@ Late-vddl power-up stalled at slow_cold with the 320/2 um pair
    since the setting lines follow ``vddl``, but the switch gates are seeded per setting at the zero
    supply start, so each setting takes its own path. The case stays open in ``signoff/pending``;
    the ``power_off`` deck runs the same vddl-absent state through at a 50 ns step and gmin=1e-11
-   in all nine cases, so the next attempt is the late run at that step, in a deck of its own so
-   that its longer record runs beside the 10 us power-up.
+   in all nine cases. The late run alone in a deck of its own at that step ran all nine cases
+   through, with 0 / 2.3 / 0.2, 0 / 2.9 / 0.9 and 0 / 3.3 / 1.25 us at typical / slow_cold /
+   fast_hot in the settings 01, 10 and 11 (``signoff sim`` on the same branch), but took 685 to
+   727 s a run with eight simulations on the machine, about four times the 200 ns run; in CI's
+   three top-setting runs that would add about 1500 CPU-s, which the 45-minute aim has no room
+   for yet. It is not merged.
 
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep
