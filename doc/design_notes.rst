@@ -597,14 +597,24 @@ Late-vddl power-up stalled at slow_cold with the 320/2 um pair
    other cases (``signoff sim`` of such a deck at the three corners and settings 01, 10 and 11, on
    a branch of commit a4078bd). Before ``vddl`` arrives the circuit is the same in every setting,
    since the setting lines follow ``vddl``, but the switch gates are seeded per setting at the zero
-   supply start, so each setting takes its own path. The case stays open in ``signoff/pending``;
-   the ``power_off`` deck runs the same vddl-absent state through at a 50 ns step and gmin=1e-11
-   in all nine cases. The late run alone in a deck of its own at that step ran all nine cases
-   through, with 0 / 2.3 / 0.2, 0 / 2.9 / 0.9 and 0 / 3.3 / 1.25 us at typical / slow_cold /
-   fast_hot in the settings 01, 10 and 11 (``signoff sim`` on the same branch), but took 685 to
-   727 s a run with eight simulations on the machine, about four times the 200 ns run; in CI's
-   three top-setting runs that would add about 1500 CPU-s, which the 45-minute aim has no room
-   for yet. It is not merged.
+   supply start, so each setting takes its own path. The ``power_off`` deck runs the same
+   vddl-absent state through at a 50 ns step and gmin=1e-11 in all nine cases. The late run alone
+   in a deck of its own at that step ran all nine cases through, with 0 / 2.3 / 0.2, 0 / 2.9 / 0.9
+   and 0 / 3.3 / 1.25 us at typical / slow_cold / fast_hot in the settings 01, 10 and 11
+   (``signoff sim`` on a branch of commit a4078bd), but took 685 to 727 s a run with eight
+   simulations on the machine, about four times the 200 ns run.
+
+   The stops can be reproduced in the first 40 us of the run, at its full length so that the first
+   step is the same, in about 30 s (``stop when time > 40u`` in decks that ``signoff sim`` wrote,
+   run by hand). At 200 ns and gmin=1e-11 the runs at slow_cold in the 01 and 10 settings each went
+   through the first 40 us with trtol=1, with gmin=1e-12, with trapezoidal integration, and with a
+   150 ns or 100 ns step. Run whole, trtol=1 ran all nine cases through at 170 to 184 CPU-s a run
+   with eight simulations on the machine, reading 0 / 2.22 / 0.2, 0 / 2.70 / 0.8 and 0 / 3.10 / 1.2
+   us, within 0.2 us (one 200 ns step) of the 50 ns figures; the 150 ns step ran the seven cases it
+   finished through at 216 to 238 CPU-s. The late-vddl run is now the ``late_vddl`` deck of its own,
+   at a 200 ns step with gmin=1e-11 and trtol=1, so it runs beside the 10 us power-up and not after
+   it (``signoff sim signoff/alec.toml late_vddl --corner typical,slow_cold,fast_hot --at tc=1,2,3``
+   on commit e4f19dd: the same nine figures).
 
 Start-up transient stalled with the extracted array
    With the extracted array in place the start-up transient at slow_cold stopped with "timestep

@@ -217,7 +217,7 @@ whole ``signoff run signoff/alec.toml``.
        27 C agreement held at typical only, and the output stack held compliant in the top setting.
      - project rows ``track_slope`` (30 core samples, three settings, three corners),
        ``track_fs27``, ``track_line``, ``track_compliance``
-     - ``track_slope`` open, out of reach after three recorded attempts: 0.0281 %/K at worst over 270 core samples, 7 of them outside (clean-clone .ci/run of commit a4078bd, design notes). Met in the same run: ``track_fs27`` -0.0036% at typical, with -6.7% and +10.9% at slow_cold and fast_hot in the datasheet; ``track_line`` 0.617 / 0.587 / 0.652%; ``track_compliance`` 0.169 / 0.194 / 0.234 LSB (schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit a4078bd: every row met except the four start-up rows at slow_cold in the settings 01 and 10, whose runs stopped; all 14 met on commit abe8b4d)
+     - ``track_slope`` open, out of reach after three recorded attempts: 0.0281 %/K at worst over 270 core samples, 7 of them outside (clean-clone .ci/run of commit a4078bd, design notes). Met in the same run: ``track_fs27`` -0.0036% at typical, with -6.7% and +10.9% at slow_cold and fast_hot in the datasheet; ``track_line`` 0.617 / 0.587 / 0.652%; ``track_compliance`` 0.169 / 0.194 / 0.234 LSB (schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit e4f19dd: all 14 rows met)
    * - R23
      - A change of ``tc`` through the array's make-before-break shifter turns both switches of a
        segment on for about 1 ns, R2 collapses, the start-up finds a dead core and bypasses the
@@ -236,11 +236,11 @@ whole ``signoff run signoff/alec.toml``.
      - The start-up holds ``byp`` while ``alec_vddlok`` finds ``vddl`` absent and restarts its
        interval when ``vddl`` arrives.
      - project row ``track_vddl_late`` (``vddl`` 1 ms late in the top setting, three corners)
-     - met in CI, open in ``make track``: 0 / 3.1 / 1.2 us at typical / slow_cold / fast_hot (clean-clone .ci/run of commit a4078bd, schematic core with the extracted array), and 0 / 2.2 / 0 us and 0 / 2.7 / 0.6 us in the settings 01 and 10 with the default gmin (``make track`` on commit abe8b4d); at gmin=1e-11 those two slow_cold runs stop 21.6 us in (``make track`` on commit a4078bd), so the row is open there
+     - met: 0 / 3.10 / 1.2 us at typical / slow_cold / fast_hot in the top setting (``signoff sim signoff/alec.toml late_vddl`` on commit e4f19dd, schematic core with the extracted array; 0 / 3.1 / 1.2 us in the clean-clone .ci/run of commit a4078bd, where the run followed the 10 us power-up in the startup deck), and 0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us in the settings 01 and 10 (``make track`` on commit e4f19dd); the late-``vddl`` power-up is the ``late_vddl`` deck, at a 200 ns step with gmin=1e-11 and trtol=1 (design notes)
    * - R25
      - The benches of the temperature setting add about an hour of CPU to CI.
      - medium
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - met: the clean-clone .ci/run of commit a4078bd took 2631 s (43.9 minutes) on 8 cores, against 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, and the restart deck to a 50 ns step (design notes); the linearity bench is still 68% of the decks' simulation time (``linearity_time``); ``make track`` takes about 20 minutes on four jobs
+     - met: the clean-clone .ci/run of commit a4078bd took 2631 s (43.9 minutes) on 8 cores, against 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, and the restart deck to a 50 ns step (design notes); the linearity bench is still 68% of the decks' simulation time (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs

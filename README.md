@@ -136,17 +136,18 @@ The rows of the rising settings, on the schematic core with the extracted array:
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
 | track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 2.9e-6 | 6.7e-6 | A |
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
-| every row of `doc/track.rst` | as there | 01, 10 | met | start-up rows voided (unmet) | met | B |
+| every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit a4078bd above, and B `make track` on the same commit,
-which also runs the rising settings at four crossings. In B the startup runs at slow_cold in the
-settings 01 and 10 stopped with "timestep too small" 21.6 us into their late-`vddl` power-up,
-which voids `track_settle`, `track_overshoot`, `track_vce` and `track_vddl_late` there; every
-other row of `doc/track.rst` is met. On commit abe8b4d, whose late-`vddl` run took the default
-gmin, all 14 rows were met, but that deck stopped at typical in the top setting (design notes).
-The 27 C values at slow_cold and fast_hot come from the `tempco` runs of A, as in the datasheet's
-settings table. `track_slope` is out of reach of its half-step tolerance (design notes) and stands
-in `signoff/pending`, as do the voided runs of B.
+A is the clean-clone `.ci/run` of commit a4078bd above, except `track_vddl_late`, whose figures
+come from the `late_vddl` deck (`signoff sim signoff/alec.toml late_vddl` at the three corners on
+commit e4f19dd; 0 / 3.10 / 1.2 us, as in A). B is `make track` on commit e4f19dd, which also runs
+the rising settings at four crossings: all 14 of its rows met, with the late-`vddl` power-up at
+0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us at typical / slow_cold / fast_hot in the settings 01 and
+10. The late-`vddl` power-up runs in a deck of its own at a 200 ns step with gmin=1e-11 and
+trtol=1, which runs all nine corner and setting cases through; where earlier decks stopped is in
+the design notes. The 27 C values at slow_cold and fast_hot come from the
+`tempco` runs of A, as in the datasheet's settings table. `track_slope` is out of reach of its
+half-step tolerance (design notes) and stands in `signoff/pending`.
 
 ## Model
 
