@@ -38,9 +38,10 @@ end
 let final = i(vsense)
 set final = "$&final"
 
-* a 50 ns largest step; the 20 ns taken after a stall at one crossing on an earlier core cost twice
-* the CPU and moved no reading by more than 0.003 us at the three corners
-tran 100n 250u 0 50n
+* a 30 ns largest step: at 50 ns the run at ff, 3.6 V and -40 C stopped on a step-size collapse in
+* q1 5.8 us in, and at 40 ns the one at ss, 3.0 V, -40 C with fast passives; 30 ns moved no reading
+* by more than 0.005 us against 20 ns at the seven corners and crossings (design notes)
+tran 100n 250u 0 30n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last
@@ -54,12 +55,13 @@ end
 echo "dead_start_ua = $&start_ua"
 echo "dead_us = $&dead_us"
 
-* gmin=1e-11 for the low state only: with the larger core its held operating point at typical failed
+* gmin=5e-11 for the low state only: with the larger core its held operating point at typical failed
 * every stepping method at the default gmin, and ngspice's transient op, which drops the .ic, started it
-* running, while the zero-current state needs the default
+* running; at 1e-11 the held point failed at ff, 3.6 V and -40 C, and at 1e-10 it ran at typical; the
+* zero-current state needs the default, since at 1e-11 its operating point ran at fast_hot
 alterparam low_state = 1
 reset
-option gmin=1e-11
+option gmin=5e-11
 tran 100n 250u 0 50n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)

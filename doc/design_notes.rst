@@ -631,8 +631,23 @@ Restart deck at twice the CPU of its step
    state, a 50 ns step runs both transients through at the three corners in 244 to 318 s, and the
    recovery times move by at most 0.003 us (20.207 and 13.236 us at slow_cold against 20.205 and
    13.235; ``signoff sim signoff/alec.toml restart --corner typical,slow_cold,fast_hot`` on a copy of
-   commit 0475836 with the change). The deck now takes 50 ns. The crossings have not been run with
-   it, so the crossing that stopped before is open until ``make crossings`` runs again.
+   commit 0475836 with the change). The deck then took 50 ns.
+
+   ``make crossings`` on commit 6a3d946 then voided the restart run at ff, 3.6 V, -40 C: the
+   zero-current run stopped in Q1 5.8 us in, and the held low-state operating point failed at
+   gmin=1e-11. Decks that signoff wrote, run by hand at the seven corners and crossings: the
+   zero-current run went through everywhere at 20 and 30 ns, stopped at ss, 3.0 V, -40 C with fast
+   passives at 40 ns, and stopped there too with trapezoidal integration at 50 ns; gmin=1e-11 for it
+   started the core running at fast_hot, at ff, 3.0 V, 85 C and at ff, 3.6 V, 85 C with slow
+   passives. A rerun at 20 ns after a stop recovered the run, but signoff voids a run whose log
+   holds a step-size collapse, so the step is fixed. For the low state gmin=1e-10 started the core
+   running at typical, and gmin=2e-11 and 3e-11 stopped at ff, 3.6 V, -40 C, while gmin=5e-11 holds
+   it at both. The deck now takes 30 ns for the zero-current run, within 0.005 us of the 20 ns
+   readings at all seven corners (9.1698 against 9.1701 us at ff, 3.6 V, -40 C), and gmin=5e-11 for
+   the low state, which moves its readings by at most 0.06 us (8.8425 against 8.8985 us at typical).
+   ``signoff sim crossings/alec_crossings.toml restart`` at the seven corners then ran every case
+   through, reading 8.70 to 20.20 us from zero current and 6.56 to 13.20 us from the low state, at
+   about 255 CPU-s a run against 229 s at 50 ns.
 
 Restart from the low state began in the running state
    With the 48/12 um core PMOS units and the 640/2 um NMOS pair, the restart deck at typical
