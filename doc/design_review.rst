@@ -136,7 +136,7 @@ whole ``signoff run signoff/alec.toml``.
      - Unit cascode 8/1.5 um in place of 4/0.5 um, with the replica cascodes and the cascode copy of
        the bias block at the same size; the drawing script places the wider cascode.
      - ``compliance`` row at every corner and at the crossings, extracted array
-     - met with the aimed margin: 0.170 / 0.173 / 0.188 LSB at typical / slow_cold / fast_hot (extracted array, ``signoff sim signoff/alec.toml compliance`` on commit e2c0fc1), and at most 0.249 LSB over the five crossings (``make crossings``, doc/crossings.rst)
+     - met with the aimed margin: 0.170 / 0.173 / 0.188 LSB at typical / slow_cold / fast_hot (extracted array, ``signoff sim signoff/alec.toml compliance`` on commit e2c0fc1), and at most 0.251 LSB over the five crossings (``make crossings`` on commit f3db58b, doc/crossings.rst)
    * - R15
      - The linearity bench reads each code 60 ns after its edge while ``vcn`` recovers from a code
        step with a time constant of about 4 us, and the stepped readings were never compared with
@@ -166,14 +166,14 @@ whole ``signoff run signoff/alec.toml``.
      - ``byp`` also closes a switch across the ``vcn`` filter resistor, so the replica cascodes are
        biased while ``vgn`` follows the replica.
      - project row ``overshoot`` on the startup bench (at most 10%, three corners)
-     - met: 0.28 / 0.49 / 0.15% at typical / slow_cold / fast_hot, and 0.49% at most with 1 us and 1 ms ramps (extracted array, ``signoff sim signoff/alec.toml startup`` on commit e2c0fc1 and ``make crossings``)
+     - met: 0.28 / 0.49 / 0.15% at typical / slow_cold / fast_hot, and 0.49% at most with 1 us and 1 ms ramps at slow_cold and fast_hot (extracted array, ``signoff sim signoff/alec.toml startup`` on commit e2c0fc1, and the startup logs of ``make crossings`` on commit f3db58b)
    * - R18
      - Crossings (first ``make crossings`` run, schematic, 4/0.5 um cascode): at ff, 3.6 V, -40 C
        compliance read 0.585 LSB against 0.5. Every other row met at the five crossings.
      - medium
      - The 8/1.5 um cascode of R14.
      - ``compliance`` at the crossings in ``make crossings``
-     - met: 0.249 LSB at ff, 3.6 V, -40 C (extracted array, ``make crossings``, doc/crossings.rst)
+     - met: 0.251 LSB at ff, 3.6 V, -40 C (extracted array, ``make crossings`` on commit f3db58b, doc/crossings.rst)
    * - R19
      - Crossings with 1 us and 1 ms supply ramps, and the restart at the crossings (``make
        crossings`` on commit 0d5a4be, extracted array): with a 1 ms ramp at slow_cold the timer
@@ -182,11 +182,12 @@ whole ``signoff run signoff/alec.toml``.
        -40 C stopped with "timestep too small" at a 50 ns largest step. Every other row met.
      - medium
      - An 8 pF timer capacitor holds ``byp`` about 385 us after the core's release at slow_cold; the
-       restart deck took a 20 ns largest step, and with the present core takes 50 ns again, which
-       the crossings have not run yet (design notes).
+       restart deck took a 20 ns largest step; with the present core it takes 30 ns for the restart
+       from zero current and gmin=5e-11 for the low state, after the restart at ff, 3.6 V, -40 C
+       stopped at 50 ns and gmin=1e-11 (``make crossings`` on commit 6a3d946, design notes).
      - ``settle_ramp``, ``vce_ramp``, ``vddl_absent_ramp``, ``restart_dead`` and ``restart_low`` in
        ``make crossings``
-     - met: settle 8.6 / 15.2 us after 1 us / 1 ms ramps at fast_hot and 14.9 / -120 us (settled before the ramp ended) at slow_cold, highest npn13G2 collector-emitter voltage 0.756 V, at most 3.53 uA at code 0 with ``vddl`` absent, late or first; restart at most 15.4 us from zero current and 12.0 us from the resistor-only state over the five crossings; every row met at every crossing (extracted array, ``make crossings`` on commit c1d460d, doc/crossings.rst)
+     - met: settle 8.3 / 18.9 us after 1 us / 1 ms ramps at fast_hot and 19.2 / -120 us (settled before the ramp ended) at slow_cold, highest npn13G2 collector-emitter voltage 0.729 V, at most 3.34 uA at code 0 with ``vddl`` absent; restart at most 20.2 us from zero current and 13.2 us from the low state over the five crossings; every row met at every crossing (extracted array, ``make crossings`` on commit f3db58b, doc/crossings.rst)
    * - R20
      - The replica units that set the mirror ratio sit in the bias block, far from the array's
        centroid, with other neighbours and no dummies, so gradients between the two places go

@@ -88,11 +88,11 @@ simulations on the 8 cores, against a budget of 60 s, which the attempts recorde
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
-c1d460d, extracted array): every row met, listed in `doc/crossings.rst`. That was before the core's
-npn13G2 arrays, PMOS units and NMOS pair were enlarged and the setting was added, and the crossings
-have not been run again on the present circuit; `make track` runs the rising settings at four of
-them. The restart deck now takes a 50 ns largest step, which stopped the restart at ff, 3.6 V, -40 C
-on an earlier core (design notes), so that crossing stays open until the crossings run again.
+f3db58b, extracted array): every row met, listed in `doc/crossings.rst`, with compliance at most
+0.251 LSB and restart at most 20.2 us. The run of that table before it, on commit 6a3d946, lost the
+restart at ff, 3.6 V, -40 C to a step-size collapse; the restart deck now takes a 30 ns step for
+the restart from zero current and gmin=5e-11 for the low state (design notes). `make track` runs
+the rising settings at four of the crossings.
 
 ## Temperature setting
 
