@@ -397,23 +397,23 @@ Rows of ``signoff/alec.toml``
      - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
      - 0
      - 0
-     - 3.1
+     - 3.099
      - us
      - at most 200
      - schematic, extracted array
    * - restart_dead
      - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
-     - 8.696
+     - 8.701
      - 12.61
-     - 20.21
+     - 20.2
      - us
      - at most 200
      - schematic, extracted array
    * - restart_low
      - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
-     - 6.982
-     - 8.898
-     - 13.24
+     - 6.969
+     - 8.843
+     - 13.2
      - us
      - at most 200
      - schematic, extracted array
@@ -570,7 +570,7 @@ Rows of ``signoff/alec.toml``
      - at most 0.1
      - schematic, extracted array
 
-From clean-clone .ci/run of commit a4078bd.
+From clean-clone .ci/run of commit 37b6395.
 
 Rows of ``signoff/alec_sinks.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -596,7 +596,7 @@ Rows of ``signoff/alec_sinks.toml``
      - at most 1
      - extracted array
 
-From clean-clone .ci/run of commit a4078bd.
+From clean-clone .ci/run of commit 37b6395.
 
 Temperature setting
 ~~~~~~~~~~~~~~~~~~~
@@ -683,7 +683,7 @@ Temperature setting
      - 3.161
      - 3.378
 
-The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit a4078bd, and settings 01 and 10 from make track on commit a4078bd.
+The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit 37b6395, and settings 01 and 10 from make track on commit e4f19dd.
 The kit holds the temperature coefficient of each resistor type fixed over its corners, so the spread of the slope shown here leaves out the silicon spread of the coefficients themselves.
 
 .. figure:: plots/fs_settings.png

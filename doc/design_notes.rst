@@ -665,6 +665,13 @@ Restart from the low state began in the running state
    and 0.052 uA at the start from zero current, 1.29, 3.9e-5 and 31.6 uA from the low state). A run
    whose transient does not begin below a tenth of full scale is voided.
 
+   signoff notes that an operating point of the restart bench converged only through ngspice's
+   transient fallback. In the clean-clone .ci/run of commit 37b6395 that is the running-state point
+   at typical, which the deck solves ahead of both transients without the nodeset of the other
+   benches: gmin and source stepping fail there and the transient operating point finishes. Its full
+   scale passes the deck's ptat and running-window checks, and both transients end within 1% of it,
+   so the point is taken; the note stands in every run of the deck at typical.
+
 Setting change read after its own reset
    A rework of the ``track_switch`` control block read the starting setting after the first
    ``reset``. ``.csparam`` values are evaluated again at each reset from the altered ``tc``, so the

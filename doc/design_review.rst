@@ -53,7 +53,7 @@ whole ``signoff run signoff/alec.toml``.
        decoder clears its outputs on an asynchronous reset.
      - project rows ``vddl_absent``, ``vddl_late``, ``vddl_first`` on the power_off bench, and the
        ``decoder_reset`` row (Icarus reset test from power-up)
-     - met: at most 0.46 uA over the three cases and corners (extracted array), and no unknown output bit after reset (.ci/run on a clean clone of commit a4078bd)
+     - met: at most 0.46 uA over the three cases and corners (extracted array), and no unknown output bit after reset (.ci/run on a clean clone of commit 37b6395)
    * - R5
      - The core loop gain reaches -3.0 dB with the NMOS pair at gm/ID of 8, against the 3 dB row.
      - medium
@@ -158,7 +158,7 @@ whole ``signoff run signoff/alec.toml``.
        PSP devices. reltol=1e-2 saved about 5% but left two slow_cold samples without an operating
        point. The attempts are in the design notes.
      - ``linearity_time`` in ``signoff/pending``
-     - open: 115 to 163 / 132 to 171 / 131 to 157 s a run at typical / slow_cold / fast_hot on the KLU solver with the larger core (extracted array, .ci/run on a clean clone of commit a4078bd, eight simulations on 8 cores)
+     - open: 98 to 162 / 111 to 140 / 109 to 131 s a run at typical / slow_cold / fast_hot on the KLU solver with the larger core (extracted array, .ci/run on a clean clone of commit 37b6395, eight simulations on 8 cores)
    * - R17
      - At slow_cold full scale overshot its final value by 11.8% about 22 us into start-up, with
        ``vgn`` bypassed and ``vcn`` still rising through its filter.
@@ -207,7 +207,7 @@ whole ``signoff run signoff/alec.toml``.
        bench laser carries 0.3 pF of junction capacitance.
      - project row ``fs_sigma`` (at most 1.5%, 30 samples, three corners), ``fs_samples``,
        ``doc/fs_split.rst``
-     - met: 1.34 / 1.20 / 1.49% at typical / slow_cold / fast_hot over the 30 linearity samples (clean-clone .ci/run of commit a4078bd), with ``fs_samples`` 8.64 to 11.6 uA; 1.35% at typical with the split by block in ``doc/fs_split.rst`` (``make fs-split`` on commit fdd4cca)
+     - met: 1.34 / 1.20 / 1.49% at typical / slow_cold / fast_hot over the 30 linearity samples (clean-clone .ci/run of commit 37b6395), with ``fs_samples`` 8.64 to 11.6 uA; 1.35% at typical with the split by block in ``doc/fs_split.rst`` (``make fs-split`` on commit fdd4cca)
    * - R22
      - The sheet corners of rhigh and rppd differ, so the type ratio is a process variable: in
        the top setting full scale at 27 C moves by -7.6% and +12.6% against the flat setting at the
@@ -218,7 +218,7 @@ whole ``signoff run signoff/alec.toml``.
        27 C agreement held at typical only, and the output stack held compliant in the top setting.
      - project rows ``track_slope`` (30 core samples, three settings, three corners),
        ``track_fs27``, ``track_line``, ``track_compliance``
-     - ``track_slope`` open, out of reach after three recorded attempts: 0.0281 %/K at worst over 270 core samples, 7 of them outside (clean-clone .ci/run of commit a4078bd, design notes). Met in the same run: ``track_fs27`` -0.0036% at typical, with -6.7% and +10.9% at slow_cold and fast_hot in the datasheet; ``track_line`` 0.617 / 0.587 / 0.652%; ``track_compliance`` 0.169 / 0.194 / 0.234 LSB (schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit e4f19dd: all 14 rows met)
+     - ``track_slope`` open, out of reach after three recorded attempts: 0.0281 %/K at worst over 270 core samples, 7 of them outside (clean-clone .ci/run of commit 37b6395, design notes). Met in the same run: ``track_fs27`` -0.0036% at typical, with -6.7% and +10.9% at slow_cold and fast_hot in the datasheet; ``track_line`` 0.617 / 0.587 / 0.652%; ``track_compliance`` 0.169 / 0.194 / 0.234 LSB (schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit e4f19dd: all 14 rows met)
    * - R23
      - A change of ``tc`` through the array's make-before-break shifter turns both switches of a
        segment on for about 1 ns, R2 collapses, the start-up finds a dead core and bypasses the
@@ -228,7 +228,7 @@ whole ``signoff run signoff/alec.toml``.
        ``tc1``, flat while ``vddl`` is absent.
      - project rows ``track_switch``, ``track_switch_band`` and ``track_switch_byp`` (00 to 11 and
        back at code 255, slow_cold and fast_hot), and the planted fault ``tc_make_before_break``
-     - met: settling within 932 / 342 us at slow_cold / fast_hot, 0 LSB outside the band, ``byp`` at most 6.7e-6 of ``vdd`` (clean-clone .ci/run of commit a4078bd, schematic core), whose faults check caught ``tc_make_before_break``; by hand the fault read 1.00 of ``vdd`` on ``byp`` and 1.07 LSB outside the band at slow_cold (commit 205b21c)
+     - met: settling within 932 / 342 us at slow_cold / fast_hot, 0 LSB outside the band, ``byp`` at most 6.7e-6 of ``vdd`` (clean-clone .ci/run of commit 37b6395, schematic core), whose faults check caught ``tc_make_before_break``; by hand the fault read 1.00 of ``vdd`` on ``byp`` and 1.07 LSB outside the band at slow_cold (commit 205b21c)
    * - R24
      - With ``vddl`` arriving after ``byp`` has fallen, the array and the setting are released with
        the filter in circuit, and in the top setting full scale creeps to its value with a time
@@ -237,11 +237,11 @@ whole ``signoff run signoff/alec.toml``.
      - The start-up holds ``byp`` while ``alec_vddlok`` finds ``vddl`` absent and restarts its
        interval when ``vddl`` arrives.
      - project row ``track_vddl_late`` (``vddl`` 1 ms late in the top setting, three corners)
-     - met: 0 / 3.10 / 1.2 us at typical / slow_cold / fast_hot in the top setting (``signoff sim signoff/alec.toml late_vddl`` on commit e4f19dd, schematic core with the extracted array; 0 / 3.1 / 1.2 us in the clean-clone .ci/run of commit a4078bd, where the run followed the 10 us power-up in the startup deck), and 0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us in the settings 01 and 10 (``make track`` on commit e4f19dd); the late-``vddl`` power-up is the ``late_vddl`` deck, at a 200 ns step with gmin=1e-11 and trtol=1 (design notes)
+     - met: 0 / 3.10 / 1.2 us at typical / slow_cold / fast_hot in the top setting (clean-clone .ci/run of commit 37b6395, schematic core with the extracted array), and 0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us in the settings 01 and 10 (``make track`` on commit e4f19dd); the late-``vddl`` power-up is the ``late_vddl`` deck, at a 200 ns step with gmin=1e-11 and trtol=1 (design notes)
    * - R25
      - The benches of the temperature setting add about an hour of CPU to CI.
      - medium
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - met: the clean-clone .ci/run of commit a4078bd took 2631 s (43.9 minutes) on 8 cores, against 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, and the restart deck to a 50 ns step (design notes); the linearity bench is still 68% of the decks' simulation time (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+     - met: the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores, against 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs

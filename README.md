@@ -21,7 +21,7 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit a4078bd (44 minutes on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 37b6395 (39 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
 schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
@@ -66,7 +66,7 @@ are judged in the flat setting, `tc1` `tc0` = 00; the rising settings have their
 | fs_sigma | at most 0.015 | of the mean | 0.0134 | 0.0120 | 0.0149 |
 | step_settle | at most 1 | us | 0.0251 | 0.0253 | 0.0250 |
 | restart_dead | at most 200 | us | 12.6 | 20.2 | 8.70 |
-| restart_low | at most 200 | us | 8.90 | 13.2 | 6.98 |
+| restart_low | at most 200 | us | 8.84 | 13.2 | 6.97 |
 | linearity_hold | at most 0.1 | LSB | 0.0419 (worst of 30) | 0.0607 (worst of 30) | 0.0369 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
 | noise_rf_share | at most 10 | % | 1.62 | 0.974 | 2.88 |
@@ -82,7 +82,7 @@ The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segment
 layout fault) and SIGNOFF OPEN on `signoff/alec.toml`: every row above and every row of the
 temperature setting below is met except `track_slope`, which stands in `signoff/pending` as out of
 reach after three recorded attempts, and the six planted faults were caught. `signoff/pending` also
-lists the run time of the linearity bench, 115 to 171 s a run on one thread in that run with eight
+lists the run time of the linearity bench, 98 to 162 s a run on one thread in that run with eight
 simulations on the 8 cores, against a budget of 60 s, which the attempts recorded in
 `doc/design_notes.rst` have not brought down.
 
@@ -138,15 +138,13 @@ The rows of the rising settings, on the schematic core with the extracted array:
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit a4078bd above, except `track_vddl_late`, whose figures
-come from the `late_vddl` deck (`signoff sim signoff/alec.toml late_vddl` at the three corners on
-commit e4f19dd; 0 / 3.10 / 1.2 us, as in A). B is `make track` on commit e4f19dd, which also runs
-the rising settings at four crossings: all 14 of its rows met, with the late-`vddl` power-up at
-0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us at typical / slow_cold / fast_hot in the settings 01 and
-10. The late-`vddl` power-up runs in a deck of its own at a 200 ns step with gmin=1e-11 and
-trtol=1, which runs all nine corner and setting cases through; where earlier decks stopped is in
-the design notes. The 27 C values at slow_cold and fast_hot come from the
-`tempco` runs of A, as in the datasheet's settings table. `track_slope` is out of reach of its
+A is the clean-clone `.ci/run` of commit 37b6395 above, and B `make track` on commit e4f19dd, which
+also runs the rising settings at four crossings: all 14 of its rows met, with the late-`vddl`
+power-up at 0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us at typical / slow_cold / fast_hot in the
+settings 01 and 10. The late-`vddl` power-up runs in a deck of its own, `late_vddl`, at a 200 ns
+step with gmin=1e-11 and trtol=1, which runs all nine corner and setting cases through; where
+earlier decks stopped is in the design notes. The 27 C values at slow_cold and fast_hot come from
+the `tempco` runs of A, as in the datasheet's settings table. `track_slope` is out of reach of its
 half-step tolerance (design notes) and stands in `signoff/pending`.
 
 ## Model
@@ -218,7 +216,7 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit a4078bd as the table above, with
+The rows below come from the same clean-clone `.ci/run` of commit 37b6395 as the table above, with
 the 8/1.5 um unit cascode.
 
 | Check | Result (extracted layout) | Run |
