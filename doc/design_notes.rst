@@ -670,7 +670,7 @@ Restart from the low state began in the running state
    at typical, which the deck solves ahead of both transients without the nodeset of the other
    benches: gmin and source stepping fail there and the transient operating point finishes. Its full
    scale passes the deck's ptat and running-window checks, and both transients end within 1% of it,
-   so the point is taken; the clean-clone .ci/run of commit 4e3a34e printed the same note.
+   so the point is taken; the clean-clone .ci/run of commit 4e3a34e printed the same note for the bench.
 
 Setting change read after its own reset
    A rework of the ``track_switch`` control block read the starting setting after the first
