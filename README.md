@@ -23,16 +23,20 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 Every figure below comes from one whole `.ci/run` on a clean clone of commit 37b6395 (39 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
-schematic. Each row was run at the three corners of the specification (typical: tt, 3.3 V, 27 C;
-slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30
-fixed-seed mismatch samples at each corner (the model's yield over 2), and the worst is given. The
-model rows come from `alec/model.py`, the decoder rows from its RTL in Icarus and from the stock
-OpenROAD flow, which times its own slow and fast corners. The rows below the specification's own
-are the project's: power-up with `vddl` absent, late and first, start-up overshoot, full scale over
-the mismatch samples, held against stepped linearity readings, the settling of a full-scale code
-step, recovery from the core's two dead states, the core's running window over temperature, and
-the shares of the filter resistor and of the reference in the output noise at 1 MHz. All of them
-are judged in the flat setting, `tc1` `tc0` = 00; the rising settings have their own rows below.
+schematic. A later clean-clone `.ci/run` of commit f416bc5, with the same circuits and decks, gave
+the same worst figures and took 46 minutes, its simulations about a fifth slower each on that day's
+machine; both runs are over the 30 minutes that CI aims at, mostly for the linearity bench
+(`linearity_time` in `signoff/pending`). Each row was run at the three corners of the specification
+(typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with
+samples were run over 30 fixed-seed mismatch samples at each corner (the model's yield over 2), and
+the worst is given. The model rows come from `alec/model.py`, the decoder rows from its RTL in
+Icarus and from the stock OpenROAD flow, which times its own slow and fast corners. The rows below
+the specification's own are the project's: power-up with `vddl` absent, late and first, start-up
+overshoot, full scale over the mismatch samples, held against stepped linearity readings, the
+settling of a full-scale code step, recovery from the core's two dead states, the core's running
+window over temperature, and the shares of the filter resistor and of the reference in the output
+noise at 1 MHz. All of them are judged in the flat setting, `tc1` `tc0` = 00; the rising settings
+have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
