@@ -244,4 +244,4 @@ whole ``signoff run signoff/alec.toml``.
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - open against the 30-minute aim: the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores, and that of commit f416bc5, with the same circuits and decks and the same worst figures, 2769 s (46.2 minutes), and that of commit 7c14362, again with the same worst figures, 2314 s (38.6 minutes), f416bc5's decks' run time summed over runs from their logs' times 19601 s against 16482 s; 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+     - open against the 30-minute aim: the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs

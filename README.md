@@ -23,11 +23,10 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 Every figure below comes from one whole `.ci/run` on a clean clone of commit 37b6395 (39 minutes on
 8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
-schematic. A later clean-clone `.ci/run` of commit f416bc5, with the same circuits and decks, gave
-the same worst figures and took 46 minutes, its simulations about a fifth slower each on that day's
-machine, and the clean-clone `.ci/run` of commit 7c14362 gave them again in 39 minutes (2314 s);
-these runs are over the 30 minutes that CI aims at, mostly for the linearity bench
-(`linearity_time` in `signoff/pending`). Each row was run at the three corners of the specification
+schematic. Later clean-clone `.ci/run`s of commits f416bc5 and 7c14362, with the same circuits and
+decks, gave the same worst figures in 46 and 39 minutes (the first on a day when each simulation
+ran about a fifth slower). All three runs are over the 30 minutes that CI aims at, mostly for the
+linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the three corners of the specification
 (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with
 samples were run over 30 fixed-seed mismatch samples at each corner (the model's yield over 2), and
 the worst is given. The model rows come from `alec/model.py`, the decoder rows from its RTL in
