@@ -23,9 +23,9 @@ xmnb pg ng tb vss sg13_hv_nmos w=320u l=2u ng=16 ; matched to xmna
 
 * npn pair
 * self-heating is switched off because the kit's thermal node stalls the transient solver at turn-on, and at under 3 uW each the devices heat by less than 0.05 K
-* the kit draws each npn13G2 emitter area with 10% sigma, so q1 is sixteen instances and q2 sixty-four,
-* which quarters the ptat ratio error against one and four
-xq1_01 ta ta vss vss npn13G2 Nx=1 selft=0 ; about 4 uA in sixteen units, 40% of branch a
+* the kit draws each npn13G2 emitter area with 10% sigma, so q1 is thirty-two instances and q2 one hundred
+* twenty-eight, which leaves about 2% in their area ratio (10% / sqrt(25.6))
+xq1_01 ta ta vss vss npn13G2 Nx=1 selft=0 ; about 4 uA in thirty-two units, 40% of branch a
 xq1_02 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_03 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_04 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
@@ -41,71 +41,150 @@ xq1_13 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_14 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_15 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_16 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_01 rb rb vss vss npn13G2 Nx=1 selft=0 ; sixty-four units for the 1:4 area ratio
-xq2_02 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_03 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_04 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_05 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_06 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_07 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_08 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_09 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_10 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_11 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_12 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_13 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_14 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_15 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_16 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_17 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_18 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_19 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_20 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_21 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_22 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_23 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_24 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_25 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_26 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_27 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_28 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_29 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_30 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_31 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_32 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_33 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_34 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_35 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_36 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_37 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_38 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_39 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_40 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_41 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_42 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_43 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_44 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_45 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_46 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_47 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_48 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_49 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_50 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_51 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_52 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_53 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_54 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_55 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_56 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_57 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_58 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_59 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_60 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_61 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_62 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_63 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
-
+xq1_17 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_18 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_19 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_20 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_21 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_22 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_23 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_24 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_25 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_26 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_27 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_28 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_29 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_30 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_31 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq1_32 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_001 rb rb vss vss npn13G2 Nx=1 selft=0 ; one hundred twenty-eight units for the 1:4 area ratio
+xq2_002 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_003 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_004 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_005 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_006 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_007 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_008 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_009 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_010 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_011 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_012 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_013 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_014 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_015 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_016 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_017 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_018 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_019 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_020 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_021 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_022 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_023 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_024 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_025 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_026 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_027 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_028 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_029 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_030 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_031 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_032 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_033 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_034 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_035 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_036 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_037 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_038 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_039 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_040 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_041 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_042 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_043 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_044 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_045 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_046 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_047 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_048 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_049 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_050 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_051 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_052 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_053 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_054 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_055 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_056 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_057 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_058 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_059 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_060 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_061 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_062 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_063 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_064 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_065 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_066 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_067 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_068 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_069 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_070 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_071 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_072 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_073 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_074 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_075 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_076 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_077 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_078 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_079 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_080 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_081 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_082 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_083 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_084 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_085 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_086 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_087 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_088 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_089 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_090 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_091 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_092 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_093 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_094 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_095 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_096 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_097 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_098 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_099 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_100 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_101 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_102 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_103 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_104 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_105 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_106 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_107 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_108 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_109 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_110 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_111 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_112 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_113 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_114 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_115 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_116 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_117 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_118 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_119 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_120 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_121 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_122 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_123 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_124 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_125 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_126 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_127 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+xq2_128 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 * ptat resistor
 xr1 tb rb vss rppd w=1u l=33.76u ; 8.74 kohm, ptat drop near 36 mV
 

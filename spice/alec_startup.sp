@@ -4,7 +4,9 @@
 * the comparison diode is fed from vdd, never from the core, so it also works in the zero-current state
 xmpb sb sb vdd vdd sg13_hv_pmos w=1u l=4u ; bias diode, 0.46 uA at typical
 xrb sb vref vss rhigh w=0.5u l=50u b=21 ; 3.3 Mohm sets the bias from vdd
-xqr01 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, 32 units for the unit density of q1 at 10% of its branch, as eight did against four
+* the diode current also biases the comparator, the gain stage and the injection, so the diode
+* follows the unit count of q1 rather than taking half the current
+xqr01 vref vref vss vss npn13G2 Nx=1 selft=0 ; comparison diode, 64 units for the unit density of q1 at 10% of its branch, as 32 did against 16
 xqr02 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xqr03 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xqr04 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
@@ -36,6 +38,38 @@ xqr29 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xqr30 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xqr31 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xqr32 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr33 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr34 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr35 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr36 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr37 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr38 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr39 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr40 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr41 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr42 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr43 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr44 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr45 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr46 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr47 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr48 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr49 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr50 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr51 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr52 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr53 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr54 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr55 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr56 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr57 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr58 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr59 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr60 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr61 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr62 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr63 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
+xqr64 vref vref vss vss npn13G2 Nx=1 selft=0 ; unit
 xcsb sb vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the bias line through switching edges
 
 * hysteresis current
