@@ -55,14 +55,13 @@ end
 echo "dead_start_ua = $&start_ua"
 echo "dead_us = $&dead_us"
 
-* gmin=5e-11 for the low state only: with the larger core its held operating point at typical failed
-* every stepping method at the default gmin, and ngspice's transient op, which drops the .ic, started it
-* running; at 1e-11 the held point failed at ff, 3.6 V and -40 C, and at 1e-10 it ran at typical; the
-* zero-current state needs the default, since at 1e-11 its operating point ran at fast_hot
+* itl2=200 for the low state: its held operating point is reached only through source stepping, which
+* ran out of iterations at typical with the 32 and 128 unit npn pair, and gmin held it only at scattered
+* values; 30 ns as above, because at 50 ns the run at ss, 3.0 V, -40 C with fast passives stopped on sa
 alterparam low_state = 1
 reset
-option gmin=5e-11
-tran 100n 250u 0 50n
+option itl2=200
+tran 100n 250u 0 30n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last

@@ -26,7 +26,7 @@ Operation
 ---------
 
 Reference
-   An npn13G2 pair at 1:4 emitter area (sixteen and sixty-four unit devices) is held at equal
+   An npn13G2 pair at 1:4 emitter area (32 and 128 unit devices) is held at equal
    currents by matched, cascoded sg13_hv PMOS sources (48/12 um units) and a weak-inversion NMOS
    pair (320/2 um). The PTAT drop across R1 and the VBE-over-R2 currents of both branches add to a
    reference that is flat at 27 C in the setting 00. Four PMOS units copy it into `iref` (40 uA).
@@ -40,7 +40,7 @@ Temperature setting
    break-before-make outputs, and the shifters hold the flat setting while `vddl` is absent.
 
 Start-up
-   A comparison diode of thirty-two npn13G2 units, fed from `vdd`, injects current into the core's gate
+   A comparison diode of 64 npn13G2 units, fed from `vdd`, injects current into the core's gate
    line until Q1 carries about 10% of its branch current, and releases with hysteresis. A timer
    then holds `byp` high for about 385 us at slow_cold, which bypasses both gate filters so the
    output settles within the 200 us of the specification after a supply ramp.
@@ -740,7 +740,7 @@ drawn array's own configuration with DRC, LVS and extraction. Each planted fault
      - Caught by
    * - triode device of the cascode bias drawn at the cascode copy's size
      - ``compliance``
-   * - Q2 drawn with the sixteen units of Q1, so the core holds its low state
+   * - Q2 drawn with the 32 units of Q1, so the core holds its low state
      - ``core_window``
    * - gate filter with one of its twelve capacitors, which also raises the model's noise
      - ``noise_rf_share``

@@ -191,7 +191,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | Patch | Slip | Caught by |
 |---|---|---|
 | `triode_as_cascode.patch` | triode device of the cascode bias drawn at the size of the cascode copy | `compliance` |
-| `q2_as_q1.patch` | Q2 drawn with the sixteen units of Q1, so the core holds its low state | `core_window` |
+| `q2_as_q1.patch` | Q2 drawn with the 32 units of Q1, so the core holds its low state | `core_window` |
 | `one_filter_cap.patch` | the gate filter keeps one of its twelve capacitors, which also moves the model's noise | `noise_rf_share` |
 | `thermometer_strict_compare.patch` | `>` for `>=` in the decoder's thermometer compare | `decoder_bench` |
 | `r2b_gates_exchanged.patch` | the gates of segment 1's two switches exchanged in R2b only, so R2a and R2b follow temperature apart in the top setting | `track_line` |
