@@ -27,12 +27,12 @@ DEVICE = re.compile(rf"^(x\S*\s.*?\s)({KIT_DEVICES})(\s|$)", re.IGNORECASE)
 GROUPS = {
     "all": None,
     "core npn pair": ("alec_core", r"xq"),
-    "core pmos units and cascodes": ("alec_core", r"xm[pc][abr]"),
+    "core pmos units and cascodes": ("alec_core", r"xm[pc][abrs]"),
     "core nmos pair": ("alec_core", r"xmn[ab]\b"),
     "core resistors": ("alec_core", r"xr"),
     "core cascode bias": ("alec_core", r"xm[pn][kcd]\b"),
     "bias replica": ("alec_bias", r"xmr[sc]"),
-    "bias cascode line": ("alec_bias", r"xm(ps|pc|ct|cb|by)"),
+    "bias cascode line": ("alec_bias", r"xm(ct|cb|by)"),
     "unit array": ("alec_sinks", r"x"),
 }
 

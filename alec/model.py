@@ -11,9 +11,9 @@ bench laser. INL is read against the line through codes 0 and 255.
 
 Output current noise density at code 255:
 
-    S_out = S_array + g_gn^2 |H_gn|^2 (S_iref + 4kT R_f) + g_cn^2 |H_cn|^2 (S_vcng + 4kT R_cn)
+    S_out = S_array + g_gn^2 |H_gn|^2 (S_iref + 4kT R_f) + g_cn^2 |H_cn|^2 (S_icas + 4kT R_cn)
 
-where S_array is the array's own noise with ideal gate lines, S_iref and S_vcng the noise of the
+where S_array is the array's own noise with ideal gate lines, S_iref and S_icas the noise of the
 reference and bias at the filter inputs, H the filter transfers, g the transconductances from vgn and
 vcn to out, and R_f, R_cn the filter resistors.
 """

@@ -4,14 +4,15 @@ ALEC core loop gain, broken between the branch A diode and the NMOS pair gate li
 
 .param tc = 0
 xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
-xcore vdd 0 iref pg pc ngd ng ta h0 p0 h1 p1 alec_core
+xcore vdd 0 iref icas pg pc ngd ng ta h0 p0 h1 p1 alec_core
 xstart vdd 0 ng ta pg pc byp vdd alec_startup
-xbias vdd 0 iref pg pc byp vgn vcn alec_bias
+xbias vdd 0 iref icas byp vgn vcn alec_bias
 vdd vdd 0 {vdd}
 btemp tsense 0 v=temper
 
 * wire loads as in the parent
 cw_iref iref 0 50f
+cw_icas icas 0 50f
 cw_pg pg 0 50f
 cw_pc pc 0 50f
 cw_ng ng 0 30f

@@ -6,7 +6,7 @@ ALEC reference core alone, iref from -40 to 85 C in one temperature setting
 .param iref_nominal = 40u
 .param vload = 0.9
 vdd vdd 0 {vdd}
-xcore vdd 0 iref pg pc ng ng ta h0 p0 h1 p1 alec_core
+xcore vdd 0 iref icas pg pc ng ng ta h0 p0 h1 p1 alec_core
 * lok tied high, as with vddl present
 xstart vdd 0 ng ta pg pc byp vdd alec_startup
 btemp tsense 0 v=temper
@@ -25,6 +25,10 @@ cw_pg pg 0 50f
 cw_pc pc 0 50f
 cw_ng ng 0 30f
 cw_byp byp 0 30f
+
+* icas into a source at the cascode bias's diode voltage, 1.31 to 1.41 V over the corners at the
+* operating point of the loop bench
+vcas icas 0 1.35
 
 * the whole DAC's full-scale window scaled to iref
 bwindow_low iref_window_low 0 v = v(fs_window_low) * {iref_nominal / 2.55e-3}

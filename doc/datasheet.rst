@@ -29,7 +29,8 @@ Reference
    An npn13G2 pair at 1:4 emitter area (sixteen and sixty-four unit devices) is held at equal
    currents by matched, cascoded sg13_hv PMOS sources (48/12 um units) and a weak-inversion NMOS
    pair (320/2 um). The PTAT drop across R1 and the VBE-over-R2 currents of both branches add to a
-   reference that is flat at 27 C in the setting 00. Four PMOS units copy it into `iref` (40 uA).
+   reference that is flat at 27 C in the setting 00. Four PMOS units copy it into `iref` (40 uA)
+   and a fifth into `icas` (10 uA) for the cascode bias.
 
 Temperature setting
    R2 is two segments in series, of one third and two thirds of its value, and each segment is an
@@ -48,7 +49,7 @@ Start-up
 Bias and filters
    `iref` flows into a replica of four array units. Its gate voltage reaches the sinks through
    R_f (rhigh, 1.87 MOhm) and C_f (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates).
-   The cascode gate `vcn` comes from a PMOS unit into a cascode copy over a triode device, through
+   The cascode gate `vcn` comes from `icas` into a cascode copy over a triode device, through
    a 140 kOhm rhigh and 12.6 pF of cap_cmim, which sets its pole near 90 kHz.
 
 Array

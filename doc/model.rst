@@ -19,7 +19,7 @@ The output noise power density is the array's own noise with ideal gate lines, p
 each filter input and the filter resistor's own thermal noise, carried through the filter and the
 array's transconductance from that line::
 
-    S_out = S_array + g_gn^2 |H_gn|^2 (S_iref + 4kT R_f) + g_cn^2 |H_cn|^2 (S_vcng + 4kT R_cn)
+    S_out = S_array + g_gn^2 |H_gn|^2 (S_iref + 4kT R_f) + g_cn^2 |H_cn|^2 (S_icas + 4kT R_cn)
 
 Parameters
 ----------
@@ -42,7 +42,7 @@ it.
      - core, start-up and bias as in ``alec``, with ``alec_sinks`` as the load of ``vgn`` and
        ``vcn`` and its segment nodes at the laser node's voltage at 2.55 mA
      - ``vgn`` and ``vcn``, H_gn and H_cn from an AC test current into ``iref`` and then into
-       ``xbias.vcng``, S_iref and S_vcng from ``.noise`` at those nodes
+       ``icas``, S_iref and S_icas from ``.noise`` at those nodes
    * - ``array.sp``
      - ``alec_array`` at code 255 into the laser, with ``vgn`` and ``vcn`` held by ideal sources
      - S_array from ``.noise``, g_gn and g_cn from ``.ac``, g_out from a sweep that raises ``out``
@@ -144,7 +144,7 @@ bias deck and 7 s in the whole circuit.
      - 100, 100
 
 The model leaves out every path between the two lines. It takes the noise at ``iref`` and at
-``xbias.vcng`` as independent, although the core's ``pg`` line drives both, and it leaves out ``vcn``
+``icas`` as independent, although the core's ``pg`` line drives both, and it leaves out ``vcn``
 reaching ``vgn`` through the array's gate-drain capacitance. Between 20 and 200 kHz it reads up to
 14% below the transistor spectrum, and below 5 kHz and above 500 kHz it is within 2.7%. At 1 MHz
 the array's own noise is 96 to 99% of the model's noise power over the three corners.

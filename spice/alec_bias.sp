@@ -1,4 +1,4 @@
-.subckt alec_bias vdd vss iref pg pc byp vgn vcn
+.subckt alec_bias vdd vss iref icas byp vgn vcn
 
 * replica of four array units
 xmrs1 rd1 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink, 10 uA each, mirror ratio 63.75
@@ -11,13 +11,11 @@ xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; array sink
 xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode
 
 * cascode gate bias
-xmps cd pg vdd vdd sg13_hv_pmos w=48u l=12u ng=1 ; core pmos unit, 10 uA
-xmpc vcng pc cd vdd sg13_hv_pmos w=32u l=2u ng=1 ; core unit cascode
-xmct vcng vcng cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
-xmcb cx vcng vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
+xmct icas icas cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains
+xmcb cx icas vss vss sg13_hv_nmos w=0.7u l=2u ng=1 ; triode, v(cx) 0.15 to 0.25 V above sink vdsat over corners
 
 * cascode gate filter
-xrcn vcng vcn vss rhigh w=0.5u l=21u b=1 ; about 140 kohm at typical, pole near 90 khz: filters core and bias noise at 1 mhz and lets vcn recover from code kicks (hold error)
+xrcn icas vcn vss rhigh w=0.5u l=21u b=1 ; about 140 kohm at typical, pole near 90 khz: filters core and bias noise at 1 mhz and lets vcn recover from code kicks (hold error)
 xccn1 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 xccn2 vcn vss cap_cmim w=65u l=65u ; 6.3 pF
 
@@ -39,5 +37,5 @@ xcf12 vgn vss cap_cmim w=75u l=75u ; 8.4 pF
 
 * filter bypass
 xmbyp iref byp vgn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; turn-off step on vgn under 0.05 mV
-xmbyc vcng byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; vcn follows the bypassed vgn during start-up, turn-off step under 0.5 mV on 12.6 pF
+xmbyc icas byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; vcn follows the bypassed vgn during start-up, turn-off step under 0.5 mV on 12.6 pF
 .ends

@@ -1,4 +1,4 @@
-.subckt alec_core vdd vss iref pg pc ngd ng ta h0 p0 h1 p1
+.subckt alec_core vdd vss iref icas pg pc ngd ng ta h0 p0 h1 p1
 
 * branch sources
 xmpa sa pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, 10 uA, 576 um2 for mismatch, w/l and vdsat as at 8/2
@@ -15,6 +15,10 @@ xmpr3 sr3 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr3 iref pc sr3 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=48u l=12u ; unit
 xmcr4 iref pc sr4 vdd sg13_hv_pmos w=32u l=2u ; unit cascode
+
+* cascode bias output
+xmps ss pg vdd vdd sg13_hv_pmos w=48u l=12u ; pmos unit, 10 uA for the cascode gate bias
+xmcs icas pc ss vdd sg13_hv_pmos w=32u l=2u ; unit cascode
 
 * nmos pair
 * l=2u keeps the drain-voltage offset of the pair (pg against ngd) to a few mV, so the ptat drop stays within 1.12 times vt ln 4

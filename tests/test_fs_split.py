@@ -30,12 +30,12 @@ def test_array_group_reaches_extracted_devices():
 
 @pytest.mark.parametrize("group, members", [
     ("core npn pair", {"xq1_1", "xq1_16", "xq2_64"}),
-    ("core pmos units and cascodes", {"xmpa", "xmcb", "xmpr4", "xmcr4"}),
+    ("core pmos units and cascodes", {"xmpa", "xmcb", "xmpr4", "xmcr4", "xmps", "xmcs"}),
     ("core nmos pair", {"xmna"}),
     ("core resistors", {"xr1", "xr2b"}),
     ("core cascode bias", {"xmpk"}),
     ("bias replica", {"xmrs4", "xmrc4"}),
-    ("bias cascode line", {"xmps", "xmpc"}),
+    ("bias cascode line", {"xmct", "xmbyc"}),
 ])
 def test_each_group_draws_exactly_its_devices(group, members):
     cells = (CASES / "cells.spice").read_text()

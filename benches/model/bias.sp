@@ -11,11 +11,12 @@ ALEC model input: reference and bias noise ahead of the gate filters, and the fi
 .param tc = 0
 .subckt reference vdd vss vgn vcn seg
 xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
-xcore vdd vss iref pg pc ng ng ta h0 p0 h1 p1 alec_core
+xcore vdd vss iref icas pg pc ng ng ta h0 p0 h1 p1 alec_core
 xstart vdd vss ng ta pg pc byp vdd alec_startup
-xbias vdd vss iref pg pc byp vgn vcn alec_bias
+xbias vdd vss iref icas byp vgn vcn alec_bias
 xsinks vss vgn vcn seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg alec_sinks
 cw_iref iref vss 50f
+cw_icas icas vss 50f
 cw_pg pg vss 50f
 cw_pc pc vss 50f
 cw_ng ng vss 30f
@@ -31,7 +32,7 @@ btemp tsense 0 v=temper
 
 * test currents into the filter inputs, one at a time
 igate 0 xdut.iref dc 0 ac 1
-icascode 0 xdut.xbias.vcng dc 0 ac 0
+icascode 0 xdut.icas dc 0 ac 0
 
 .control
 op
@@ -50,14 +51,14 @@ wrdata gate_filter.dat gate_filter
 alter @igate[acmag] = 0
 alter @icascode[acmag] = 1
 ac dec 4 1k 10Meg
-let cascode_filter = mag(v(vcn) / v(xdut.xbias.vcng))
+let cascode_filter = mag(v(vcn) / v(xdut.icas))
 wrdata cascode_filter.dat cascode_filter
 
 noise v(xdut.iref) vdd dec 4 1k 10Meg
 setplot previous
 wrdata gate_input_noise.dat onoise_spectrum
 
-noise v(xdut.xbias.vcng) vdd dec 4 1k 10Meg
+noise v(xdut.icas) vdd dec 4 1k 10Meg
 setplot previous
 wrdata cascode_input_noise.dat onoise_spectrum
 .endc

@@ -8,6 +8,8 @@ xmpa sa pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
 xmcb pg pc sb vdd sg13_hv_pmos w=16u l=1u ; cascode
 xmpr4 sr4 pg vdd vdd sg13_hv_pmos w=16u l=4u ; output unit
 xmcr4 iref pc sr4 vdd sg13_hv_pmos w=16u l=1u ; output cascode
+xmps ss pg vdd vdd sg13_hv_pmos w=16u l=4u ; cascode bias output unit
+xmcs icas pc ss vdd sg13_hv_pmos w=16u l=1u ; cascode bias output cascode
 xmna ngd ngd ta vss sg13_hv_nmos w=160u l=2u ng=8 ; pair
 xq1_1 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
 xq1_16 ta ta vss vss npn13G2 Nx=1 selft=0 ; unit
@@ -20,6 +22,6 @@ xcp pg vdd cap_cmim w=40u l=40u ; cap
 .subckt alec_bias vdd vss iref
 xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; replica sink
 xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; replica cascode
-xmps cd pg vdd vdd sg13_hv_pmos w=16u l=4u ng=1 ; cascode line source
-xmpc vcng pc cd vdd sg13_hv_pmos w=16u l=1u ng=1 ; cascode line cascode
+xmct icas icas cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; cascode line copy
+xmbyc icas byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; cascode line bypass
 .ends alec_bias
