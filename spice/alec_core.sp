@@ -107,31 +107,43 @@ xq2_63 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_64 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat resistor
-xr1 tb rb vss rppd w=1u l=33.76u ; 8.74 kohm, ptat drop near 36 mV
-
-* vbe resistors in two segments of r2/3 and 2r2/3
-* r2 is 114.7 kohm at 27 C typical and r1/r2 = 0.076, which leaves the flat setting at +0.013 %/K, so the
-* rising settings, whose steps are only 0.045 %/K, sit within their tolerance at both sheet corners.
+* r1 is 9.15 kohm and r2 110.2 kohm at 27 C typical, r1/r2 = 0.083 for a flat setting near zero slope
+* at every corner. r1's rhigh shares (0.297 and 0.546) are about twice r2's (0.141 and 0.304), so a sheet
+* corner moves the ptat share against r2's own coefficient and each rising setting keeps its slope.
 * Each piece is its segment's value less the on-resistance of the switch left closed across the other
-* piece, so the segment holds its value in both settings. Lengths are (value - heads) / (ohm per um):
-* rppd w=1u 256.9 ohm/um and 70 ohm, rhigh w=2u 708.3 ohm/um and 80 ohm, at 27 C typical from a
-* resistance run.
-xr2a_p0 ta a0 vss rppd w=1u l=147.93u ; 38.07 kohm, segment 0 less 159 ohm of xsa_p0
-xr2a_h0 a0 a01 vss rhigh w=2u l=53.62u ; 38.06 kohm, segment 0 less 172 ohm of xsa_h0
-xr2a_p1 a01 a1 vss rppd w=1u l=296.83u ; 76.33 kohm, segment 1 less 141 ohm of xsa_p1
-xr2a_h1 a1 vss vss rhigh w=2u l=107.62u ; 76.31 kohm, segment 1 less 159 ohm of xsa_h1
-xr2b_p0 tb b0 vss rppd w=1u l=147.93u ; matched to xr2a_p0
-xr2b_h0 b0 b01 vss rhigh w=2u l=53.62u ; matched to xr2a_h0, 322 um2 of rhigh in each r2
-xr2b_p1 b01 b1 vss rppd w=1u l=296.83u ; matched to xr2a_p1
-xr2b_h1 b1 vss vss rhigh w=2u l=107.62u ; matched to xr2a_h1
+* piece, so a segment holds its value in both states. Lengths are (value - heads) / (ohm per um) at
+* 27 C typical from a resistance run: rppd w=1u 256.9 ohm/um and 70 ohm, rhigh w=6u 229.7 ohm/um and
+* 27 ohm, rhigh w=3u 465.8 ohm/um and 53 ohm.
+xr1_p0 tb c0 vss rppd w=1u l=10.16u ; 2.68 kohm, segment 0 less 36 ohm of xs1_p0
+xr1_h0 c0 c01 vss rhigh w=6u l=11.56u ; 2.68 kohm, 69 um2
+xr1_p1 c01 c1 vss rppd w=1u l=19.02u ; 4.96 kohm, segment 1 less 36 ohm of xs1_p1
+xr1_h1 c1 c12 vss rhigh w=6u l=21.45u ; 4.96 kohm, 129 um2, 198 um2 of rhigh in r1
+xr1_f c12 rb vss rppd w=1u l=5.34u ; 1.44 kohm remainder
+
+* vbe resistors
+* the fixed remainder sits at the branch top, so the segment switches see their sources below 0.35 V
+xr2a_f ta af vss rppd w=1u l=237.67u ; 61.13 kohm remainder
+xr2a_p0 af a0 vss rppd w=1u l=59.61u ; 15.38 kohm, segment 0 less 152 ohm of xsa_p0
+xr2a_h0 a0 a01 vss rhigh w=3u l=32.91u ; 15.38 kohm, 99 um2
+xr2a_p1 a01 a1 vss rppd w=1u l=129.60u ; 33.36 kohm, segment 1 less 152 ohm of xsa_p1
+xr2a_h1 a1 vss vss rhigh w=3u l=71.52u ; 33.36 kohm, 215 um2, 313 um2 of rhigh in each r2
+xr2b_f tb bf vss rppd w=1u l=237.67u ; matched to xr2a_f
+xr2b_p0 bf b0 vss rppd w=1u l=59.61u ; matched to xr2a_p0
+xr2b_h0 b0 b01 vss rhigh w=3u l=32.91u ; matched to xr2a_h0
+xr2b_p1 b01 b1 vss rppd w=1u l=129.60u ; matched to xr2a_p1
+xr2b_h1 b1 vss vss rhigh w=3u l=71.52u ; matched to xr2a_h1
 
 * segment switches
 * hK closes across segment K's rppd piece, so its rhigh piece is in circuit; pK the other way round
-xsa_h0 ta h0 a0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 175 ohm at slow_cold with its source at the branch top, 0.16% of r2
-xsa_p0 a0 p0 a01 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0, 0.24% of r2 at fast_hot at most
+xs1_h0 tb h0 c0 vss sg13_hv_nmos w=48u l=0.45u ng=8 ; 33 ohm at slow_cold with its source at 0.7 V, 0.33% of r1
+xs1_p0 c0 p0 c01 vss sg13_hv_nmos w=48u l=0.45u ng=8 ; same as xs1_h0
+xs1_h1 c01 h1 c1 vss sg13_hv_nmos w=48u l=0.45u ng=8 ; same as xs1_h0
+xs1_p1 c1 p1 c12 vss sg13_hv_nmos w=48u l=0.45u ng=8 ; same as xs1_h0
+xsa_h0 af h0 a0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 152 ohm at typical with its source at 0.3 V, 0.14% of r2
+xsa_p0 a0 p0 a01 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0
 xsa_h1 a01 h1 a1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0
 xsa_p1 a1 p1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; same as xsa_h0
-xsb_h0 tb h0 b0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_h0
+xsb_h0 bf h0 b0 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_h0
 xsb_p0 b0 p0 b01 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_p0
 xsb_h1 b01 h1 b1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_h1
 xsb_p1 b1 p1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ; matched to xsa_p1
