@@ -10,12 +10,16 @@ rin drive in 1k
 xlok vdd vddl 0 lok alec_vddlok
 xdut vdd vddl 0 in lok hi lo alec_tcshift
 
-* load of each output: the gates of two segment switches with their channels near the branch top, and the wire
-vch channel 0 0.5
-xhia channel hi channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
-xhib channel hi channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
-xloa channel lo channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
-xlob channel lo channel 0 sg13_hv_nmos w=10u l=0.45u ng=2
+* load of each output: the gates of the r2a and r2b segment switches, whose channels sit below 0.35 V,
+* of the r1 segment switch near the branch top, and the wire
+vch2 channel2 0 0.3
+vch1 channel1 0 0.7
+xhia channel2 hi channel2 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xhib channel2 hi channel2 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xhi1 channel1 hi channel1 0 sg13_hv_nmos w=48u l=0.45u ng=8
+xloa channel2 lo channel2 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xlob channel2 lo channel2 0 sg13_hv_nmos w=10u l=0.45u ng=2
+xlo1 channel1 lo channel1 0 sg13_hv_nmos w=48u l=0.45u ng=8
 cwhi hi 0 30f
 cwlo lo 0 30f
 
@@ -40,6 +44,15 @@ echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "gap_ns = $&gap_ns"
 echo "overlap_v = $&overlap_v"
+
+* edge time: from the input edge until the rising output reaches 90% of vdd
+let top = 0.9 * v(vdd)[0]
+meas tran hi_up when v(hi) = $&top rise = 1
+meas tran lo_up when v(lo) = $&top rise = 1
+let edge_rise_ns = (hi_up - 2e-6) * 1e9
+let edge_fall_ns = (lo_up - 4e-6) * 1e9
+echo "edge_rise_ns = $&edge_rise_ns"
+echo "edge_fall_ns = $&edge_fall_ns"
 
 * the input edges must have moved both outputs rail to rail
 if lo_off < 2e-6 or hi_on < 2e-6 or hi_off < 4e-6 or lo_on < 4e-6
