@@ -139,6 +139,7 @@ The rows of the rising settings, on the schematic core with the extracted array:
 | track_switch | at most 2 ms | 00 to 11 and back | | 932 us | 342 us | A |
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
 | track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 2.9e-6 | 6.7e-6 | A |
+| tcshift_gap | at least 0.02 ns | either pin, 0 to 1 and back | 0.432 | 0.517 | 0.371 | C |
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
@@ -150,6 +151,11 @@ step with gmin=1e-11 and trtol=1, which runs all nine corner and setting cases t
 earlier decks stopped is in the design notes. The 27 C values at slow_cold and fast_hot come from
 the `tempco` runs of A, as in the datasheet's settings table. `track_slope` is out of reach of its
 half-step tolerance (design notes) and stands in `signoff/pending`.
+
+C is `signoff sim signoff/alec.toml tcshift` at the three corners on commit c3b7889, the schematic
+shifter loaded with the gates of the two R2 and the one R1 segment switch on its line. The gap is
+read where one output has fallen to 0.3 V and the other has risen to it. The rising output reached
+90% of `vdd` 4.7 to 5.8 ns after the input edge in the same run.
 
 ## Model
 
