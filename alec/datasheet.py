@@ -149,7 +149,7 @@ def setting_table(points, runs):
               "The kit holds the temperature coefficient of each resistor type fixed over its corners, so the"
               " spread of the slope shown here leaves out the silicon spread of the coefficients themselves.",
               "", ".. figure:: plots/fs_settings.png", "",
-              "   Full scale against temperature in the four settings at the typical corner, from the same runs.",
+              "   Full scale against temperature in the four settings at each corner, from the same runs.",
               ""]
     return lines
 

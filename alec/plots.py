@@ -56,17 +56,22 @@ def plot_full_scale(spec, bench, xlabel):
 
 
 def plot_settings(folders):
-    """Full scale against temperature at the typical corner in each setting; folders is
+    """Full scale against temperature in each setting, one panel a corner; folders is
     [(signoff run folder, settings of its tempco runs)]."""
-    figure, axes = new_axes("temperature (C)", "full scale (mA)")
-    for folder, settings in folders:
-        for setting in settings:
-            run = datasheet.tempco_folder(folder, setting, "typical")
-            temperature, current = read_columns(run / "tempco.dat", 1)
-            axes.plot(temperature, current * 1e3, label=f"tc1 tc0 = {setting >> 1}{setting & 1}")
-    handles, labels = axes.get_legend_handles_labels()
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(9.0, 3.2), sharey=True)
+    for axes, corner in zip(panels, CORNERS):
+        for folder, settings in folders:
+            for setting in settings:
+                run = datasheet.tempco_folder(folder, setting, corner)
+                temperature, current = read_columns(run / "tempco.dat", 1)
+                axes.plot(temperature, current * 1e3, label=f"tc1 tc0 = {setting >> 1}{setting & 1}")
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+    panels[0].set_ylabel("full scale (mA)")
+    handles, labels = panels[0].get_legend_handles_labels()
     order = sorted(range(len(labels)), key=lambda index: labels[index])
-    axes.legend([handles[index] for index in order], [labels[index] for index in order], fontsize=8)
+    panels[0].legend([handles[index] for index in order], [labels[index] for index in order], fontsize=7)
     return figure
 
 

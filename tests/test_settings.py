@@ -53,11 +53,13 @@ def test_flat_setting_is_the_deck_default():
     assert datasheet.tempco_folder("run", 2, "fast_hot") == Path("run/spec/tempco/fast_hot_tc_2")
 
 
-def test_settings_plot_has_four_rising_curves():
+def test_settings_plot_has_four_rising_curves_at_each_corner():
     figure = plots.plot_settings([(CASES / "alec", (0, 3)), (CASES / "alec_track", (1, 2))])
+    assert [axes.get_title() for axes in figure.axes] == ["typical", "slow_cold", "fast_hot"]
+    for axes in figure.axes:
+        labels = [line.get_label() for line in axes.get_lines()]
+        assert sorted(labels) == ["tc1 tc0 = 00", "tc1 tc0 = 01", "tc1 tc0 = 10", "tc1 tc0 = 11"]
     lines = figure.axes[0].get_lines()
-    labels = [line.get_label() for line in lines]
-    assert sorted(labels) == ["tc1 tc0 = 00", "tc1 tc0 = 01", "tc1 tc0 = 10", "tc1 tc0 = 11"]
     rise = {line.get_label(): line.get_ydata()[-1] - line.get_ydata()[0] for line in lines}
     assert rise["tc1 tc0 = 00"] == pytest.approx(0, abs=1e-9)
     assert 0 < rise["tc1 tc0 = 01"] < rise["tc1 tc0 = 10"] < rise["tc1 tc0 = 11"]
