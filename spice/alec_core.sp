@@ -189,6 +189,7 @@ xq2_125 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_126 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_127 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_128 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
+
 * ptat resistor
 * r1 is 9.15 kohm and r2 110.2 kohm at 27 C typical, r1/r2 = 0.083 for a flat setting near zero slope
 * at every corner. r1's rhigh shares (0.297 and 0.546) are about twice r2's (0.141 and 0.304), so a sheet
