@@ -17,7 +17,8 @@ vsense sense out 0
 btemp tsense 0 v=temper
 
 * the running-state nodeset of the other benches is left out here, because it would also seed the
-* dead state that the transient starts from
+* dead state that the transient starts from; the switch gates sit at the same levels in every state
+.include $ROOT/benches/tc_nodeset.inc
 
 * zero current, or tops at 0.5 V with the npns nearly off; held for the initial point, then released
 .ic v(xdut.ta)={0.5 * low_state} v(xdut.xcore.tb)={0.5 * low_state} v(xdut.xcore.rb)={0.5 * low_state}
@@ -55,9 +56,10 @@ end
 echo "dead_start_ua = $&start_ua"
 echo "dead_us = $&dead_us"
 
-* itl2=200 for the low state: its held operating point is reached only through source stepping, which
-* ran out of iterations at typical with the 32 and 128 unit npn pair, and gmin held it only at scattered
-* values; 30 ns as above, because at 50 ns the run at ss, 3.0 V, -40 C with fast passives stopped on sa
+* itl2=200 for the low state: at ff, 3.6 V, -40 C gmin stepping meets the start-up's hysteresis near
+* gmin=4e-9 and the held point is reached only through source stepping, which ran out of iterations at
+* the default 50; 30 ns as above, because at 50 ns the run at ss, 3.0 V, -40 C with fast passives
+* stopped on sa
 alterparam low_state = 1
 reset
 option itl2=200
