@@ -672,6 +672,38 @@ Restart from the low state began in the running state
    scale passes the deck's ptat and running-window checks, and both transients end within 1% of it,
    so the point is taken; the clean-clone .ci/run of commit 4e3a34e printed the same note for the bench.
 
+Low state lost again with the 32 and 128 unit npn pair
+   With Q1 and Q2 at 32 and 128 units the restart deck at typical printed no recovery time from the
+   low state (``signoff sim signoff/alec.toml restart`` on commit bdfc06c). Its held operating point
+   failed gmin and source stepping at gmin=5e-11, and the transient operating point, which drops the
+   ``.ic``, started the core running at 2504 uA. On decks that signoff wrote, run by hand for the
+   first 0.5 us, gmin=3e-11, 4e-11 and 1e-10 held the point at typical while 1e-11, 2e-11, 6e-11 and
+   7e-11 did not, nor did gminfactor=3, gminsteps=10, srcsteps=10 or itl1=300. Only source stepping
+   reached the point, and with itl2=200 (200 Newton iterations a source step in place of 50) it held
+   at all seven corners and crossings, at the default gmin or at 5e-11. The crossing runs of the
+   same commit (``signoff sim crossings/alec_crossings.toml restart``) then stopped the low-state
+   transient at ss, 3.0 V, -40 C with fast passives on a step-size collapse on the core's ``sa`` node
+   5.64 us in. Largest steps of 20, 30 and 40 ns and trtol=1 ran that case through (first 30 us, by
+   hand), so the low-state run takes the 30 ns of the zero-current run. With both changes the seven
+   corners and crossings ran through (commit c6f9eb1).
+
+   On the merge with the switched R1 (commit 7dad770) the held low state at ff, 3.6 V, -40 C failed
+   again at itl2=200, and ngspice's transient operating point stopped with "timestep too small",
+   which voided the run. Dynamic gmin stepping turns back there near gmin=4e-9, because the held
+   point has the start-up running at gmin=1e-8 and dead at the default gmin, and source stepping
+   stopped at 58% of the supplies. The restart deck was also the only one without the
+   nodeset of the setting switch gates (``tc_nodeset.inc``), which sit at the same levels in every
+   state. With that nodeset every held point of the deck solves through gmin stepping at the seven
+   corners and crossings except the low state at ff, 3.6 V, -40 C, which source stepping reaches
+   with itl2=200 (at the default 50 iterations it held there as well, by hand). The running-state
+   point at typical, which the transient fallback solved before, also solves through gmin stepping
+   now. ``signoff sim`` of the restart bench at the three corners and at the four other crossings
+   (commit 953cb4c) read 12.24, 19.75 and 8.59 us from zero current and 8.58, 12.86 and 6.96 us from
+   the low state at typical, slow_cold and fast_hot, and 8.97 to 13.30 and 6.47 to 9.08 us at the
+   crossings, at 315 to 405 s a run with up to eight simulations on the machine. The held low state
+   at that crossing still depends on the path of source stepping, so every change of the core must
+   be followed by the restart crossings.
+
 Setting change read after its own reset
    A rework of the ``track_switch`` control block read the starting setting after the first
    ``reset``. ``.csparam`` values are evaluated again at each reset from the altered ``tc``, so the
