@@ -18,6 +18,9 @@ btemp tsense 0 v=temper
 
 .control
 save i(vdd) i(vddl) i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense)
+* trtol=1 takes the step down ahead of the start-up's release, as in the start-up deck; without it the
+* power-up stalled in q1 at slow_cold with the 32 and 128 unit npn pair
+option trtol=1
 tran 100n 250u
 let ptat = (v(xdut.xcore.tb) - v(xdut.xcore.rb)) / (8.617e-5 * (v(tsense) + 273.15) * ln(4))
 let last = length(ptat) - 1

@@ -191,31 +191,31 @@ xq2_127 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 xq2_128 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 
 * ptat resistor
-* r1 is 9.15 kohm and r2 110.2 kohm at 27 C typical, r1/r2 = 0.083 for a flat setting near zero slope
-* at every corner. r1's rhigh shares (0.297 and 0.546) are about twice r2's (0.141 and 0.304), so a sheet
+* r1 is 8.79 kohm and r2 110.6 kohm at 27 C typical, r1/r2 = 0.0795 for a flat setting near zero slope
+* at every corner. r1's rhigh shares (0.287 and 0.539) are about twice r2's (0.136 and 0.301), so a sheet
 * corner moves the ptat share against r2's own coefficient and each rising setting keeps its slope.
 * Each piece is its segment's value less the on-resistance of the switch left closed across the other
 * piece, so a segment holds its value in both states. Lengths are (value - heads) / (ohm per um) at
 * 27 C typical from a resistance run: rppd w=1u 256.9 ohm/um and 70 ohm, rhigh w=6u 229.7 ohm/um and
 * 27 ohm, rhigh w=3u 465.8 ohm/um and 53 ohm.
-xr1_p0 tb c0 vss rppd w=1u l=10.16u ; 2.68 kohm, segment 0 less 36 ohm of xs1_p0
-xr1_h0 c0 c01 vss rhigh w=6u l=11.56u ; 2.68 kohm, 69 um2
-xr1_p1 c01 c1 vss rppd w=1u l=19.02u ; 4.96 kohm, segment 1 less 36 ohm of xs1_p1
-xr1_h1 c1 c12 vss rhigh w=6u l=21.45u ; 4.96 kohm, 129 um2, 198 um2 of rhigh in r1
-xr1_f c12 rb vss rppd w=1u l=5.34u ; 1.44 kohm remainder
+xr1_p0 tb c0 vss rppd w=1u l=9.40u ; 2.49 kohm, segment 0 less 36 ohm of xs1_p0
+xr1_h0 c0 c01 vss rhigh w=6u l=10.70u ; 2.49 kohm, 64 um2
+xr1_p1 c01 c1 vss rppd w=1u l=18.02u ; 4.70 kohm, segment 1 less 36 ohm of xs1_p1
+xr1_h1 c1 c12 vss rhigh w=6u l=20.34u ; 4.70 kohm, 122 um2, 186 um2 of rhigh in r1
+xr1_f c12 rb vss rppd w=1u l=5.68u ; 1.53 kohm remainder
 
 * vbe resistors
 * the fixed remainder sits at the branch top, so the segment switches see their sources below 0.35 V
-xr2a_f ta af vss rppd w=1u l=237.67u ; 61.13 kohm remainder
-xr2a_p0 af a0 vss rppd w=1u l=59.61u ; 15.38 kohm, segment 0 less 152 ohm of xsa_p0
-xr2a_h0 a0 a01 vss rhigh w=3u l=32.91u ; 15.38 kohm, 99 um2
-xr2a_p1 a01 a1 vss rppd w=1u l=129.60u ; 33.36 kohm, segment 1 less 152 ohm of xsa_p1
-xr2a_h1 a1 vss vss rhigh w=3u l=71.52u ; 33.36 kohm, 215 um2, 313 um2 of rhigh in each r2
-xr2b_f tb bf vss rppd w=1u l=237.67u ; matched to xr2a_f
-xr2b_p0 bf b0 vss rppd w=1u l=59.61u ; matched to xr2a_p0
-xr2b_h0 b0 b01 vss rhigh w=3u l=32.91u ; matched to xr2a_h0
-xr2b_p1 b01 b1 vss rppd w=1u l=129.60u ; matched to xr2a_p1
-xr2b_h1 b1 vss vss rhigh w=3u l=71.52u ; matched to xr2a_h1
+xr2a_f ta af vss rppd w=1u l=242.03u ; 62.25 kohm remainder
+xr2a_p0 af a0 vss rppd w=1u l=57.67u ; 14.89 kohm, segment 0 less 152 ohm of xsa_p0
+xr2a_h0 a0 a01 vss rhigh w=3u l=31.84u ; 14.89 kohm, 96 um2
+xr2a_p1 a01 a1 vss rppd w=1u l=128.68u ; 33.13 kohm, segment 1 less 152 ohm of xsa_p1
+xr2a_h1 a1 vss vss rhigh w=3u l=71.01u ; 33.13 kohm, 213 um2, 309 um2 of rhigh in each r2
+xr2b_f tb bf vss rppd w=1u l=242.03u ; matched to xr2a_f
+xr2b_p0 bf b0 vss rppd w=1u l=57.67u ; matched to xr2a_p0
+xr2b_h0 b0 b01 vss rhigh w=3u l=31.84u ; matched to xr2a_h0
+xr2b_p1 b01 b1 vss rppd w=1u l=128.68u ; matched to xr2a_p1
+xr2b_h1 b1 vss vss rhigh w=3u l=71.01u ; matched to xr2a_h1
 
 * segment switches
 * hK closes across segment K's rppd piece, so its rhigh piece is in circuit; pK the other way round
