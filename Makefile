@@ -38,12 +38,13 @@ track: venv tables rtl stimulus gds
 		--run "make track on commit $$(git rev-parse --short HEAD)"
 
 # share of each block's devices in the mismatch spread of full scale, outside CI
-# (signoff sim takes 0 or at least 2 samples; only sample 1's deck is used)
+# (signoff sim takes 0 or at least 2 samples; only sample 1's deck is used; the flat setting is set
+# by hand, because the only sampled compliance row is that of the top setting)
 FS_SPLIT_JOBS ?= 4
 
 fs-split: venv tables rtl stimulus gds
-	signoff sim signoff/alec.toml compliance --corner typical --samples 2 -j 2 --out build/fs_split/base
-	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_sample_1 \
+	signoff sim signoff/alec.toml compliance --corner typical --samples 2 --at tc=0 -j 2 --out build/fs_split/base
+	$(PYTHON) -m alec.fs_split build/fs_split/base/spec/compliance/typical_tc_0.0_sample_1 \
 		--spiceinit build/fs_split/base/spice/.spiceinit --seeds 30 --jobs $(FS_SPLIT_JOBS) --out build/fs_split/runs \
 		--table doc/fs_split.rst --run "make fs-split on commit $$(git rev-parse --short HEAD)"
 
