@@ -111,6 +111,39 @@ Full scale spread over mismatch, third attempt
    and the 48/12 um PMOS units it read 1.50% (``signoff sim signoff/alec.toml compliance --corner
    fast_hot --samples 30``, by hand on copies of commit df24085).
 
+Full scale spread over mismatch, fourth attempt
+   With 16 and 64 npn13G2 units ``fs_sigma`` read 1.34, 1.20 and 1.49% at typical, slow_cold and
+   fast_hot (clean-clone .ci/run of commit 37b6395), and the pair was the largest part of the split,
+   0.83% of 1.35% (``make fs-split`` on commit fdd4cca). The kit draws mismatch in the order in which
+   the netlist expands, so any change ahead of a device redraws every later one, and at a true sigma
+   of 1.49% the row reads above its 1.5% about half the time. Q1 and Q2 are now 32 and 128
+   instances, which leaves about 2.0% of area-ratio error against 2.8%. Each Q1 unit then carries
+   half the current and its VBE falls by VT ln 2, so on the merge with the switched R1 (commit
+   7dad770) ``iref`` read 39.36 against 40.00 uA at typical and the flat setting's slope moved by
+   about -0.005 %/K (``reference`` bench), and R1 and R2 were set again for the new pair (commit
+   a94ea1d).
+
+   The start-up's comparison diode is now 64 units, so that it keeps the unit density of Q1 at 10%
+   of its branch. Its current also biases the comparator, the gain stage and the injection, so the
+   units were doubled rather than the current halved. In the first 40 us of the startup deck at the
+   three corners (decks that ``signoff sim`` wrote on commit bdfc06c, run by hand with the comparison
+   signals saved, and the same decks with the cells of commit b7b29b4), Q1 carries 1.877, 1.334 and
+   2.780 uA when ``run`` rises, against 1.878, 1.334 and 2.787 uA with 16 units and 32 diode units,
+   and the diode voltage steps down by 34.3, 26.2 and 34.3 mV against 34.3, 26.2 and 34.9 mV. The
+   release comes 0.22, 0.45 and 0.12 us earlier, because Q1 reaches the same current at a lower VBE.
+   On the present circuit the startup bench settles in 18.82, 26.34 and 15.24 us with 0.28, 0.49 and
+   0.15% overshoot, and the restart bench recovers in 12.22, 19.74 and 8.57 us from zero current
+   and 8.58, 12.86 and 6.94 us from the low state (``signoff sim`` on commit cbc81d0), against
+   12.61, 20.20 and 8.70 us and 8.84, 13.20 and 6.97 us on commit b7b29b4 with the deck of that
+   commit.
+
+   The split at typical then put the pair at 0.67% and the replica at 0.61%, with 1.01% for the root
+   sum of the groups and 1.20% with all devices (``make fs-split`` on commit 60afa5c), so the
+   replica is kept. Over the 30 linearity samples at fast_hot ``fs_sigma`` reads 1.22%, with full
+   scale from 2.780 to 2.918 mA (``signoff sim signoff/alec.toml linearity --corner fast_hot
+   --samples 30`` on commit cbc81d0, extracted array), at 105 to 135 s a run with four of its runs
+   and other simulations on the machine.
+
 Rising settings off their nominal slope at the sheet corners
    With R1/R2 set for a flat setting of -0.004 %/K, the core alone (``reference`` bench, no mismatch)
    gave a top-setting slope of 0.138, 0.154 and 0.120 %/K at typical, slow_cold and fast_hot, so

@@ -78,9 +78,12 @@ have their own rows below.
 
 `fs_sigma` is the sigma of full scale over its mean across the 30 linearity samples. Its split by
 block, 30 seeds with mismatch in one group of devices at a time at typical, is in
-`doc/fs_split.rst` (`make fs-split` on commit fdd4cca, the same circuit): 1.35% with all devices,
-of which the npn13G2 pair gives 0.83%, the replica 0.62%, the NMOS pair 0.32% and the PMOS units
-0.23%.
+`doc/fs_split.rst`. On the circuit of that run (`make fs-split` on commit fdd4cca) it read 1.35%
+with all devices, of which the npn13G2 pair gave 0.83%, the replica 0.62%, the NMOS pair 0.32% and
+the PMOS units 0.23%. The pair is now 32 and 128 instances, and the split reads 1.20% with all
+devices, 0.67% for the pair and 0.61% for the replica (`make fs-split` on commit 60afa5c). Over the
+30 linearity samples at fast_hot `fs_sigma` then reads 0.0122 (`signoff sim signoff/alec.toml
+linearity --corner fast_hot --samples 30` on commit cbc81d0).
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
 layout fault) and SIGNOFF OPEN on `signoff/alec.toml`: every row above and every row of the
