@@ -30,8 +30,10 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 * slow_cold mismatch samples unsolved
 * KLU, about a quarter less CPU than the sparse solver with the readings within 0.0005 LSB; at the default
 * gmin the operating point of fast_hot sample 15 failed every stepping method on KLU, and at gmin=1e-11
-* all 90 samples solve
-.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10 gmin=1e-11
+* all 90 samples solved with the 16 and 64 unit npn pair
+* itl2=400: with the 32 and 128 unit npn pair, gmin stepping ran out of iterations at five of the 30
+* slow_cold samples at the default 50 and at one at 200
+.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10 gmin=1e-11 itl2=400
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(fs_window_low) v(fs_window_high)

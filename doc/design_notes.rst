@@ -482,6 +482,20 @@ Linearity operating point lost at fast_hot with the larger core
    scale unchanged to the printed digits and the held reading within 0.0004 LSB of the 1 us run,
    since the 24 us holds are the only stretches where the step grows that far; the deck takes it.
 
+Linearity operating point lost at slow_cold with the 32 and 128 unit npn pair
+   With the 32 and 128 unit pair and R1 and R2 set again for it, the linearity deck of slow_cold
+   sample 2 failed its operating point (``signoff sim signoff/alec.toml linearity --samples 2`` on
+   commit cbc81d0). Dynamic gmin stepping turned back near gmin=8.8e-9, true gmin and source stepping
+   failed, and the transient operating point stopped with "timestep too small". Op-only copies of
+   the deck for the 30 seeds of each corner (decks that signoff wrote, run by hand) failed at five of
+   the 30 slow_cold seeds (2, 7, 17, 21 and 27) and at none of typical and fast_hot. With itl2=200
+   seed 15 failed instead, and with itl2=400 all 90 solved through gmin stepping, as did the 30
+   slow_cold seeds on the sparse solver. The deck keeps KLU and takes itl2=400, which leaves each
+   operating point the same to eight digits and costs 15 to 45 s for the operating point against 7
+   to 8 s. All 30 slow_cold samples then ran, at 128 to 159 s a run with four of them on the machine,
+   and ``fs_sigma`` read 1.21% there (``signoff sim signoff/alec.toml linearity --corner slow_cold
+   --samples 30`` on the deck of this note).
+
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with
    "timestep too small" after 30 to 200 codes, whatever the tolerances. PWL sources with a
