@@ -30,8 +30,9 @@ xdrivers dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 db3 d
 * slow_cold mismatch samples unsolved
 * KLU, about a quarter less CPU than the sparse solver with the readings within 0.0005 LSB; at the default
 * gmin the operating point of fast_hot sample 15 failed every stepping method on KLU, and at gmin=1e-11
-* all 90 samples solve
-.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10 gmin=1e-11
+* all 90 samples solve; with the 32 and 128 unit npn pair five slow_cold samples failed every stepping
+* method again at the default iteration limits, and itl1=500 itl2=500 solve them
+.option klu trtol=200 reltol=1e-3 vntol=1e-4 abstol=1e-10 gmin=1e-11 itl1=500 itl2=500
 
 .control
 save i(vsense) v(xdut.ta) v(xdut.xcore.tb) v(xdut.xcore.rb) v(tsense) v(fs_window_low) v(fs_window_high)
