@@ -18,7 +18,7 @@ Block diagram
    alec_startup --> alec_core --iref 40 uA--> alec_bias                 laser (bench model)
       |  byp (timer) --------------------------^   |  vgn (R_f, C_f, bypass)   |
       |        tc1, tc0 --> alec_tcshift x2 --^    |  vcn (decoupled)          out
-      |        (R2 type ratio, h0 p0 h1 p1)        v                           |
+      |        (R1, R2 type ratio, h0 p0 h1 p1)    v                           |
    code[7:0], clk --> alec_decoder --t1..t15, b0..b3--> alec_lshift x19 --> alec_steer x19 <-- alec_sinks
                       (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units)
 
@@ -33,12 +33,39 @@ Reference
    and a fifth into `icas` (10 uA) for the cascode bias.
 
 Temperature setting
-   R2 is two segments in series, of one third and two thirds of its value, and each segment is an
-   rppd piece and an rhigh piece of equal value at 27 C, one of them shorted by an sg13_hv switch.
-   rhigh has the more negative temperature coefficient, so the static pins `tc1` `tc0` make full
-   scale rise with temperature by about 0.05, 0.10 and 0.15 %/K in the settings 01, 10 and 11,
-   with 00 flat. Each switch pair is driven by an `alec_tcshift` level shifter on `vdd` with
-   break-before-make outputs, and the shifters hold the flat setting while `vddl` is absent.
+   R1, R2a and R2b are each two switched segments and a fixed rppd remainder. A segment is an rppd
+   piece and an rhigh piece of equal value at 27 C, one of them shorted by an sg13_hv switch, and
+   segment 0 follows `tc0` and segment 1 `tc1` in all three resistors. rhigh has the more negative
+   temperature coefficient, so the static pins make full scale rise with temperature by about
+   0.05, 0.10 and 0.15 %/K in the settings 01, 10 and 11, with 00 flat. R1's rhigh share is about
+   twice R2's, so the kit's sheet corners, which move rhigh against rppd, move the PTAT share
+   against R2's own coefficient and the slope of each setting holds over the corners. Each switch
+   pair is driven by an `alec_tcshift` level shifter on `vdd` with break-before-make outputs, and
+   the shifters hold the flat setting while `vddl` is absent.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``tc1`` ``tc0``
+        - rhigh share of R1 (8.79 kOhm)
+        - rhigh share of R2 (110.6 kOhm)
+        - Nominal slope
+      * - 00
+        - 0
+        - 0
+        - flat
+      * - 01
+        - 0.287
+        - 0.136
+        - +0.05 %/K
+      * - 10
+        - 0.539
+        - 0.301
+        - +0.10 %/K
+      * - 11
+        - 0.826
+        - 0.437
+        - +0.15 %/K
 
 Start-up
    A comparison diode of 64 npn13G2 units, fed from `vdd`, injects current into the core's gate
@@ -729,10 +756,14 @@ Verification
 ------------
 
 That run ended SIGNOFF OPEN on ``signoff/alec.toml``, with every row met except ``track_slope``,
-which stands in ``signoff/pending`` as out of reach after three recorded attempts (0.0281 %/K at
-worst over 270 core samples, against 0.025), and SIGNOFF PASS on ``signoff/alec_sinks.toml``, the
-drawn array's own configuration with DRC, LVS and extraction. Each planted fault in
-``tests/faults/`` turned a passing row into a failing one in the same run.
+which then stood in ``signoff/pending`` as out of reach (0.0281 %/K at worst over 270 core samples,
+against 0.025), and SIGNOFF PASS on ``signoff/alec_sinks.toml``, the drawn array's own configuration
+with DRC, LVS and extraction. The characteristics above are of that run, before R1 was switched and
+the npn13G2 pair enlarged. On the present circuit the clean-clone ``.ci/run`` of commit 2e5fc0d met
+``track_slope`` with at most 0.0105 %/K and every other row except five slow_cold linearity runs,
+whose operating points the deck of commit 3cf26c3 solves, and its figures are in the README. The
+tables above are to be generated again by ``make datasheet`` from a whole run of the present
+circuit. Each planted fault below was caught in the clean-clone ``.ci/run`` of commit 2e5fc0d.
 
 .. list-table::
    :header-rows: 1
@@ -749,8 +780,10 @@ drawn array's own configuration with DRC, LVS and extraction. Each planted fault
      - ``decoder_bench``
    * - the gates of segment 1's two switches exchanged in R2b only
      - ``track_line``
+   * - the h and p gate lines of R1's four switches exchanged, so R1 holds its rhigh pieces in the flat setting
+     - ``tempco``
    * - the setting pins shifted by the array's make-before-break level shifter
-     - ``track_switch_byp``
+     - ``track_switch_overlap``
    * - one unit's drain on the next segment's bus
      - LVS of ``alec_sinks``
 

@@ -141,8 +141,35 @@ Rising settings out of reach of the half-step tolerance
    the signed errors span -0.0248 to +0.0286 %/K, 0.053 %/K in all against the 0.050 %/K window,
    and the middle setting alone spans 0.049 %/K. No trim of R1 and R2 can place all three settings
    inside the window (the best one leaves 0.0267 %/K), since the steps are fixed at about 0.045 %/K
-   by the two sheet temperature coefficients and the thirds of R2. The row stays in the pending
-   list with its best figure.
+   by the two sheet temperature coefficients and the thirds of R2. The row stood in the pending
+   list with its best figure until R1 was switched as well (below).
+
+Rising settings held over the corners by a switched R1
+   The corner spread of the rising settings came from the topology, not from the sizes. With R1 of
+   rppd alone, a sheet corner moves R2 against R1 as well as R2's own coefficient, and both raise
+   the slope at wcs and lower it at bcs. R1 is now two switched segments and a fixed rppd
+   remainder, driven by the same four lines as R2, with rhigh shares about twice R2's, so the
+   corner moves the PTAT share against R2's coefficient. R2a and R2b gained a fixed rppd remainder
+   as well, so the two resistors' shares are chosen apart. Starting from shares of 0.279 / 0.520
+   of R1 and 0.1325 / 0.290 of R2, the core alone gave 0.0469 / 0.0520 / 0.0419 %/K in the 01
+   setting at typical / slow_cold / fast_hot, 0.0953 / 0.1007 / 0.0895 in 10 and 0.1433 / 0.1447 /
+   0.1431 in 11, and the flat setting -0.0009 / 0.0026 / -0.0036 (``signoff sim signoff/alec.toml
+   reference --samples 0 --at tc=0,1,2,3``, schematic, 16/64 npn13G2 pair). A run with each share
+   moved alone showed that a larger R1 share lowers the slow_cold to fast_hot spread and a larger
+   R2 share raises it. Zeroing the spread of the 01 and 10 settings would need R1 shares that sum
+   past 1, so the shares were only scaled until each setting's corner mean sat on its nominal
+   slope. With the 32/128 npn13G2 pair, which lowers VBE by about VT ln 2, R1 and R2 were set again
+   to 8.79 and 110.6 kOhm and the shares to 0.287 / 0.539 and 0.136 / 0.301. The corner means are
+   then 0.0005, 0.0500, 0.1009 and 0.1514 %/K, and the worst of 270 samples is 0.0109 %/K from its
+   nominal slope against 0.025 (``signoff sim signoff/alec.toml reference --samples 30 --at
+   tc=1,2,3`` at the three corners on the circuit of commit a94ea1d, schematic).
+
+Flat setting back near zero slope
+   The +0.013 %/K tilt of the flat setting was only there to centre the steps of R2 alone, and it
+   brought ``tempco`` to 1.05, 1.35 and 0.81%. With the steps set by the shares, R1/R2 went from
+   0.076 to 0.083 and the flat slope to -0.0009 / 0.0026 / -0.0036 %/K at typical / slow_cold /
+   fast_hot, and ``tempco`` read 0.22, 0.52 and 0.33% (``signoff sim signoff/alec.toml tempco`` on
+   commit 6ab76fa, 16/64 npn13G2 pair). With the 32/128 pair R1/R2 is 0.0795 for the same result.
 
 Start-up overshoot with a lagging cascode line
    At slow_cold full scale overshoots its final value by 11.8% about 22 us into start-up while
@@ -449,6 +476,16 @@ Linearity operating point lost at fast_hot with the larger core
    scale unchanged to the printed digits and the held reading within 0.0004 LSB of the 1 us run,
    since the 24 us holds are the only stretches where the step grows that far; the deck takes it.
 
+Linearity operating point lost at slow_cold with the 32 and 128 unit npn pair
+   In the clean-clone ``.ci/run`` of commit 2e5fc0d the linearity decks of slow_cold samples 2, 7,
+   17, 21 and 27 failed their operating point on KLU after dynamic gmin stepping, true gmin
+   stepping, source stepping and the transient operating point, with a singular matrix reported on
+   an inner node of the extracted array. The same decks with itl1=500 and itl2=500 reach the running
+   state (``ta`` at 0.714 to 0.716 V), as do typical sample 1, slow_cold sample 1 and fast_hot sample
+   15 (operating points of the decks that signoff wrote, run again by hand). The default sparse
+   solver also solved sample 2, at about a quarter more CPU in the transient, so the deck keeps KLU
+   with the higher limits (commit 3cf26c3, SLOWCOLD_RUN).
+
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with
    "timestep too small" after 30 to 200 codes, whatever the tolerances. PWL sources with a
@@ -688,6 +725,30 @@ System transient stalled at fast_hot with the larger core
    ``step_settle`` there. trtol=1 stops at the same time (the deck of that run, by hand). With the
    pair at 320/2 or 160/2 um in the same deck, the first 25 us, past the start-up's release, run
    through, so the pair is now 320/2 um.
+
+Break-before-make gap read as zero in a 4 ms record
+   The first overlap check of the ``track_switch`` deck measured each switch pair's gap with
+   ``meas ... when``, as the shifter's own bench does. At the change back, 2.07 ms into the
+   record, it read 0 ns at fast_hot, where the saved waveforms showed a gap of 0.32 ns. A ``meas``
+   result is kept to seven significant digits, which is 1 ns at 2 ms. The deck now prints the
+   highest voltage that both gates of a segment hold at once, which needs no time reading: 0.029
+   and 0.122 V at slow_cold and fast_hot, and 2.2 and 2.7 V with the make-before-break shifter of
+   the planted fault (``signoff sim signoff/alec.toml track_switch`` on commit 29f1200).
+
+Level shifter bench at 235 s a run
+   With a 20 ps step over a 6 us record, the ``tcshift`` bench took about 235 s a corner once a row
+   made it part of every run. Its input edges now come at 0.5 and 1 us in a 1.5 us record with a
+   0.1 ns largest step, and it takes about 11 s. The gaps moved by at most 9 ps against the long
+   run (0.433 / 0.431, 0.514 / 0.519 and 0.368 / 0.362 ns at typical, slow_cold and fast_hot,
+   ``signoff sim signoff/alec.toml tcshift`` on commit 81b9428).
+
+Quiescent-current power-up stalled at slow_cold with the larger npn pair
+   With the 32 and 128 unit npn13G2 pair the ``iq`` transient stopped with "timestep too small" in
+   Q1 about 21 us into the supply ramp at slow_cold, in the flat and top settings. The deck now
+   sets trtol=1, as the start-up deck does, which takes the step down ahead of the start-up's
+   release. It then runs through at slow_cold (69.5 uA) and reads 77.96 uA at typical as before
+   (``signoff sim signoff/alec.toml iq --corner slow_cold,typical`` on the circuit of commit a94ea1d).
+   The ``iq`` row is held at typical alone, so CI does not run the slow_cold case.
 
 Inner node names of a port
    The running-window check probed ``xdut.xcore.ta``, which does not exist because ``ta`` is a port

@@ -218,7 +218,7 @@ whole ``signoff run signoff/alec.toml``.
        27 C agreement held at typical only, and the output stack held compliant in the top setting.
      - project rows ``track_slope`` (30 core samples, three settings, three corners),
        ``track_fs27``, ``track_line``, ``track_compliance``
-     - ``track_slope`` open, out of reach after three recorded attempts: 0.0281 %/K at worst over 270 core samples, 7 of them outside (clean-clone .ci/run of commit 37b6395, design notes). Met in the same run: ``track_fs27`` -0.0036% at typical, with -6.7% and +10.9% at slow_cold and fast_hot in the datasheet; ``track_line`` 0.617 / 0.587 / 0.652%; ``track_compliance`` 0.169 / 0.194 / 0.234 LSB (schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit e4f19dd: all 14 rows met)
+     - met with the switched R1 (R26): at most 0.0105 %/K over 270 core samples; ``track_fs27`` -0.0049% at typical; ``track_line`` 0.836 / 0.812 / 0.862%; ``track_compliance`` 0.169 / 0.192 / 0.256 LSB (clean-clone .ci/run of commit 2e5fc0d, schematic core with the extracted array); the middle settings and the crossings in ``doc/track.rst`` (``make track`` on commit a94ea1d: every row met). The three attempts of the R2-only topology stay in ``doc/attempts/``
    * - R23
      - A change of ``tc`` through the array's make-before-break shifter turns both switches of a
        segment on for about 1 ns, R2 collapses, the start-up finds a dead core and bypasses the
@@ -228,7 +228,7 @@ whole ``signoff run signoff/alec.toml``.
        ``tc1``, flat while ``vddl`` is absent.
      - project rows ``track_switch``, ``track_switch_band`` and ``track_switch_byp`` (00 to 11 and
        back at code 255, slow_cold and fast_hot), and the planted fault ``tc_make_before_break``
-     - met: settling within 932 / 342 us at slow_cold / fast_hot, 0 LSB outside the band, ``byp`` at most 6.7e-6 of ``vdd`` (clean-clone .ci/run of commit 37b6395, schematic core), whose faults check caught ``tc_make_before_break``; by hand the fault read 1.00 of ``vdd`` on ``byp`` and 1.07 LSB outside the band at slow_cold (commit 205b21c)
+     - met: settling within 932 / 342 us at slow_cold / fast_hot, 0 LSB outside the band, ``byp`` at most 6.7e-6 of ``vdd`` (clean-clone .ci/run of commit 37b6395, schematic core), whose faults check caught ``tc_make_before_break``; by hand the fault read 1.00 of ``vdd`` on ``byp`` and 1.07 LSB outside the band at slow_cold (commit 205b21c). With the fixed remainders of R26 the fault no longer moves ``byp`` (4.6e-6 of ``vdd`` by hand on commit 29f1200), and ``track_switch_overlap`` catches it instead (R28); settling within 922 / 369 us in the clean-clone .ci/run of commit 2e5fc0d
    * - R24
      - With ``vddl`` arriving after ``byp`` has fallen, the array and the setting are released with
        the filter in circuit, and in the top setting full scale creeps to its value with a time
@@ -245,3 +245,47 @@ whole ``signoff run signoff/alec.toml``.
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
      - open against the 30-minute aim: the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+   * - R26
+     - The rising settings overlapped at the corners. With R1 of rppd alone, a sheet corner moved R2
+       against R1 as well as R2's own coefficient, so each setting's corner means spread by 0.029
+       to 0.038 %/K before mismatch, and over 270 samples the worst departure reached 0.0281 %/K.
+     - high
+     - R1 in two switched segments and a fixed rppd remainder on the same four lines as R2, with
+       rhigh shares of 0.287 and 0.539 of R1 against 0.136 and 0.301 of R2, and a fixed rppd
+       remainder in R2a and R2b.
+     - project row ``track_slope`` (0.025 %/K, 30 samples, three settings, three corners), without
+       ``out_of_reach``; ``make track`` at the crossings
+     - met: at most 0.0056 / 0.0099 / 0.0105 %/K from the nominal slope over the 90 core samples at typical / slow_cold / fast_hot (clean-clone .ci/run of commit 2e5fc0d); every row of ``doc/track.rst`` met, ``track_slope_crossings`` at most 0.0051 %/K (``make track`` on commit a94ea1d)
+   * - R27
+     - The flat setting was tilted to +0.013 %/K to centre the steps of R2 alone, which brought
+       ``tempco`` to 1.05, 1.35 and 0.81%.
+     - medium
+     - R1/R2 of 0.0795 puts the flat setting's corner means near zero slope.
+     - ``tempco``; ``core_tempco`` on the extracted core once it is drawn
+     - met: ``tempco`` 0.30 / 0.60 / 0.27% (clean-clone .ci/run of commit 2e5fc0d); ``core_tempco`` waits for the drawn core (``layout_core`` in ``signoff/pending``)
+   * - R28
+     - With fixed remainders in R1 and R2 an overlap of a segment's two switches only lowers the
+       resistors to their remainders, so the planted fault ``tc_make_before_break`` left ``byp``
+       low and was no longer caught, and ``r2b_gates_exchanged`` no longer applied to the netlist.
+     - medium
+     - The ``track_switch`` deck prints the highest voltage that both gates of a segment hold at
+       once, held under 0.3 V by the project row ``track_switch_overlap``, and the level shifter's
+       own gap by ``tcshift_gap``. ``r2b_gates_exchanged`` and ``q2_as_q1`` are planted again on
+       the new core, and ``r1_lines_exchanged`` puts R1's rhigh pieces into the flat setting.
+     - the faults check of ``signoff/alec.toml``
+     - met: all seven planted faults caught (clean-clone .ci/run of commit 2e5fc0d); by hand with the 16/64 pair (commit 29f1200) ``r1_lines_exchanged`` drifted 6.5 / 5.5 / 7.9% in the flat setting, the remade ``r2b_gates_exchanged`` read ``track_line`` 0.995% at slow_cold and 1.46% at fast_hot and lost its typical operating point, and the make-before-break shifter held both gates of a segment at 2.2 / 2.7 V against 0.03 / 0.12 V
+   * - R29
+     - ``fs_sigma`` read 1.49% at fast_hot against 1.5%, and any change ahead of a device in the
+       netlist draws its mismatch again, so the reading was a coin toss.
+     - medium
+     - Q1 and Q2 of 32 and 128 npn13G2 units, with the start-up's comparison diode at 64 units for
+       the same current density against Q1. The replica stays at four units.
+     - project row ``fs_sigma``; ``doc/fs_split.rst``
+     - ``fs_sigma`` 1.20 / 1.24 / 1.22% over 30 / 25 / 30 linearity samples at typical / slow_cold / fast_hot (clean-clone .ci/run of commit 2e5fc0d, where five slow_cold operating points failed on KLU; the deck was mended in commit 3cf26c3, SLOWCOLD); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c), so the replica stays at four units
+   * - R30
+     - The switched R1 brings the top setting's slope at fast_hot to its nominal 0.15 %/K, so full
+       scale at 85 C rises to about 3.5 mA, and higher in the highest sample.
+     - low
+     - No change of the output stack was needed.
+     - project rows ``track_compliance`` and ``track_compliance_samples`` (30 samples at fast_hot)
+     - met: ``track_compliance`` 0.169 / 0.192 / 0.256 LSB and ``track_compliance_samples`` at most 0.272 LSB over 30 fast_hot samples (clean-clone .ci/run of commit 2e5fc0d); full scale at 0.9 V and 85 C reached 3.60 mA in the highest sample (``signoff sim signoff/alec.toml compliance --samples 30 --at tc=3`` on commit 29f1200, 16/64 pair)

@@ -14,18 +14,20 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
    alec_startup --> alec_core --iref 40 uA--> alec_bias                 laser (bench model)
       |  byp (timer) --------------------------^   |  vgn (R_f, C_f, bypass)   |
       |        tc1, tc0 --> alec_tcshift x2 --^    |  vcn (decoupled)          out
-      |        (R2 type ratio, h0 p0 h1 p1)        v                           |
+      |        (R1, R2 type ratio, h0 p0 h1 p1)    v                           |
    code[7:0], clk --> alec_decoder --t1..t15, b0..b3--> alec_lshift x19 --> alec_steer x19 <-- alec_sinks
                       (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units)
 ```
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 37b6395 (39 minutes on
-8 cores), with `alec_sinks` as its extracted layout (capacitance only) and every other block as its
-schematic. Later clean-clone `.ci/run`s of commits f416bc5 and 7c14362, with the same circuits and
-decks, gave the same worst figures in 46 and 39 minutes (the first on a day when each simulation
-ran about a fifth slower). All three runs are over the 30 minutes that CI aims at, mostly for the
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 2e5fc0d (67 minutes on
+8 cores, with up to four further simulations of other work on the machine at the same time), with
+`alec_sinks` as its extracted layout (capacitance only) and every other block as its schematic. In
+that run five of the 30 slow_cold linearity samples failed their operating point on the KLU solver,
+so the slow_cold linearity figures come from `signoff sim signoff/alec.toml linearity --samples 30
+--corner slow_cold` on commit 3cf26c3, whose deck raises the iteration limits of the operating
+point and changes nothing else. The run is over the 30 minutes that CI aims at, mostly for the
 linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the three corners of the specification
 (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with
 samples were run over 30 fixed-seed mismatch samples at each corner (the model's yield over 2), and
@@ -40,63 +42,65 @@ have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.293 (worst of 30) | 0.338 (worst of 30) | 0.253 (worst of 30) |
-| inl | at most 1 | LSB | 0.511 (worst of 30) | 0.606 (worst of 30) | 0.442 (worst of 30) |
+| dnl | at most 0.5 | LSB | 0.227 (worst of 30) | SC_DNL | 0.200 (worst of 30) |
+| inl | at most 1 | LSB | 0.345 (worst of 30) | SC_INL | 0.294 (worst of 30) |
 | noise | at most 30 | pA/rtHz | 16.0 | 14.1 | 17.5 |
-| tempco | at most 3 | % | 1.05 | 1.35 | 0.811 |
-| compliance | at most 0.5 | LSB | 0.169 | 0.175 | 0.189 |
-| settle | at most 200 | us | 18.9 | 26.8 | 15.3 |
-| vce | at most 1.5 | V | 0.632 | 0.729 | 0.543 |
-| iq | at most 200 | uA | 77.7 |  |  |
-| function_typical | at least 2.4735, at most 2.6265 | mA | 2.54 |  |  |
-| function_fs | at least 2.04, at most 3.06 | mA | 2.54 | 2.25 | 2.86 |
+| tempco | at most 3 | % | 0.299 | 0.604 | 0.267 |
+| compliance | at most 0.5 | LSB | 0.169 | 0.174 | 0.188 |
+| settle | at most 200 | us | 18.8 | 26.3 | 15.2 |
+| vce | at most 1.5 | V | 0.613 | 0.715 | 0.521 |
+| iq | at most 200 | uA | 78.0 | | |
+| function_typical | at least 2.4735, at most 2.6265 | mA | 2.54 | | |
+| function_fs | at least 2.04, at most 3.06 | mA | 2.54 | 2.28 | 2.85 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
-| loop | at least 3 | dB | 5.31 | 5.45 | 5.16 |
+| loop | at least 3 | dB | 5.31 | 5.45 | 5.15 |
 | model_noise | at most 15 | % | 1.31 | 1.32 | 1.37 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.0989 | 0.0773 | 0.126 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.0990 | 0.0777 | 0.126 |
 | model_yield (stretch) | at least 99 | % | 100 (worst of 2) | 100 (worst of 2) | 100 (worst of 2) |
 | decoder_bench | at most 0 |  | 0 |  |  |
 | decoder_codes | at least 256 |  | 256 |  |  |
 | decoder_reset | at most 0 |  | 0 |  |  |
 | flow_routing | at most 0 |  | 0 |  |  |
-| flow_setup | at least 0 | ns | 8.92 |  |  |
-| flow_hold | at least 0 | ns | 0.176 |  |  |
+| flow_setup | at least 0 | ns | 8.92 | | |
+| flow_hold | at least 0 | ns | 0.176 | | |
 | flow_derate | at least 5 | % | 5 |  |  |
-| vddl_absent | at most 10 | uA | 0.209 | 0.463 | 0.136 |
-| vddl_late | at most 10 | uA | 0.209 | 0.463 | 0.136 |
-| vddl_first | at most 10 | uA | 0.139 | 0.248 | 0.100 |
-| overshoot | at most 10 | % | 0.276 | 0.488 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.73 to 10.2 | 8.64 to 9.07 | 11.0 to 11.6 |
-| fs_sigma | at most 0.015 | of the mean | 0.0134 | 0.0120 | 0.0149 |
-| step_settle | at most 1 | us | 0.0251 | 0.0253 | 0.0250 |
-| restart_dead | at most 200 | us | 12.6 | 20.2 | 8.70 |
-| restart_low | at most 200 | us | 8.84 | 13.2 | 6.97 |
-| linearity_hold | at most 0.1 | LSB | 0.0419 (worst of 30) | 0.0607 (worst of 30) | 0.0369 (worst of 30) |
+| vddl_absent | at most 10 | uA | 0.210 | 0.463 | 0.136 |
+| vddl_late | at most 10 | uA | 0.210 | 0.463 | 0.136 |
+| vddl_first | at most 10 | uA | 0.139 | 0.249 | 0.0999 |
+| overshoot | at most 10 | % | 0.275 | 0.487 | 0.149 |
+| fs_samples | at least 8, at most 12 | uA | 9.74 to 10.2 | SC_LSB | 10.9 to 11.4 |
+| fs_sigma | at most 0.015 | of the mean | 0.0120 | SC_SIGMA | 0.0122 |
+| step_settle | at most 1 | us | 0.0251 | 0.0256 | 0.0250 |
+| restart_dead | at most 200 | us | 12.2 | 19.7 | 8.57 |
+| restart_low | at most 200 | us | 8.58 | 12.9 | 6.94 |
+| linearity_hold | at most 0.1 | LSB | 0.0422 (worst of 30) | SC_HOLD | 0.0370 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
-| noise_rf_share | at most 10 | % | 1.62 | 0.974 | 2.88 |
-| noise_reference_share | at most 10 | % | 0.0803 | 0.0472 | 0.168 |
+| noise_rf_share | at most 10 | % | 1.63 | 0.980 | 2.87 |
+| noise_reference_share | at most 10 | % | 0.155 | 0.0939 | 0.309 |
 
 `fs_sigma` is the sigma of full scale over its mean across the 30 linearity samples. Its split by
 block, 30 seeds with mismatch in one group of devices at a time at typical, is in
-`doc/fs_split.rst` (`make fs-split` on commit fdd4cca, the same circuit): 1.35% with all devices,
-of which the npn13G2 pair gives 0.83%, the replica 0.62%, the NMOS pair 0.32% and the PMOS units
-0.23%.
+`doc/fs_split.rst` (`make fs-split` on commit 60afa5c, the same circuit): 1.20% with all devices,
+of which the npn13G2 pair (32 and 128 units) gives 0.67%, the replica 0.61%, the NMOS pair 0.32%
+and the PMOS units 0.23%.
 
 The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
-layout fault) and SIGNOFF OPEN on `signoff/alec.toml`: every row above and every row of the
-temperature setting below is met except `track_slope`, which stands in `signoff/pending` as out of
-reach after three recorded attempts, and the six planted faults were caught. `signoff/pending` also
-lists the run time of the linearity bench, 98 to 162 s a run on one thread in that run with eight
-simulations on the 8 cores, against a budget of 60 s, which the attempts recorded in
-`doc/design_notes.rst` have not brought down.
+layout fault) and SIGNOFF FAIL on `signoff/alec.toml` for the five lost slow_cold linearity runs
+alone: every other row above and every row of the temperature setting below was met, and the seven
+planted faults were caught. `signoff/pending` also lists the run time of the linearity bench,
+against a budget of 60 s a run, which the attempts recorded in `doc/design_notes.rst` have not
+brought down.
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
 f3db58b, extracted array): every row met, listed in `doc/crossings.rst`, with compliance at most
 0.251 LSB and restart at most 20.2 us. The run of that table before it, on commit 6a3d946, lost the
 restart at ff, 3.6 V, -40 C to a step-size collapse; the restart deck now takes a 30 ns step for
-the restart from zero current and gmin=5e-11 for the low state (design notes). `make track` runs
-the rising settings at four of the crossings.
+the restart from zero current and itl2=200 for the low state (design notes). That table is of
+the core before R1 was switched and the npn13G2 pair enlarged; `make crossings` has not been run
+on the present circuit, whose restart, start-up and power-up transients were run at the crossings
+one bench at a time while it was built (design notes), and whose rising settings `make track`
+ran at four crossings.
 
 ## Temperature setting
 
@@ -105,22 +109,25 @@ the specification asks, and every locked row is judged in it. The settings 01, 1
 scale rise with an end-point slope, (I(85 C) - I(-40 C)) / (125 K x I(27 C)), of 0.05, 0.10 and
 0.15 %/K, so that the bias can follow the threshold of the laser.
 
-| `tc1` `tc0` | Nominal slope | R2 in circuit |
-|---|---|---|
-| 00 | flat | rppd only |
-| 01 | +0.05 %/K | one third rhigh, two thirds rppd |
-| 10 | +0.10 %/K | one third rppd, two thirds rhigh |
-| 11 | +0.15 %/K | rhigh only |
+| `tc1` `tc0` | Nominal slope | rhigh share of R1 (8.79 kOhm) | rhigh share of R2 (110.6 kOhm) |
+|---|---|---|---|
+| 00 | flat | 0 | 0 |
+| 01 | +0.05 %/K | 0.287 | 0.136 |
+| 10 | +0.10 %/K | 0.539 | 0.301 |
+| 11 | +0.15 %/K | 0.826 | 0.437 |
 
-The slope comes from the type of the core's VBE resistor. R2a and R2b are each two segments in
-series, of one third and two thirds of R2, and a segment is an rppd piece and an rhigh piece of
-equal value at 27 C, one of them shorted by an sg13_hv switch. R1 stays rppd. Because rhigh has the
-more negative temperature coefficient, more of it in R2 raises the VBE current at heat. The two
-pieces of a segment are equal at 27 C only at typical, and the kit's sheet corners of rhigh and rppd
-differ, so at slow_cold and fast_hot the setting also moves full scale at 27 C and the slope.
+The slope comes from the types of the core's two resistors. R1, R2a and R2b are each two switched
+segments in series with a fixed rppd remainder, and a segment is an rppd piece and an rhigh piece
+of equal value at 27 C, one of them shorted by an sg13_hv switch. Segment 0 follows `tc0` and
+segment 1 follows `tc1` in all three resistors. Because rhigh has the more negative temperature
+coefficient, rhigh in R2 raises the VBE current at heat and rhigh in R1 raises the PTAT current.
+The kit's sheet corners of rhigh and rppd differ, so the type ratio is a process variable. R1's
+rhigh share is about twice R2's, so that a sheet corner moves the PTAT share against R2's own
+coefficient and the two effects cancel to first order. The setting still moves full scale at
+27 C at slow_cold and fast_hot, because the absolute rhigh sheet moves the whole current.
 
 Each switch pair is driven by an `alec_tcshift` level shifter on `vdd`, whose two outputs are
-break-before-make, so a change of setting only raises R2 for a moment. The shifters hold the flat
+break-before-make, so a change of setting only raises R1 and R2 for a moment. The shifters hold the flat
 setting while `vddl` is absent, and the start-up keeps the gate filter bypassed until `vddl` has
 arrived, restarting its interval when it does.
 
@@ -128,34 +135,34 @@ The rows of the rising settings, on the schematic core with the extracted array:
 
 | Row | Limit | Setting | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| track_line | at most 1.0% | 11 | 0.617 | 0.587 | 0.652 | A |
-| track_fs27 | within 2% at typical | 11 | -0.0036 | -6.7 (printed) | +10.9 (printed) | A |
-| track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.1 | 18.7 | A |
-| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.194 | 0.234 | A |
-| track_settle | at most 200 us | 11 | 18.9 | 27.2 | 14.8 | A |
-| track_overshoot | at most 10% | 11 | 0.276 | 0.510 | 0.144 | A |
-| track_vce | at most 1.5 V | 11 | 0.632 | 0.729 | 0.543 | A |
-| track_vddl_late | at most 200 us | 11 | 0 | 3.1 | 1.2 | A |
-| track_switch | at most 2 ms | 00 to 11 and back | | 932 us | 342 us | A |
+| track_line | at most 1.0% | 11 | 0.836 | 0.812 | 0.862 | A |
+| track_fs27 | within 2% at typical | 11 | -0.0049 | -7.7 (printed) | +11.7 (printed) | A |
+| track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.2 | 18.9 | A |
+| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.192 | 0.256 | A |
+| track_compliance_samples | at most 0.5 LSB | 11 | | | 0.272 (worst of 30) | A |
+| track_settle | at most 200 us | 11 | 18.8 | 26.7 | 14.9 | A |
+| track_overshoot | at most 10% | 11 | 0.276 | 0.508 | 0.143 | A |
+| track_vce | at most 1.5 V | 11 | 0.613 | 0.710 | 0.529 | A |
+| track_vddl_late | at most 200 us | 11 | 0 | 3.0 | 1.2 | A |
+| track_switch | at most 2 ms | 00 to 11 and back | | 922 us | 369 us | A |
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
-| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 2.9e-6 | 6.7e-6 | A |
-| tcshift_gap | at least 0.02 ns | either pin, 0 to 1 and back | 0.432 | 0.517 | 0.371 | C |
-| track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0148 (worst of 90) | 0.0281 (worst of 90, 7 outside, unmet) | 0.0246 (worst of 90) | A |
+| track_switch_overlap | at most 0.3 V | 00 to 11 and back | | 0.030 | 0.120 | A |
+| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 1.2e-5 | 2.9e-5 | A |
+| tcshift_gap | at least 0.02 ns | either pin, 0 to 1 and back | 0.431 | 0.514 | 0.362 | A |
+| track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0056 (worst of 90) | 0.0099 (worst of 90) | 0.0105 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit 37b6395 above, and B `make track` on commit e4f19dd, which
-also runs the rising settings at four crossings: all 14 of its rows met, with the late-`vddl`
-power-up at 0 / 2.22 / 0.2 us and 0 / 2.70 / 0.8 us at typical / slow_cold / fast_hot in the
-settings 01 and 10. The late-`vddl` power-up runs in a deck of its own, `late_vddl`, at a 200 ns
-step with gmin=1e-11 and trtol=1, which runs all nine corner and setting cases through; where
-earlier decks stopped is in the design notes. The 27 C values at slow_cold and fast_hot come from
-the `tempco` runs of A, as in the datasheet's settings table. `track_slope` is out of reach of its
-half-step tolerance (design notes) and stands in `signoff/pending`.
+A is the clean-clone `.ci/run` of commit 2e5fc0d above, and B `make track` on commit a94ea1d, the
+same circuits, which also runs the rising settings at four crossings: all 78 of its entries met,
+with the late-`vddl` power-up at most 2.70 us and `track_slope_crossings` at most 0.0051 %/K. The
+late-`vddl` power-up runs in a deck of its own, `late_vddl`, at a 200 ns step with gmin=1e-11 and
+trtol=1; where earlier decks stopped is in the design notes. The 27 C values at slow_cold and
+fast_hot come from the `tempco` runs of A, as in the datasheet's settings table.
 
-C is `signoff sim signoff/alec.toml tcshift` at the three corners on commit c3b7889, the schematic
-shifter loaded with the gates of the two R2 and the one R1 segment switch on its line. The gap is
-read where one output has fallen to 0.3 V and the other has risen to it. The rising output reached
-90% of `vdd` 4.7 to 5.8 ns after the input edge in the same run.
+`tcshift_gap` is read where one output of the setting's level shifter has fallen to 0.3 V and the
+other has risen to it, with the gates of the two R2 and the one R1 segment switch on its line as
+load. `track_switch_overlap` is the highest voltage that both gates of one segment hold at once in
+the whole DAC while the setting changes.
 
 ## Model
 
@@ -201,7 +208,8 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `one_filter_cap.patch` | the gate filter keeps one of its twelve capacitors, which also moves the model's noise | `noise_rf_share` |
 | `thermometer_strict_compare.patch` | `>` for `>=` in the decoder's thermometer compare | `decoder_bench` |
 | `r2b_gates_exchanged.patch` | the gates of segment 1's two switches exchanged in R2b only, so R2a and R2b follow temperature apart in the top setting | `track_line` |
-| `tc_make_before_break.patch` | the setting pins shifted by the array's make-before-break level shifter, so both switches of a segment conduct for a moment at a change | `track_switch_byp` |
+| `r1_lines_exchanged.patch` | the h and p gate lines of R1's four switches exchanged, so R1 holds its rhigh pieces in the flat setting | `tempco` |
+| `tc_make_before_break.patch` | the setting pins shifted by the array's make-before-break level shifter, so both switches of a segment conduct for a moment at a change | `track_switch_overlap` |
 | `drain_on_next_bus.patch` (`alec_sinks`) | one unit's drain on the next segment's bus | LVS |
 
 ## Drawn unit array
@@ -226,19 +234,20 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 37b6395 as the table above, with
-the 8/1.5 um unit cascode.
+The rows below come from the same clean-clone `.ci/run` of commit 2e5fc0d as the table above, with
+the 8/1.5 um unit cascode, except the wiring capacitance, which was summed from the extraction of
+the clean-clone `.ci/run` of commit 37b6395 with the same layout script.
 
 | Check | Result (extracted layout) | Run |
 |---|---|---|
 | DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml` |
 | LVS, Magic and netgen | match, 648 devices and 22 ports | same run |
 | segments_inl, worst of 30 samples | 0.353 typical, 0.385 slow_cold, 0.325 fast_hot LSB (limit 1) | same run |
-| wiring capacitance, each net's extracted couplings summed | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.02 pF on `vcn`, 9.19 pF in all | same run |
+| wiring capacitance, each net's extracted couplings summed | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.02 pF on `vcn`, 9.19 pF in all | `.ci/run` of commit 37b6395 |
 | layout fault (one unit's drain on the next segment's bus) | caught by LVS | same run |
-| compliance | 0.169 LSB, 2.537 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
-| noise at 1 MHz | 16.0 pA/rtHz, 0.0989 uA rms integrated, typical | same |
-| function and step settling | 2.537 mA at code 255, 0 code errors, 0.025 us, typical | same |
+| compliance | 0.169 LSB, 2.544 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
+| noise at 1 MHz | 16.0 pA/rtHz, 0.0990 uA rms integrated, typical | same |
+| function and step settling | 2.543 mA at code 255, 0 code errors, 0.025 us, typical | same |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
 schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
