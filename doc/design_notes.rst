@@ -517,7 +517,8 @@ Linearity operating point lost at slow_cold with the 32 and 128 unit npn pair
    state (``ta`` at 0.714 to 0.716 V), as do typical sample 1, slow_cold sample 1 and fast_hot sample
    15 (operating points of the decks that signoff wrote, run again by hand). The default sparse
    solver also solved sample 2, at about a quarter more CPU in the transient, so the deck keeps KLU
-   with the higher limits (commit 3cf26c3, SLOWCOLD_RUN).
+   with the higher limits. All 30 slow_cold samples then ran, with ``fs_sigma`` at 1.21% and INL at
+   most 0.421 LSB (``signoff sim signoff/alec.toml linearity --samples 30 --corner slow_cold`` on commit 3cf26c3, 14 minutes on 8 cores).
 
 Code steps through behavioural sources stalled the solver
    Lines made by behavioural sources from the time, with a floor function inside, stopped with

@@ -281,7 +281,7 @@ whole ``signoff run signoff/alec.toml``.
      - Q1 and Q2 of 32 and 128 npn13G2 units, with the start-up's comparison diode at 64 units for
        the same current density against Q1. The replica stays at four units.
      - project row ``fs_sigma``; ``doc/fs_split.rst``
-     - ``fs_sigma`` 1.20 / 1.24 / 1.22% over 30 / 25 / 30 linearity samples at typical / slow_cold / fast_hot (clean-clone .ci/run of commit 2e5fc0d, where five slow_cold operating points failed on KLU; the deck was mended in commit 3cf26c3, SLOWCOLD); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c), so the replica stays at four units
+     - met: ``fs_sigma`` 1.20 / 1.22% over the 30 linearity samples at typical / fast_hot (clean-clone .ci/run of commit 2e5fc0d, where five slow_cold operating points failed on KLU) and 1.21% at slow_cold (``signoff sim signoff/alec.toml linearity --samples 30 --corner slow_cold`` on commit 3cf26c3, whose deck solves them); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c), so the replica stays at four units
    * - R30
      - The switched R1 brings the top setting's slope at fast_hot to its nominal 0.15 %/K, so full
        scale at 85 C rises to about 3.5 mA, and higher in the highest sample.

@@ -42,8 +42,8 @@ have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.227 (worst of 30) | SC_DNL | 0.200 (worst of 30) |
-| inl | at most 1 | LSB | 0.345 (worst of 30) | SC_INL | 0.294 (worst of 30) |
+| dnl | at most 0.5 | LSB | 0.227 (worst of 30) | 0.263 (worst of 30) | 0.200 (worst of 30) |
+| inl | at most 1 | LSB | 0.345 (worst of 30) | 0.421 (worst of 30) | 0.294 (worst of 30) |
 | noise | at most 30 | pA/rtHz | 16.0 | 14.1 | 17.5 |
 | tempco | at most 3 | % | 0.299 | 0.604 | 0.267 |
 | compliance | at most 0.5 | LSB | 0.169 | 0.174 | 0.188 |
@@ -68,12 +68,12 @@ have their own rows below.
 | vddl_late | at most 10 | uA | 0.210 | 0.463 | 0.136 |
 | vddl_first | at most 10 | uA | 0.139 | 0.249 | 0.0999 |
 | overshoot | at most 10 | % | 0.275 | 0.487 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.74 to 10.2 | SC_LSB | 10.9 to 11.4 |
-| fs_sigma | at most 0.015 | of the mean | 0.0120 | SC_SIGMA | 0.0122 |
+| fs_samples | at least 8, at most 12 | uA | 9.74 to 10.2 | 8.73 to 9.15 | 10.9 to 11.4 |
+| fs_sigma | at most 0.015 | of the mean | 0.0120 | 0.0121 | 0.0122 |
 | step_settle | at most 1 | us | 0.0251 | 0.0256 | 0.0250 |
 | restart_dead | at most 200 | us | 12.2 | 19.7 | 8.57 |
 | restart_low | at most 200 | us | 8.58 | 12.9 | 6.94 |
-| linearity_hold | at most 0.1 | LSB | 0.0422 (worst of 30) | SC_HOLD | 0.0370 (worst of 30) |
+| linearity_hold | at most 0.1 | LSB | 0.0422 (worst of 30) | 0.0609 (worst of 30) | 0.0370 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
 | noise_rf_share | at most 10 | % | 1.63 | 0.980 | 2.87 |
 | noise_reference_share | at most 10 | % | 0.155 | 0.0939 | 0.309 |
