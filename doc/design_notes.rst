@@ -518,7 +518,8 @@ Linearity operating point lost at slow_cold with the 32 and 128 unit npn pair
    15 (operating points of the decks that signoff wrote, run again by hand). The default sparse
    solver also solved sample 2, at about a quarter more CPU in the transient, so the deck keeps KLU
    with the higher limits. All 30 slow_cold samples then ran, with ``fs_sigma`` at 1.21% and INL at
-   most 0.421 LSB (``signoff sim signoff/alec.toml linearity --samples 30 --corner slow_cold`` on commit 3cf26c3, 14 minutes on 8 cores).
+   most 0.421 LSB (``signoff sim signoff/alec.toml linearity --samples 30 --corner slow_cold`` on
+   commit 3cf26c3, 14 minutes on 8 cores).
 
    Op-only copies of the deck for the 30 seeds of each corner (decks that signoff wrote on commit
    cbc81d0, run by hand) showed the same five slow_cold failures at the default limits and none at
