@@ -81,8 +81,8 @@ if seen_error > 0.1 or abs(seen_during - seen_before) < 0.9
   echo "error: the switch gates do not show a change from the starting setting to the new one and back"
 end
 
-* break before make: the higher of the two gates of a segment while the other rises must stay below
-* the switch threshold, as in the shifter's own bench; the lower of the two is followed through the record
+* break before make: the lower of a segment's two gates, at its highest over the record, must stay
+* below the switch threshold, as in the shifter's own bench
 let both0 = (v(xdut.h0) lt v(xdut.p0)) * v(xdut.h0) + (v(xdut.h0) ge v(xdut.p0)) * v(xdut.p0)
 let both1 = (v(xdut.h1) lt v(xdut.p1)) * v(xdut.h1) + (v(xdut.h1) ge v(xdut.p1)) * v(xdut.p1)
 let overlap_v = vecmax(both0)
