@@ -100,10 +100,13 @@ stimulus: build/benches/linearity_codes.txt
 build/benches/linearity_codes.txt: alec/steps.py | venv
 	$(PYTHON) -m alec.steps $@
 
-gds: build/gds/alec_sinks.gds
+gds: build/gds/alec_sinks.gds build/gds/alec_core.gds
 
 build/gds/alec_sinks.gds: layout/alec_sinks.py alec/placement.py | venv
 	$(PYTHON) layout/alec_sinks.py
+
+build/gds/alec_core.gds: layout/alec_core.py | venv
+	$(PYTHON) layout/alec_core.py
 
 rtl: build/rtl/alec_decoder_cosim.vvp
 
