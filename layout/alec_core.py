@@ -31,7 +31,10 @@ TRUNKS = ["vdd", "vss", "iref", "icas", "pc", "pg", "ngd", "ng", "ta", "tb", "rb
 PORTS = ["vdd", "vss", "iref", "icas", "pg", "pc", "ngd", "ng", "ta", "h0", "p0", "h1", "p1"]
 
 # kit pcell variants of each part: cell name -> (pcell, parameters)
-NPN_DEVICES = {}
+NPN_DEVICES = {  # substrate ties of the npn square, each a unit pitch (5.8 x 6.21 um) less 0.6 um long
+    "alec_core_npn_tap_across": ("ptap1", {"w": "5.2u", "l": "0.5u"}),
+    "alec_core_npn_tap_along": ("ptap1", {"w": "0.5u", "l": "5.61u"}),
+}
 MOS_DEVICES = {}
 RESISTOR_DEVICES = {}
 
@@ -98,8 +101,112 @@ def npn_square(kit):
     """Q1 and Q2 in one common-centroid square with a ring of dummies."""
     import gdstk
 
+    npn, across, along = kit["npn13G2"], kit["alec_core_npn_tap_across"], kit["alec_core_npn_tap_along"]
+    columns, rows = 16, 10
+    track, strap_x, tap_gap, tap_y0 = 2.0, -1.35, 0.6, 4.5
+    bus = {"vss": (0.5, 2.0), "ta": (2.6, 3.2), "rb": (3.8, 4.4)}
+    ties = {"ta": (2.0, 2.6), "rb": (1.0, 1.6)}
+    exports = [("vss", 0.0, 0.8), ("ta", 1.3, 2.1), ("rb", 2.6, 3.4)]
+
+    # terminals from the pins and their text
+    pins = shapes(npn, (8, 2)) + shapes(npn, METAL2_PIN)
+    pin = {
+        label.text: next(b for b in pins if b[0][0] <= label.origin[0] <= b[1][0] and b[0][1] <= label.origin[1] <= b[1][1])
+        for label in npn.get_labels(depth=0) if label.text in ("C", "B", "E")
+    }
+    collector, base = pin["C"], pin["B"]
+
+    # neighbours share the 0.5 um substrate ring of the kit's cell
+    ring = next(polygon for polygon in npn.polygons if (polygon.layer, polygon.datatype) == ACTIV)
+    ring_x, ring_y = sorted({x for x, _ in ring.points}), sorted({y for _, y in ring.points})
+    pitch_x, pitch_y = round(ring_x[-1] - ring_x[1], 3), round(ring_y[-1] - ring_y[1], 3)
+
+    # one unit each of q1, q2 and dummy, all in the same orientation
+    unit = {}
+    for net, side in (("ta", 1), ("rb", -1), ("vss", 0)):
+        cell = gdstk.Cell(f"alec_core_npn_{net}")
+        cell.add(gdstk.Reference(npn))
+        if side:
+            low, high = (base[0][1], track + 0.2) if side > 0 else (-track - 0.2, collector[1][1])
+            box(cell, METAL1, strap_x - 0.15, low, strap_x + 0.15, high)
+            for terminal in (collector, base):
+                box(cell, METAL1, strap_x - 0.15, terminal[0][1], terminal[0][0] + 0.1, terminal[1][1])
+            via(cell, VIA1, strap_x, track * side)
+        else:
+            box(cell, METAL1, -0.35, base[0][1], 0.35, collector[1][1])
+        for x in (-0.45, 0.0, 0.45):
+            for y in (-0.45, 0.0, 0.45):
+                via(cell, VIA2, x, y)
+                via(cell, VIA3, x, y)
+        unit[net] = cell
+
+    # q1 on every fifth diagonal place, which is symmetric about the centre of the 16 x 10 units
+    def role(column, row):
+        if column in (0, columns + 1) or row in (0, rows + 1):
+            return "vss"
+        return "ta" if (row - 1 + 2 * (column - 1)) % 5 == 2 else "rb"
+
+    tap = shapes(along, ACTIV)[0][1][0] - shapes(along, ACTIV)[0][0][0]
+    tap_x0 = bus["rb"][1] + 0.6
+    centre_x = [tap_x0 + tap + tap_gap - ring_x[0] + k * pitch_x for k in range(columns + 2)]
+    centre_y = [tap_y0 + tap + tap_gap - ring_y[0] + k * pitch_y for k in range(rows + 2)]
+    tap_x1, tap_y1 = centre_x[-1] + ring_x[-1] + tap_gap, centre_y[-1] + ring_y[-1] + tap_gap
+    top = tap_y1 + tap + tap_y0
+    mirror = {net: (tap_x0 + tap_x1 + tap - x1, tap_x0 + tap_x1 + tap - x0) for net, (x0, x1) in bus.items()}
+
     cell = gdstk.Cell("alec_core_npn")
-    return cell, []
+    for column, x in enumerate(centre_x):
+        for row, y in enumerate(centre_y):
+            cell.add(gdstk.Reference(unit[role(column, row)], (x, y)))
+
+    # substrate ties around the square, each piece tied up to the vss mesh
+    across_x, along_y = shapes(across, ACTIV)[0][1][0] / 2, shapes(along, ACTIV)[0][1][1] / 2
+    for x in centre_x:
+        for y in (tap_y0, tap_y1):
+            cell.add(gdstk.Reference(across, (x - across_x, y)))
+            for layer in (METAL1, METAL2):
+                box(cell, layer, x - 0.7, y + tap / 2 - 0.2, x + 0.7, y + tap / 2 + 0.2)
+            for dx in (-0.45, 0.0, 0.45):
+                via(cell, VIA1, x + dx, y + tap / 2)
+                via(cell, VIA2, x + dx, y + tap / 2)
+    for y in centre_y:
+        for x in (tap_x0, tap_x1):
+            cell.add(gdstk.Reference(along, (x, y - along_y)))
+            for layer in (METAL1, METAL2, METAL3):
+                box(cell, layer, x + tap / 2 - 0.2, y - 0.7, x + tap / 2 + 0.2, y + 0.7)
+            for dy in (-0.45, 0.0, 0.45):
+                for layer in (VIA1, VIA2, VIA3):
+                    via(cell, layer, x + tap / 2, y + dy)
+
+    # vss mesh over the emitters, metal3 by column and metal4 by row
+    for x in centre_x:
+        box(cell, METAL3, x - 0.8, tap_y0, x + 0.8, tap_y1 + tap)
+    for y in centre_y:
+        box(cell, METAL4, bus["vss"][0], y - 1.0, tap_x1 + tap, y + 1.0)
+        via(cell, VIA3, sum(bus["vss"]) / 2, y)
+    box(cell, METAL3, bus["vss"][0], 0.0, bus["vss"][1], centre_y[-1] + 1.0)
+
+    # ta above and rb below each row of units, fed from both sides
+    for y in centre_y[1:-1]:
+        for net, side in (("ta", 1), ("rb", -1)):
+            box(cell, METAL2, bus[net][0], y + track * side - 0.2, mirror[net][1], y + track * side + 0.2)
+            for x0, x1 in (bus[net], mirror[net]):
+                via(cell, VIA2, (x0 + x1) / 2, y + track * side)
+
+    # ta and rb buses on metal3, joined on metal4 below and above the square
+    for net, (y0, y1) in ties.items():
+        for x0, x1 in (bus[net], mirror[net]):
+            box(cell, METAL3, x0, 1.0, x1, top - 1.0)
+        for low, high in ((y0, y1), (top - y1, top - y0)):
+            box(cell, METAL4, bus[net][0], low, mirror[net][1], high)
+            for x0, x1 in (bus[net], mirror[net]):
+                via(cell, VIA3, (x0 + x1) / 2, (low + high) / 2)
+
+    # stubs to the left edge
+    for net, y0, y1 in exports:
+        box(cell, METAL2, 0.0, y0, bus[net][1], y1)
+        via(cell, VIA2, sum(bus[net]) / 2, (y0 + y1) / 2)
+    return cell, exports
 
 
 def mos_rows(kit):
