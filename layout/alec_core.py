@@ -32,7 +32,17 @@ PORTS = ["vdd", "vss", "iref", "icas", "pg", "pc", "ngd", "ng", "ta", "h0", "p0"
 
 # kit pcell variants of each part: cell name -> (pcell, parameters)
 NPN_DEVICES = {}
-MOS_DEVICES = {}
+MOS_DEVICES = {
+    "alec_core_mos_unit": ("pmosHV", {"w": "24u", "l": "12u", "ng": "1"}),
+    "alec_core_mos_cascode": ("pmosHV", {"w": "8u", "l": "2u", "ng": "1"}),
+    "alec_core_mos_pair": ("nmosHV", {"w": "20u", "l": "2u", "ng": "1"}),
+    "alec_core_mos_bias_n": ("nmosHV", {"w": "2u", "l": "2u", "ng": "1"}),
+    "alec_core_mos_bias_p": ("pmosHV", {"w": "2u", "l": "2u", "ng": "1"}),
+    "alec_core_mos_bias_d": ("pmosHV", {"w": "1u", "l": "4u", "ng": "1"}),
+    "alec_core_mos_ntap": ("ntap1", {"w": "4u", "l": "1u"}),
+    "alec_core_mos_ptap": ("ptap1", {"w": "4u", "l": "0.5u"}),
+    "alec_core_mos_cap": ("cmim", {"w": "40u", "l": "40u"}),
+}
 RESISTOR_DEVICES = {}
 
 
@@ -102,12 +112,323 @@ def npn_square(kit):
     return cell, []
 
 
+MOS_STRIP = 0.3
+
+
+def mos_size(device):
+    """Width and height of a device's activ."""
+    boxes = shapes(device, ACTIV)
+    return max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+
+
+def mos_fingers(cell, device, fingers, x, y, gap):
+    """Single-finger devices placed left to right from (left net, gate net, right net); a finger
+    shares the strip before it where the nets agree. Returns (left strip x, gate x0, gate x1, right strip x)."""
+    import gdstk
+
+    width, height = mos_size(device)
+    gate = shapes(device, GATPOLY)[0]
+    placed = []
+    for left, _, right in fingers:
+        if not placed:
+            x0 = x
+        elif fingers[len(placed) - 1][2] == left:
+            x0 = placed[-1][3]
+        else:
+            x0 = placed[-1][3] + MOS_STRIP + gap
+        cell.add(gdstk.Reference(device, (x0, y)))
+        placed.append((x0, x0 + gate[0][0], x0 + gate[1][0], x0 + width - MOS_STRIP))
+
+    # strips widened for their vias
+    for x0, _, _, x1 in placed:
+        box(cell, METAL1, x0, y, x0 + MOS_STRIP, y + height)
+        box(cell, METAL1, x1, y, x1 + MOS_STRIP, y + height)
+    return placed
+
+
+def mos_gate(cell, x0, x1, edge, side, count=None):
+    """Contacts on a gate's poly beyond one edge of the activ (side +1 above, -1 below); returns the metal1 pad."""
+    count = count or int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
+    span = count * 0.16 + (count - 1) * 0.18
+    first = (x0 + x1 - span) / 2
+    y = edge + side * 0.44
+    box(cell, GATPOLY, x0, min(edge, edge + side * 0.59), x1, max(edge, edge + side * 0.59))
+    for k in range(count):
+        box(cell, CONT, first + k * 0.34, y - 0.08, first + k * 0.34 + 0.16, y + 0.08)
+    pad = (first - 0.05, y - 0.2, first + span + 0.05, y + 0.2)
+    box(cell, METAL1, *pad)
+    return pad
+
+
+def mos_stack(cell, x, y, bottom, top):
+    """Vias from metal `bottom` up to metal `top` at one point, with pads on the metals between."""
+    metals = [METAL1, METAL2, METAL3, METAL4, (67, 0)]
+    vias = [VIA1, VIA2, VIA3, (66, 0)]
+    for level in range(bottom, top):
+        via(cell, vias[level - 1], x, y)
+        if level > bottom:
+            box(cell, metals[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def mos_taps(cell, tap, x0, x1, y):
+    """A line of tap tiles centred on x0..x1 under one metal1 strip; returns the line's ends."""
+    import gdstk
+
+    (_, _), (length, height) = shapes(tap, ACTIV)[0]
+    count = int((x1 - x0) / length - 1e-6) + 1
+    start = round((x0 + x1 - count * length) / 2, 2)
+    for k in range(count):
+        cell.add(gdstk.Reference(tap, (start + k * length, y)))
+    metal = shapes(tap, METAL1)[0]
+    box(cell, METAL1, start + metal[0][0], y + metal[0][1], start + (count - 1) * length + metal[1][0], y + metal[1][1])
+    return start, start + count * length
+
+
 def mos_rows(kit):
     """The PMOS row and its cascodes, the NMOS pair, the cascode bias and the dominant-pole cap."""
     import gdstk
 
+    nwell, implant, metal5, topvia1, topmetal1 = (31, 0), (14, 0), (67, 0), (125, 0), (126, 0)
+    unit, cascode, pair = kit["alec_core_mos_unit"], kit["alec_core_mos_cascode"], kit["alec_core_mos_pair"]
+    ntap, ptap = kit["alec_core_mos_ntap"], kit["alec_core_mos_ptap"]
+    gap = 0.5
     cell = gdstk.Cell("alec_core_mos")
-    return cell, []
+    exports = []
+
+    # channel: a metal4 column for each net in several pieces, stubs at the left edge
+    column = {"ngd": 1.6, "pg": 2.6, "vdd": 3.6, "pc": 4.6}
+    left = 6.0
+
+    def stub(net, y):
+        via(cell, VIA2, 0.6, y)
+        box(cell, METAL2, 0.0, y - 0.25, 1.0, y + 0.25)
+        exports.append((net, y - 0.25, y + 0.25))
+
+    # vertical plan, bottom up
+    nmos_y0 = 1.7
+    nmos_y1 = nmos_y0 + mos_size(pair)[1]
+    bus = {net: nmos_y0 + 2.5 + 3.0 * k for k, net in enumerate(["ta", "tb", "ngd", "pg", "vdd", "pc"])}
+    cascode_y0 = nmos_y1 + 5.7
+    cascode_y1 = cascode_y0 + mos_size(cascode)[1]
+    track = {net: cascode_y0 - 1.3 - 0.8 * k for k, net in enumerate(["ngd", "pg", "iref", "icas"])}
+    lower_y0 = cascode_y1 + 3.0
+    lower_y1 = lower_y0 + mos_size(unit)[1]
+    upper_y0 = lower_y1 + 2.6
+    upper_y1 = upper_y0 + lower_y1 - lower_y0
+    tap_y = {"bottom": lower_y0 - 2.0, "middle": lower_y1 + 0.8, "top": upper_y1 + 1.0}
+
+    # pmos units in two stacked halves, so every point lies within 20 um of an nwell tie
+    units = [("vdd", "vdd"), ("vdd", "sr1"), ("sa", "vdd"), ("vdd", "sr2"), ("ss", "vdd"),
+             ("vdd", "sr3"), ("sb", "vdd"), ("vdd", "sr4"), ("vdd", "vdd")]
+    drain = {"sa": "ngd", "sb": "pg", "ss": "icas", "sr1": "iref", "sr2": "iref", "sr3": "iref", "sr4": "iref"}
+    dummy = [a == b == "vdd" for a, b in units]
+    fingers = [(a, "vdd" if idle else "pg", b) for (a, b), idle in zip(units, dummy)]
+    lower = mos_fingers(cell, unit, fingers, left, lower_y0, gap)
+    upper = mos_fingers(cell, unit, fingers, left, upper_y0, gap)
+    right = upper[-1][3] + MOS_STRIP
+    middle = tap_y["middle"] + 0.5
+
+    for (a, b), idle, low, high in zip(units, dummy, lower, upper):
+        for net, x in ((a, low[0]), (b, low[3])):
+            if net == "vdd":
+                box(cell, METAL1, x, lower_y1, x + MOS_STRIP, middle)
+                box(cell, METAL1, x, middle, x + MOS_STRIP, upper_y0)
+        if idle:
+            pad = mos_gate(cell, low[1], low[2], lower_y1, 1)
+            box(cell, METAL1, low[0], pad[1], low[3] + MOS_STRIP, middle)
+            pad = mos_gate(cell, high[1], high[2], upper_y0, -1)
+            box(cell, METAL1, high[0], middle, high[3] + MOS_STRIP, pad[3])
+        else:
+            low_pad = mos_gate(cell, low[1], low[2], lower_y0, -1)
+            high_pad = mos_gate(cell, high[1], high[2], upper_y1, 1)
+
+    # gate lines of pg run out to their column
+    low_y, high_y = (low_pad[1] + low_pad[3]) / 2, (high_pad[1] + high_pad[3]) / 2
+    for y, pad in ((low_y, low_pad), (high_y, high_pad)):
+        box(cell, METAL1, column["pg"] - 0.2, y - 0.2, pad[2], y + 0.2)
+        mos_stack(cell, column["pg"], y, 1, 4)
+
+    # nwell ties above, between and below the halves
+    ends = {}
+    for name, y in tap_y.items():
+        ends[name] = mos_taps(cell, ntap, left, right, y)
+    box(cell, METAL1, column["vdd"] - 0.2, tap_y["middle"] + 0.03, ends["middle"][0] + 0.3, tap_y["middle"] + 0.97)
+    mos_stack(cell, column["vdd"], middle, 1, 4)
+
+    # cascodes under their units; each unit's drain strip comes down on metal2 to its cascode's sources
+    pitch = mos_size(cascode)[0] - MOS_STRIP
+    drains = {net: [] for net in track}
+    pc_pads = []
+    for (a, b), idle, low, high in zip(units, dummy, lower, upper):
+        inner = a if a != "vdd" else b
+        spine = low[3] if (idle and low is lower[0]) or b != "vdd" else low[0]
+        start = (low[1] + low[2]) / 2 - (4 * pitch + MOS_STRIP) / 2
+        if idle:
+            row = [("vdd", "vdd", "vdd")] * 4
+        else:
+            row = [(inner, "pc", drain[inner]), (drain[inner], "pc", inner)] * 2
+        placed = mos_fingers(cell, cascode, row, start, cascode_y0, gap)
+        sources = [placed[0][0], placed[1][3], placed[3][3]]
+        if idle:
+            for finger in placed:
+                mos_gate(cell, finger[1], finger[2], cascode_y1, 1)
+            x0, x1 = min(sources + [spine]), max(sources + [spine]) + MOS_STRIP
+            box(cell, METAL1, x0, cascode_y1 - 0.3, x1, cascode_y1 + 0.64)
+            box(cell, METAL2, spine, cascode_y1 + 0.29, spine + MOS_STRIP, tap_y["top"] + 0.65)
+            for y in [cascode_y1 + 0.44] + [tap_y[name] + 0.5 for name in tap_y]:
+                via(cell, VIA1, spine + MOS_STRIP / 2, y)
+        else:
+            for finger in placed:
+                pc_pads.append(mos_gate(cell, finger[1], finger[2], cascode_y0, -1))
+            x0, x1 = min(sources + [spine]), max(sources + [spine]) + MOS_STRIP
+            box(cell, METAL2, x0, cascode_y1 - 0.45, x1, cascode_y1 - 0.05)
+            for x in sources:
+                via(cell, VIA1, x + MOS_STRIP / 2, cascode_y1 - 0.25)
+            box(cell, METAL2, spine, cascode_y1 - 0.45, spine + MOS_STRIP, upper_y1 - 0.2)
+            net = drain[inner]
+            for x in (placed[0][3], placed[2][3]):
+                box(cell, METAL2, x, track[net] - 0.2, x + MOS_STRIP, cascode_y1 - 0.8)
+                for k in range(7):
+                    via(cell, VIA1, x + MOS_STRIP / 2, cascode_y0 + 0.5 + k)
+                via(cell, VIA2, x + MOS_STRIP / 2, track[net])
+                drains[net].append(x + MOS_STRIP)
+        for y0 in (lower_y0, upper_y0):
+            y = y0 + 0.5
+            while y < y0 + lower_y1 - lower_y0 - 0.4:
+                via(cell, VIA1, spine + MOS_STRIP / 2, y)
+                y += 1.0
+
+    # pc gate line, and the cascode drain tracks
+    pc_y = (pc_pads[0][1] + pc_pads[0][3]) / 2
+    box(cell, METAL1, column["pc"] - 0.2, pc_y - 0.2, pc_pads[-1][2], pc_y + 0.2)
+    mos_stack(cell, column["pc"], pc_y, 1, 4)
+    for net, y in track.items():
+        x0 = column[net] - 0.2 if net in column else 0.3
+        box(cell, METAL3, x0, y - 0.2, max(drains[net]) + 0.2, y + 0.2)
+        if net in column:
+            via(cell, VIA3, column[net], y)
+        else:
+            stub(net, y)
+
+    # pmos well, implant across the breaks, and thick oxide over the two lower ties as well
+    well_x0, well_x1 = min(ends["top"][0], left) - 0.62, max(ends["top"][1], right) + 0.62
+    box(cell, nwell, well_x0, cascode_y0 - 0.62, well_x1, tap_y["top"] + 1.3)
+    for y0 in (lower_y0, upper_y0):
+        box(cell, implant, left - 0.18, y0 - 0.4, right + 0.18, y0 + lower_y1 - lower_y0 + 0.4)
+    box(cell, THICK_OXIDE, well_x0, cascode_y0 - 0.62, well_x1, upper_y1 + 0.62)
+
+    # nmos pair, ABBA in units of two fingers, dummies at the ends
+    spare = [("vss", "vss", "vss")] * 2
+    unit_a = [("ta", "ngd", "ngd"), ("ngd", "ngd", "ta")]
+    unit_b = [("tb", "ng", "pg"), ("pg", "ng", "tb")]
+    row = spare + (unit_a + unit_b + unit_b + unit_a) * 4 + spare
+    placed = mos_fingers(cell, pair, row, left, nmos_y0, gap)
+    nmos_right = placed[-1][3] + MOS_STRIP
+    strips = {}
+    for (net_left, _, net_right), finger in zip(row, placed):
+        strips[finger[0]], strips[finger[3]] = net_left, net_right
+    ends["low"] = mos_taps(cell, ptap, left - 0.5, nmos_right + 13.5, 0.0)
+    ends["high"] = mos_taps(cell, ptap, left - 0.5, nmos_right + 0.5, nmos_y1 + 1.0)
+    box(cell, METAL1, 0.3, 0.05, ends["low"][1] - 0.2, 0.45)
+    box(cell, METAL1, ends["high"][0] + 0.2, nmos_y1 + 1.05, ends["high"][1] - 0.2, nmos_y1 + 1.45)
+    via(cell, VIA1, 0.6, 0.25)
+    box(cell, METAL2, 0.0, 0.05, 1.0, 0.45)
+    exports.append(("vss", 0.05, 0.45))
+
+    for x, net in strips.items():
+        if net == "vss":
+            box(cell, METAL1, x, 0.05, x + MOS_STRIP, nmos_y1 + 1.45)
+            continue
+        box(cell, METAL2, x, nmos_y0 + 0.2, x + MOS_STRIP, nmos_y1 - 0.2)
+        for k in range(20):
+            via(cell, VIA1, x + MOS_STRIP / 2, nmos_y0 + 0.5 + k)
+        via(cell, VIA2, x + MOS_STRIP / 2, bus[net])
+
+    pads = {"ngd": [], "ng": []}
+    for (_, net, _), finger in zip(row, placed):
+        if net == "vss":
+            pad = mos_gate(cell, finger[1], finger[2], nmos_y0, -1)
+            box(cell, METAL1, finger[0], pad[1], finger[3] + MOS_STRIP, pad[3])
+        else:
+            pads[net].append(mos_gate(cell, finger[1], finger[2], *((nmos_y1, 1) if net == "ngd" else (nmos_y0, -1))))
+    for net, found in pads.items():
+        y = (found[0][1] + found[0][3]) / 2
+        x = (found[0][0] + found[0][2]) / 2
+        box(cell, METAL1, found[0][0], y - 0.2, found[-1][2], y + 0.2)
+        via(cell, VIA1, x, y)
+        if net == "ng":
+            box(cell, METAL2, 0.0, y - 0.2, x + 0.2, y + 0.2)
+            exports.append(("ng", y - 0.2, y + 0.2))
+        else:
+            box(cell, METAL2, column["ngd"] - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            mos_stack(cell, column["ngd"], y, 2, 4)
+    box(cell, THICK_OXIDE, left - 0.27, nmos_y0 - 0.52, nmos_right + 0.27, nmos_y1 + 0.52)
+
+    # cascode bias: xmnk and xmnc share their source, xmpk and xmpd sit in their own well
+    bias_x = nmos_right + 2.5
+    bias_y = bus["pg"] - 2.44
+    sink = mos_fingers(cell, kit["alec_core_mos_bias_n"], [("nk", "nk", "vss"), ("vss", "nk", "pc")], bias_x,
+                       nmos_y0 + 1.0, gap)
+    mirror = mos_fingers(cell, kit["alec_core_mos_bias_p"], [("nk", "pg", "vdd")], bias_x, bias_y, gap)
+    diode = mos_fingers(cell, kit["alec_core_mos_bias_d"], [("vdd", "pc", "pc")], bias_x + 6.0, bias_y, gap)
+    n_top, d_top = nmos_y0 + 3.0, bias_y + 1.0
+
+    nk = [mos_gate(cell, finger[1], finger[2], n_top, 1, 2) for finger in sink]
+    nk_y = (nk[0][1] + nk[0][3]) / 2
+    box(cell, METAL1, sink[0][0], nk_y - 0.2, nk[-1][2], nk_y + 0.2)
+    box(cell, METAL1, sink[0][0], n_top, sink[0][0] + MOS_STRIP, nk_y)
+    box(cell, METAL1, sink[0][3], 0.05, sink[0][3] + MOS_STRIP, n_top - 2.0)
+    via(cell, VIA1, sink[0][0] + MOS_STRIP / 2, nk_y)
+    box(cell, METAL2, mirror[0][0], nk_y - 0.2, mirror[0][0] + MOS_STRIP, bias_y + 1.7)
+    for y in (bias_y + 0.5, bias_y + 1.5):
+        via(cell, VIA1, mirror[0][0] + MOS_STRIP / 2, y)
+
+    pg_pad = mos_gate(cell, mirror[0][1], mirror[0][2], bias_y + 2.0, 1, 2)
+    mos_stack(cell, (pg_pad[0] + pg_pad[2]) / 2, bus["pg"], 1, 3)
+    pc_pad = mos_gate(cell, diode[0][1], diode[0][2], d_top, 1, 2)
+    box(cell, METAL1, pc_pad[0], pc_pad[1], diode[0][3] + MOS_STRIP, pc_pad[3])
+    box(cell, METAL1, diode[0][3], d_top, diode[0][3] + MOS_STRIP, pc_pad[3])
+    pc_x, pc_y0 = (pc_pad[0] + pc_pad[2]) / 2, (pc_pad[1] + pc_pad[3]) / 2
+    for x, y0 in ((pc_x, pc_y0), (sink[1][3] + MOS_STRIP / 2, n_top - 1.5)):
+        box(cell, METAL2, x - 0.15, y0 - 0.2, x + 0.15, bus["pc"] + 0.2)
+        via(cell, VIA1, x, y0)
+        via(cell, VIA2, x, bus["pc"])
+    via(cell, VIA1, sink[1][3] + MOS_STRIP / 2, n_top - 0.5)
+
+    mos_taps(cell, ntap, bias_x + 1.0, diode[0][3], bus["vdd"] - 0.5)
+    for x in (mirror[0][3], diode[0][0]):
+        box(cell, METAL1, x, bias_y + 1.0, x + MOS_STRIP, bus["vdd"])
+    mos_stack(cell, bias_x + 4.0, bus["vdd"], 1, 3)
+    bias_right = diode[0][3] + MOS_STRIP + 0.62
+    box(cell, nwell, bias_x - 0.62, bias_y - 0.62, bias_right, bus["vdd"] + 0.8)
+    box(cell, THICK_OXIDE, bias_x - 0.62, nmos_y0 + 0.48, bias_right, bias_y + 2.62)
+
+    # nmos buses, out to the stubs and columns on the left
+    reach = {"ta": nmos_right, "tb": nmos_right, "ngd": nmos_right, "pg": pg_pad[2], "vdd": bias_x + 4.2,
+             "pc": pc_pad[2]}
+    for net, y in bus.items():
+        box(cell, METAL3, 0.3, y - 0.3, reach[net], y + 0.3)
+        stub(net, y)
+        if net in column:
+            via(cell, VIA3, column[net], y)
+    for net, y0, y1 in (("ngd", bus["ngd"], track["ngd"]), ("pg", bus["pg"], high_y), ("vdd", bus["vdd"], middle),
+                        ("pc", bus["pc"], pc_y)):
+        box(cell, METAL4, column[net] - 0.2, y0 - 0.2, column[net] + 0.2, y1 + 0.2)
+
+    # dominant-pole cap over the pmos row: bottom plate on vdd through the middle tie, top plate to pg above
+    cap_x, cap_y = right - 40.0, middle - 20.0
+    cell.add(gdstk.Reference(kit["alec_core_mos_cap"], (cap_x, cap_y)))
+    for low in lower:
+        x = (low[1] + low[2]) / 2
+        if cap_x + 1.0 < x < cap_x + 39.0:
+            mos_stack(cell, x, middle, 1, 5)
+    x = cap_x + 20.0
+    box(cell, topmetal1, x - 0.82, cap_y + 38.0, x + 0.82, high_y + 0.82)
+    box(cell, topvia1, x - 0.21, high_y - 0.21, x + 0.21, high_y + 0.21)
+    box(cell, metal5, x - 0.5, high_y - 0.5, x + 0.5, high_y + 0.5)
+    mos_stack(cell, x, high_y, 1, 5)
+
+    return cell, sorted(exports, key=lambda export: export[1])
 
 
 def resistor_strips(kit):
