@@ -195,9 +195,10 @@ xq2_128 rb rb vss vss npn13G2 Nx=1 selft=0 ; unit
 * at every corner. r1's rhigh shares (0.287 and 0.539) are about twice r2's (0.136 and 0.301), so a sheet
 * corner moves the ptat share against r2's own coefficient and each rising setting keeps its slope.
 * Each piece is its segment's value less the on-resistance of the switch left closed across the other
-* piece, so a segment holds its value in both states. Lengths are (value - heads) / (ohm per um) at
-* 27 C typical from a resistance run: rppd w=1u 256.9 ohm/um and 70 ohm, rhigh w=6u 229.7 ohm/um and
-* 27 ohm, rhigh w=3u 465.8 ohm/um and 53 ohm.
+* piece, so a segment holds its value in both states. A piece longer than 21.5 um is split into equal
+* strips in series, so the strips stand in one row of about that height. A strip is
+* (value / strips - head) / (ohm per um) long at 27 C typical from a resistance run: rppd w=1u
+* 256.9 ohm/um and 70 ohm a head, rhigh w=6u 229.7 ohm/um and 27 ohm, rhigh w=3u 465.8 ohm/um and 53 ohm.
 xr1_p0 tb c0 vss rppd w=1u l=9.40u ; 2.49 kohm, segment 0 less 36 ohm of xs1_p0
 xr1_h0 c0 c01 vss rhigh w=6u l=10.70u ; 2.49 kohm, 64 um2
 xr1_p1 c01 c1 vss rppd w=1u l=18.02u ; 4.70 kohm, segment 1 less 36 ohm of xs1_p1
@@ -206,16 +207,60 @@ xr1_f c12 rb vss rppd w=1u l=5.68u ; 1.53 kohm remainder
 
 * vbe resistors
 * the fixed remainder sits at the branch top, so the segment switches see their sources below 0.35 V
-xr2a_f ta af vss rppd w=1u l=242.03u ; 62.25 kohm remainder
-xr2a_p0 af a0 vss rppd w=1u l=57.67u ; 14.89 kohm, segment 0 less 152 ohm of xsa_p0
-xr2a_h0 a0 a01 vss rhigh w=3u l=31.84u ; 14.89 kohm, 96 um2
-xr2a_p1 a01 a1 vss rppd w=1u l=128.68u ; 33.13 kohm, segment 1 less 152 ohm of xsa_p1
-xr2a_h1 a1 vss vss rhigh w=3u l=71.01u ; 33.13 kohm, 213 um2, 309 um2 of rhigh in each r2
-xr2b_f tb bf vss rppd w=1u l=242.03u ; matched to xr2a_f
-xr2b_p0 bf b0 vss rppd w=1u l=57.67u ; matched to xr2a_p0
-xr2b_h0 b0 b01 vss rhigh w=3u l=31.84u ; matched to xr2a_h0
-xr2b_p1 b01 b1 vss rppd w=1u l=128.68u ; matched to xr2a_p1
-xr2b_h1 b1 vss vss rhigh w=3u l=71.01u ; matched to xr2a_h1
+xr2a_f1 ta r2a_f1 vss rppd w=1u l=19.92u ; 62.25 kohm remainder, twelve strips
+xr2a_f2 r2a_f1 r2a_f2 vss rppd w=1u l=19.92u ; strip
+xr2a_f3 r2a_f2 r2a_f3 vss rppd w=1u l=19.92u ; strip
+xr2a_f4 r2a_f3 r2a_f4 vss rppd w=1u l=19.92u ; strip
+xr2a_f5 r2a_f4 r2a_f5 vss rppd w=1u l=19.92u ; strip
+xr2a_f6 r2a_f5 r2a_f6 vss rppd w=1u l=19.92u ; strip
+xr2a_f7 r2a_f6 r2a_f7 vss rppd w=1u l=19.92u ; strip
+xr2a_f8 r2a_f7 r2a_f8 vss rppd w=1u l=19.92u ; strip
+xr2a_f9 r2a_f8 r2a_f9 vss rppd w=1u l=19.92u ; strip
+xr2a_f10 r2a_f9 r2a_f10 vss rppd w=1u l=19.92u ; strip
+xr2a_f11 r2a_f10 r2a_f11 vss rppd w=1u l=19.92u ; strip
+xr2a_f12 r2a_f11 af vss rppd w=1u l=19.92u ; strip
+xr2a_p0_1 af r2a_p0_1 vss rppd w=1u l=19.04u ; 14.89 kohm, segment 0 less 152 ohm of xsa_p0, three strips
+xr2a_p0_2 r2a_p0_1 r2a_p0_2 vss rppd w=1u l=19.04u ; strip
+xr2a_p0_3 r2a_p0_2 a0 vss rppd w=1u l=19.04u ; strip
+xr2a_h0_1 a0 r2a_h0_1 vss rhigh w=3u l=15.86u ; 14.89 kohm, 95 um2, two strips
+xr2a_h0_2 r2a_h0_1 a01 vss rhigh w=3u l=15.86u ; strip
+xr2a_p1_1 a01 r2a_p1_1 vss rppd w=1u l=21.22u ; 33.13 kohm, segment 1 less 152 ohm of xsa_p1, six strips
+xr2a_p1_2 r2a_p1_1 r2a_p1_2 vss rppd w=1u l=21.22u ; strip
+xr2a_p1_3 r2a_p1_2 r2a_p1_3 vss rppd w=1u l=21.22u ; strip
+xr2a_p1_4 r2a_p1_3 r2a_p1_4 vss rppd w=1u l=21.22u ; strip
+xr2a_p1_5 r2a_p1_4 r2a_p1_5 vss rppd w=1u l=21.22u ; strip
+xr2a_p1_6 r2a_p1_5 a1 vss rppd w=1u l=21.22u ; strip
+xr2a_h1_1 a1 r2a_h1_1 vss rhigh w=3u l=17.67u ; 33.13 kohm, 212 um2, 307 um2 of rhigh in each r2, four strips
+xr2a_h1_2 r2a_h1_1 r2a_h1_2 vss rhigh w=3u l=17.67u ; strip
+xr2a_h1_3 r2a_h1_2 r2a_h1_3 vss rhigh w=3u l=17.67u ; strip
+xr2a_h1_4 r2a_h1_3 vss vss rhigh w=3u l=17.67u ; strip
+xr2b_f1 tb r2b_f1 vss rppd w=1u l=19.92u ; matched to xr2a_f1
+xr2b_f2 r2b_f1 r2b_f2 vss rppd w=1u l=19.92u ; strip
+xr2b_f3 r2b_f2 r2b_f3 vss rppd w=1u l=19.92u ; strip
+xr2b_f4 r2b_f3 r2b_f4 vss rppd w=1u l=19.92u ; strip
+xr2b_f5 r2b_f4 r2b_f5 vss rppd w=1u l=19.92u ; strip
+xr2b_f6 r2b_f5 r2b_f6 vss rppd w=1u l=19.92u ; strip
+xr2b_f7 r2b_f6 r2b_f7 vss rppd w=1u l=19.92u ; strip
+xr2b_f8 r2b_f7 r2b_f8 vss rppd w=1u l=19.92u ; strip
+xr2b_f9 r2b_f8 r2b_f9 vss rppd w=1u l=19.92u ; strip
+xr2b_f10 r2b_f9 r2b_f10 vss rppd w=1u l=19.92u ; strip
+xr2b_f11 r2b_f10 r2b_f11 vss rppd w=1u l=19.92u ; strip
+xr2b_f12 r2b_f11 bf vss rppd w=1u l=19.92u ; strip
+xr2b_p0_1 bf r2b_p0_1 vss rppd w=1u l=19.04u ; matched to xr2a_p0_1
+xr2b_p0_2 r2b_p0_1 r2b_p0_2 vss rppd w=1u l=19.04u ; strip
+xr2b_p0_3 r2b_p0_2 b0 vss rppd w=1u l=19.04u ; strip
+xr2b_h0_1 b0 r2b_h0_1 vss rhigh w=3u l=15.86u ; matched to xr2a_h0_1
+xr2b_h0_2 r2b_h0_1 b01 vss rhigh w=3u l=15.86u ; strip
+xr2b_p1_1 b01 r2b_p1_1 vss rppd w=1u l=21.22u ; matched to xr2a_p1_1
+xr2b_p1_2 r2b_p1_1 r2b_p1_2 vss rppd w=1u l=21.22u ; strip
+xr2b_p1_3 r2b_p1_2 r2b_p1_3 vss rppd w=1u l=21.22u ; strip
+xr2b_p1_4 r2b_p1_3 r2b_p1_4 vss rppd w=1u l=21.22u ; strip
+xr2b_p1_5 r2b_p1_4 r2b_p1_5 vss rppd w=1u l=21.22u ; strip
+xr2b_p1_6 r2b_p1_5 b1 vss rppd w=1u l=21.22u ; strip
+xr2b_h1_1 b1 r2b_h1_1 vss rhigh w=3u l=17.67u ; matched to xr2a_h1_1
+xr2b_h1_2 r2b_h1_1 r2b_h1_2 vss rhigh w=3u l=17.67u ; strip
+xr2b_h1_3 r2b_h1_2 r2b_h1_3 vss rhigh w=3u l=17.67u ; strip
+xr2b_h1_4 r2b_h1_3 vss vss rhigh w=3u l=17.67u ; strip
 
 * segment switches
 * hK closes across segment K's rppd piece, so its rhigh piece is in circuit; pK the other way round
