@@ -23,14 +23,16 @@ from pathlib import Path
 KIT_DEVICES = r"sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|npn13G2|rppd|rhigh|rsil|cap_cmim"
 DEVICE = re.compile(rf"^(x\S*\s.*?\s)({KIT_DEVICES})(\s|$)", re.IGNORECASE)
 
-# group name: (subcircuit, instance-name pattern); "all" (None) keeps every draw
+# group name: (subcircuit, pattern matched from the start of the lowercase device line); "all"
+# (None) keeps every draw. The core's groups go by model and size, because its extracted devices
+# carry no schematic names.
 GROUPS = {
     "all": None,
-    "core npn pair": ("alec_core", r"xq"),
-    "core pmos units and cascodes": ("alec_core", r"xm[pc][abrs]"),
-    "core nmos pair": ("alec_core", r"xmn[ab]\b"),
-    "core resistors": ("alec_core", r"xr"),
-    "core cascode bias": ("alec_core", r"xm[pn][kcd]\b"),
+    "core npn pair": ("alec_core", r"\S+ .*\bnpn13g2\b"),
+    "core pmos units and cascodes": ("alec_core", r"(?!.*\b(w=2u l=2u|w=1u l=4u)\b)\S+ .*\bsg13_hv_pmos\b"),
+    "core nmos pair": ("alec_core", r"(?!.*\bw=2u l=2u\b)(?=.*\bl=2u\b)\S+ .*\bsg13_hv_nmos\b"),
+    "core resistors": ("alec_core", r"\S+ .*\b(rppd|rhigh)\b"),
+    "core cascode bias": ("alec_core", r"(?=.*\b(w=2u l=2u|w=1u l=4u)\b)\S+ .*\bsg13_hv_[np]mos\b"),
     "bias replica": ("alec_bias", r"xmr[sc]"),
     "bias cascode line": ("alec_bias", r"xm(ct|cb|by)"),
     "unit array": ("alec_sinks", r"x"),
@@ -53,7 +55,7 @@ def keep_draws(cells, group):
             subckt = None
         match = DEVICE.match(line)
         if match:
-            inside = group is None or (subckt == group[0] and re.match(group[1], low.split()[0]))
+            inside = group is None or (subckt == group[0] and re.match(group[1], low.partition(";")[0]))
             if not inside:
                 line = line[: match.end(2)] + " mm_ok=0" + line[match.end(2) :]
         out.append(line)
@@ -123,7 +125,7 @@ def main(argv=None):
     lines = [
         HEADER,
         f"Spread of full scale with mismatch in one group of devices at a time, {args.seeds} seeds each,",
-        f"schematic core and bias with the extracted array, {corner}, out at 1.5 V ({args.run}).",
+        f"extracted core and array with the schematic bias block, {corner}, out at 1.5 V ({args.run}).",
         "",
         ".. list-table::",
         "   :header-rows: 1",

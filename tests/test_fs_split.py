@@ -29,11 +29,11 @@ def test_array_group_reaches_extracted_devices():
 
 
 @pytest.mark.parametrize("group, members", [
-    ("core npn pair", {"xq1_1", "xq1_16", "xq2_64"}),
-    ("core pmos units and cascodes", {"xmpa", "xmcb", "xmpr4", "xmcr4", "xmps", "xmcs"}),
-    ("core nmos pair", {"xmna"}),
-    ("core resistors", {"xr1", "xr2b"}),
-    ("core cascode bias", {"xmpk"}),
+    ("core npn pair", {"xq1_1", "xq1_16", "xq2_64", "X21"}),
+    ("core pmos units and cascodes", {"xmpa", "xmcb", "xmpr4", "xmcr4", "xmps", "xmcs", "X22"}),
+    ("core nmos pair", {"xmna", "X20"}),
+    ("core resistors", {"xr1", "xr2b", "X23"}),
+    ("core cascode bias", {"xmpk", "X25"}),
     ("bias replica", {"xmrs4", "xmrc4"}),
     ("bias cascode line", {"xmct", "xmbyc"}),
 ])

@@ -1,4 +1,5 @@
-* written here for the fs_split tests: three subcircuits in the form of a signoff cells file
+* written here for the fs_split tests: three subcircuits in the form of a signoff cells file, the core
+* with schematic lines and with lines in the form of its extracted netlist
 .subckt alec_sinks vss vgn vcn d
 X0 s vgn vss vss sg13_hv_nmos ad=1.5p pd=8.41u w=4u l=2u pre_layout=0
 X1 d vcn s vss sg13_hv_nmos w=8u l=1.5u pre_layout=0
@@ -18,6 +19,12 @@ xr1 tb rb vss rppd w=1u l=40u ; resistor
 xr2b tb vss vss rppd w=1u l=424u ; resistor
 xmpk nk pg vdd vdd sg13_hv_pmos w=2u l=2u ; cascode bias
 xcp pg vdd cap_cmim w=40u l=40u ; cap
+X20 pg ng tb vss sg13_hv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=2u pre_layout=0
+X21 rb rb vss vss npn13g2 nx=1 selft=0
+X22 net_70_93_27_4 pg vdd vdd sg13_hv_pmos ad=8.16p pd=48.68u as=4.56p ps=24.38u w=24u l=12u pre_layout=0
+X23 net_99_9_121_01 a01 vss rhigh l=15.86u w=3u b=0
+X24 a0 p0 a01 vss sg13_hv_nmos ad=1.9p pd=10.76u as=1.9p ps=10.76u w=5u l=0.45u pre_layout=0
+X25 pc pc vdd vdd sg13_hv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0
 .ends alec_core
 .subckt alec_bias vdd vss iref
 xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; replica sink
