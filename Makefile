@@ -59,7 +59,8 @@ datasheet: venv stimulus
 	@test -n "$(TRACK_RUN)" || { echo "error: set TRACK_RUN to the run that made build/signoff/alec_track" >&2; exit 1; }
 	$(PYTHON) -m alec.datasheet --config signoff/alec.toml --values build/signoff/alec/spec/values.csv \
 		--config signoff/alec_sinks.toml --values build/signoff/alec_sinks/spec/values.csv \
-		--drawn signoff/alec_sinks.toml --run "$(RUN)" \
+		--config signoff/alec_core.toml --values build/signoff/alec_core/spec/values.csv \
+		--drawn signoff/alec_sinks.toml --drawn signoff/alec_core.toml --run "$(RUN)" \
 		--settings build/signoff/alec 0,3 "$(RUN)" --settings build/signoff/alec_track 1,2 "$(TRACK_RUN)" doc/datasheet.rst
 	$(PYTHON) -m alec.plots build/signoff/alec doc/plots --track build/signoff/alec_track
 

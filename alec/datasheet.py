@@ -64,18 +64,31 @@ def typical(points):
     return statistics.median(samples) if samples else None
 
 
-def source(row, drawn):
+def drawn_cells(config):
+    """Names of the cells that a configuration simulates from their layout."""
+    document = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
+
+
+def netlists(config, drawn):
+    """What a configuration's rows were simulated on, in words."""
+    names = drawn_cells(config)
+    cells = "extracted " + " and ".join(names) if names else ""
+    if drawn:
+        return cells
+    return f"schematic, {cells}" if cells else "schematic"
+
+
+def source(row, where):
     bench = row["figure"].split(".")[0]
-    if bench in SOURCES:
-        return SOURCES[bench]
-    return "extracted array" if drawn else "schematic, extracted array"
+    return SOURCES.get(bench, where)
 
 
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def table(rows, values, run, drawn=False):
+def table(rows, values, run, where="schematic"):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 40 8 8 8 7 15 12", "",
              "   * - Row", "     - Description", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Limit", "     - From"]
@@ -85,14 +98,14 @@ def table(rows, values, run, drawn=False):
         if points:
             numbers = [value for _, value in points]
             low, middle, high = min(numbers), typical(points), max(numbers)
-            where = source(row, drawn)
+            origin = source(row, where)
         else:
             low = middle = high = None
-            where = "not measured"
+            origin = "not measured"
             missing.append(row["name"])
         lines += [f"   * - {row['name']}", f"     - {escape(row.get('about', ''))}", f"     - {number(low)}",
                   f"     - {number(middle)}", f"     - {number(high)}", f"     - {row.get('unit', '')}",
-                  f"     - {limit_text(row)}", f"     - {where}"]
+                  f"     - {limit_text(row)}", f"     - {origin}"]
     lines += ["", f"From {run}."]
     return lines, missing
 
@@ -178,7 +191,7 @@ def main():
         rows = read_rows(config)
         values = read_values(values_csv)
         title = f"Rows of ``{config}``"
-        block, missing = table(rows, values, args.run, drawn=config in args.drawn)
+        block, missing = table(rows, values, args.run, netlists(config, config in args.drawn))
         lines += [title, "~" * len(title), ""] + block + [""]
         if missing:
             lines += ["Not measured in that run: " + ", ".join(missing) + ".", ""]

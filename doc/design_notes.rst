@@ -569,6 +569,44 @@ Drawing broke at the wider cascode
    shield. DRC and LVS then passed at 8/1.5 um and at 4/0.5, 4/2, 5.3/1, 6/2, 8/0.5 and 8/2 um, and
    at 4/0.5 um the array is the same 111.8 x 171.9 um as before.
 
+Drawn reference core
+--------------------
+
+Self-heating came back with the extracted core
+   With the core's first drawing in the whole circuit, the start-up, restart, power-off and
+   late-``vddl`` benches stopped at slow_cold with "Transient op failed, timestep too small" and
+   singular matrices at the internal base nodes of the npn13G2 units (``signoff sim
+   signoff/alec.toml startup restart power_off late_vddl --corner slow_cold`` on commit acb518f).
+   Magic's netlist gives each npn13G2 its emitter count and nothing else, so every unit took the
+   kit's default ``selft=1`` and its thermal node, which stalls the solver at zero current in the
+   cold. ``make core`` now writes the netlist that both configurations name as ``extracted``:
+   Magic's extraction with ``selft=0`` added to each npn13G2, as the schematic has it. At under 3 uW
+   a unit the devices heat by less than 0.05 K.
+
+PMOS units too tall for the latch-up rule
+   A single 48 um finger of each gate-line unit failed LU.a of the kit's deck, which wants every P+
+   point within 20 um of an NWell tie. Each unit is two 24 um fingers in two stacked halves, with a
+   tie line below, between and above them.
+
+Switch bodies on a floating substrate
+   With the ``ptap1`` ties of the segment switches inside the thick-oxide marker, Magic read the tie
+   as plain diffusion and LVS found the switch bodies on a net of their own. The marker now covers
+   each group of switches and stops short of its tie.
+
+Resistor strips of unequal length
+   Strips 0.3 um apart share their salicide block and implant, which put the head of a shorter strip
+   too close to the block of its longer neighbour (Sal.d, Sal.e). Where the length changes the gap
+   is 0.82 um.
+
+Strip heads in the resistor values
+   A piece drawn as strips in series gains a head for each strip, 70 Ohm on rppd and 53 Ohm on
+   3 um rhigh. On R2's 62 kOhm remainder in twelve strips that is 1.35%, more than the 1% within
+   which LVS compares the summed length. The schematic therefore holds each piece as its strips, and
+   each strip length is (value / strips - head) / (Ohm per um), so the piece keeps its value at 27 C
+   typical. The heads do not follow the sheet corners as the body does, so ``iref`` moved by
+   -0.078% at fast_hot in the top setting and the slopes by at most 0.0009 %/K (``signoff sim
+   signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on the schematic before and after).
+
 Benches and measurements
 ------------------------
 

@@ -54,3 +54,12 @@ def test_section_without_marks_fails():
         datasheet.replace_section("head\ntail\n", "new")
     with pytest.raises(ValueError):
         datasheet.replace_section(f"{datasheet.END}\n{datasheet.BEGIN}\n", "new")
+
+
+def test_rows_name_the_drawn_cells():
+    config = CASES / "config.toml"
+    assert datasheet.netlists(config, drawn=False) == "schematic, extracted alec_sinks and alec_core"
+    assert datasheet.netlists(config, drawn=True) == "extracted alec_sinks and alec_core"
+    rows = datasheet.read_rows(config)
+    lines, _ = datasheet.table(rows, datasheet.read_values(CASES / "values.csv"), "a test run", "extracted alec_core")
+    assert "     - extracted alec_core" in lines

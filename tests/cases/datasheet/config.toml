@@ -17,3 +17,14 @@ name = "model_yield"
 figure = "model.inl_yield_pct"
 min = 99
 stretch = true
+
+[[cell]]
+name = "alec_sinks"
+layout = "build/gds/alec_sinks.gds"
+
+[[cell]]
+name = "alec_core"
+layout = "build/gds/alec_core.gds"
+
+[[cell]]
+name = "alec_bias"
