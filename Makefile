@@ -106,19 +106,17 @@ gds: build/gds/alec_sinks.gds build/netlists/alec_core.spice
 build/gds/alec_sinks.gds: layout/alec_sinks.py alec/placement.py | venv
 	$(PYTHON) layout/alec_sinks.py
 
-build/netlists/alec_core.spice: layout/alec_core.py spice/alec_core.sp | venv
+build/netlists/alec_core.spice: layout/alec_core.py spice/alec_core.sp alec/netlist.py | venv
 	$(MAKE) core
 
-# the drawn core and the netlist that the benches simulate, Magic's extraction with selft=0 on
-# every npn13G2 as in the schematic; the planted faults in the core remake both with this target
+# the drawn core and the netlist that the benches simulate (alec/netlist.py); the planted faults in
+# the core remake both with this target
 core:
 	$(PYTHON) layout/alec_core.py
 	mkdir -p build/netlists
 	sed '/^extracted = /d' signoff/alec_core.toml > build/netlists/magic.toml
 	signoff extract build/netlists/magic.toml alec_core
-	sed -E '/ npn13g2 /s/$$/ selft=0/' build/extracted/alec_core.spice > build/netlists/alec_core.spice.tmp
-	grep -q ' npn13g2 .*selft=0$$' build/netlists/alec_core.spice.tmp
-	mv build/netlists/alec_core.spice.tmp build/netlists/alec_core.spice
+	$(PYTHON) -m alec.netlist build/extracted/alec_core.spice build/netlists/alec_core.spice
 
 rtl: build/rtl/alec_decoder_cosim.vvp
 

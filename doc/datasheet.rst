@@ -199,7 +199,8 @@ Each row below is a row of the specification or of the project, with its least, 
 greatest value over the three corners and, for rows with samples, over 30 fixed-seed mismatch
 samples at each corner (2 for the model's yield). Typ is the typical corner's nominal run, or the
 median of its samples. The whole-circuit rows simulate the schematic of every block with the
-extracted layout of ``alec_sinks`` (capacitance only) in place. The model rows come from
+extracted layouts of ``alec_sinks`` and ``alec_core`` (capacitance only) in place, and the
+``From`` column names the netlists of each row. The model rows come from
 ``alec/model.py`` with its parameters simulated at the same corner. The decoder rows come from its
 RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners, so they
 stand at the typical corner alone.
@@ -751,6 +752,12 @@ linearity plot is that of the worst of the 90 mismatch samples.
 .. figure:: alec_sinks_layout.png
 
    Drawn unit array ``alec_sinks``, 130.3 x 173.7 um (``make gds``).
+
+.. figure:: alec_core_layout.png
+
+   Drawn reference core ``alec_core``, 161.5 x 225.5 um (36,416 um2, ``make gds``), with the npn13G2
+   square at the bottom, the resistor strips and their switches in the middle and the MOS rows with
+   the dominant-pole capacitor at the top.
 
 Verification
 ------------

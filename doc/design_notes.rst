@@ -583,6 +583,15 @@ Self-heating came back with the extracted core
    Magic's extraction with ``selft=0`` added to each npn13G2, as the schematic has it. At under 3 uW
    a unit the devices heat by less than 0.05 K.
 
+Extracted core slowed every bench
+   The clean-clone ``.ci/run`` of commit db08d35 ended SIGNOFF PASS on all three configurations but
+   took 3317 s, with linearity runs of 163 to 220 s against 98 to 162 s on the schematic core. One
+   typical linearity run at a time, three on the machine, took 111 s on the schematic core and
+   144 s on the extracted one, with the same 4290 time points. Leaving out the 80 shorted dummies
+   (56 npn13G2, the MOS and resistor end dummies) brought it to 128 s and the core's reference
+   sweep from 5.8 to 4.6 s for four settings. Merging the parallel MOS fingers gave 129 s and was
+   not kept. ``alec/netlist.py`` leaves the dummies out of the simulated netlist, as LVS does.
+
 PMOS units too tall for the latch-up rule
    A single 48 um finger of each gate-line unit failed LU.a of the kit's deck, which wants every P+
    point within 20 um of an NWell tie. Each unit is two 24 um fingers in two stacked halves, with a

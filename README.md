@@ -199,7 +199,10 @@ early and late (`make flow`, about 40 s).
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project.
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The
+three faults of `signoff/alec.toml` in the core (`q2_as_q1`, `r2b_gates_exchanged`,
+`r1_lines_exchanged`) change its schematic and its drawing alike, and `make core` then remakes the
+netlist that the benches simulate, so each is caught on the extracted core.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -211,6 +214,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `r1_lines_exchanged.patch` | the h and p gate lines of R1's four switches exchanged, so R1 holds its rhigh pieces in the flat setting | `tempco` |
 | `tc_make_before_break.patch` | the setting pins shifted by the array's make-before-break level shifter, so both switches of a segment conduct for a moment at a change | `track_switch_overlap` |
 | `drain_on_next_bus.patch` (`alec_sinks`) | one unit's drain on the next segment's bus | LVS |
+| `npn_unit_on_q1.patch` (`alec_core`) | one Q2 unit of the npn square strapped to `ta`, so Q1 has 33 units and Q2 127 | LVS |
 
 ## Drawn unit array
 
@@ -252,6 +256,35 @@ the clean-clone `.ci/run` of commit 37b6395 with the same layout script.
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
 schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
 
+## Drawn reference core
+
+![alec_core layout](doc/alec_core_layout.png)
+
+`alec_core` is drawn by `layout/alec_core.py` (`make gds`), which writes `build/gds/alec_core.gds`
+and the picture above. The core is three parts stacked on a channel of Metal3 trunks at its left
+edge, one trunk a net, with the ports labelled at the top of their trunks.
+
+| Part | Matching |
+|---|---|
+| npn13G2 square (bottom) | the kit's own npn13G2 cell, 160 units in 16 columns and 10 rows, Q1 on every fifth place of a diagonal pattern that is symmetric about the centre (2 units in every column), all in one orientation, inside a ring of 56 dummies with every terminal on `vss`; neighbours share the substrate ring of the cell, `ta` and `rb` tracks are fed from both sides, and a Metal3 and Metal4 mesh carries `vss` over the emitters |
+| resistor strips and switches (middle) | R2a and R2b as strips of one width for each type (rppd 1 um, rhigh 3 um), alternating strip by strip, with a dummy strip at both ends of each group; R1's pieces (rppd 1 um, rhigh 6 um) beside them in the same way; each segment's switches under the pieces they close across |
+| MOS rows and capacitor (top) | the seven PMOS units of the gate line in one row, dummy, `iref`, A, `iref`, cascode-bias copy, `iref`, B, `iref`, dummy, each unit as two 24 um fingers; their cascodes below them in the same order; the NMOS pair as two-finger units in the order ABBA four times with a dummy at each end; the cascode bias beside the pair; the 40 x 40 um cap_cmim over the right of the PMOS row |
+
+A piece of R2 longer than about 21 um is a series of equal strips in the schematic as well, and each
+strip is shortened for the head it adds, so the piece keeps its value at 27 C typical. The strips
+and switches are placed from the instance lines of `spice/alec_core.sp`, so their sizes and
+connections cannot drift from the schematic.
+
+The benches simulate Magic's extraction (capacitance only) with `selft=0` added to each npn13G2, as
+the schematic has it, because the kit's default self-heating stalls the transient solver at zero
+current in the cold. The 80 dummies with every terminal on one net, which LVS drops as well, are
+left out of it, because they carry no current and took about 11% of a linearity run. `make core`
+writes this netlist to `build/netlists/alec_core.spice` with `alec/netlist.py`, and both
+configurations name it. The configuration `signoff/alec_core.toml` (kind analog) holds the drawn
+core to the specification's `core_tempco` row. Its testbench `benches/core_reference.sp` runs the
+core alone in the flat setting, with `iref` into 0.9 V and `icas` into 1.35 V, as a dc sweep from
+-40 to 85 C, and prints the largest change of `iref` from its 27 C value.
+
 ## Use
 
 Two commands on a fresh machine of the `chip` kind, from the project root:
@@ -260,7 +293,7 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 |---|---|
 | `make` | builds the Python environment, the gm/ID tables and the decoder, then simulates the whole DAC at typical and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side, printing each log when all have ended |
-| `make gds` | draws the unit array into `build/gds/alec_sinks.gds` and renews its picture |
+| `make gds` | draws the unit array and the core into `build/gds/` and renews their pictures; for the core it also writes the netlist that the benches simulate (`make core` remakes both) |
 | `make crossings` | runs the shortest benches at the supply, temperature and passive crossings (`crossings/alec_crossings.toml`, outside CI) and writes `doc/crossings.rst`, misses included |
 | `make fs-split` | runs the compliance deck's operating point for 30 seeds with mismatch in one block's devices at a time (outside CI) and writes `doc/fs_split.rst` |
 | `make flow` | runs the decoder through the stock OpenROAD flow into `build/flow` and prints its routing and slack figures |
@@ -283,7 +316,7 @@ SIGNOFF FAIL.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf blocks `alec_core`, `alec_startup`, `alec_bias`, `alec_sinks`, `alec_steer`, `alec_lshift`, `alec_vddlok`, `alec_tcshift`, and the parents `alec_array` and `alec` |
-| `layout/alec_sinks.py` | the drawing script of the unit array |
+| `layout/alec_sinks.py`, `layout/alec_core.py` | the drawing scripts of the unit array and the reference core |
 | `rtl/alec_decoder.sv` | binary-to-thermometer decoder, registered on the 50 MHz clock |
 | `flow/` | the decoder's stock OpenROAD flow: configuration, constraints and the script that prints its figures |
 | `benches/` | ngspice decks and their post scripts, the model's bench and decks, the decoder's testbench, reset test and co-simulation wrapper |
