@@ -143,9 +143,9 @@ def setting_points(signoff, settings, corners=CORNERS):
     return points
 
 
-def setting_table(points, runs):
+def setting_table(points, runs, where="schematic"):
     """Table of the end-point slope and full scale at -40, 27 and 85 C for each setting and corner;
-    runs is [(settings, words naming the run)]."""
+    runs is [(settings, words naming the run)], and where names the netlists of the first run."""
     lines = ["Temperature setting", "~~~~~~~~~~~~~~~~~~~", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - ``tc1`` ``tc0``", "     - Corner", "     - Slope (%/K)", "     - Full scale at -40 C (mA)",
@@ -158,7 +158,7 @@ def setting_table(points, runs):
     sources = [f"settings {' and '.join(f'{setting >> 1}{setting & 1}' for setting in settings)} from {words}"
                for settings, words in runs]
     lines += ["", "The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the"
-              " tempco bench at code 255, on the schematic with the extracted array; " + ", and ".join(sources) + ".",
+              f" tempco bench at code 255, on the {where}; " + ", and ".join(sources) + ".",
               "The kit holds the temperature coefficient of each resistor type fixed over its corners, so the"
               " spread of the slope shown here leaves out the silicon spread of the coefficients themselves.",
               "", ".. figure:: plots/fs_settings.png", "",
@@ -201,7 +201,7 @@ def main():
             chosen = [int(setting) for setting in settings.split(",")]
             points.update(setting_points(folder, chosen))
             runs.append((chosen, words))
-        lines += setting_table(points, runs)
+        lines += setting_table(points, runs, netlists(args.config[0], args.config[0] in args.drawn))
     lines.append(END)
     document = Path(args.out)
     document.write_text(replace_section(document.read_text(), "\n".join(lines)))

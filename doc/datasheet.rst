@@ -224,84 +224,84 @@ Rows of ``signoff/alec.toml``
      - From
    * - dnl
      - largest \|DNL\| over the 256 codes into the VCSEL load, in each of 30 fixed-seed mismatch samples
-     - 0.06574
+     - 0.08437
      - 0.1453
-     - 0.3377
+     - 0.2918
      - LSB
      - at most 0.5
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - inl
      - largest \|INL\| against the end-point line, same sweeps as dnl
-     - 0.1244
-     - 0.2087
-     - 0.6057
+     - 0.09982
+     - 0.2138
+     - 0.4832
      - LSB
      - at most 1
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - noise
      - output current noise at 1 MHz, code 255, from .noise
-     - 14.06
-     - 15.99
-     - 17.53
+     - 14.11
+     - 16.01
+     - 17.5
      - pA/rtHz
      - at most 30
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - tempco
      - largest departure of full scale from its own 27 C value over -40 to 85 C
-     - 0.8109
-     - 1.049
-     - 1.354
+     - 0.2183
+     - 0.3534
+     - 0.6438
      - %
      - at most 3
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V
-     - 0.1693
-     - 0.1693
-     - 0.1886
+     - 0.1691
+     - 0.1691
+     - 0.188
      - LSB
      - at most 0.5
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - settle
      - from the start of a 10 us supply ramp until full scale stays within 1% of its final value
-     - 15.25
-     - 18.95
-     - 26.78
+     - 15.36
+     - 19
+     - 26.75
      - us
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - vce
      - highest collector-emitter voltage of any npn13G2 during and after the supply ramp
-     - 0.5433
-     - 0.6316
-     - 0.7293
+     - 0.5211
+     - 0.6132
+     - 0.7152
      - V
      - at most 1.5
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - iq
      - supply current with the array current excluded, taken from a transient
-     - 77.74
-     - 77.74
-     - 77.74
+     - 77.95
+     - 77.95
+     - 77.95
      - uA
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - function_typical
      - code 255 registered by the decoder on the 50 MHz clock, whole circuit into the VCSEL load
-     - 2.537
-     - 2.537
-     - 2.537
+     - 2.543
+     - 2.543
+     - 2.543
      - mA
      - at least 2.4735, at most 2.6265
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - function_fs
      - untrimmed full scale within 20% of 2.55 mA at every corner
-     - 2.253
-     - 2.537
-     - 2.86
+     - 2.278
+     - 2.543
+     - 2.846
      - mA
      - at least 2.04, at most 3.06
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - function_codes
      - stepped codes, each registered by the decoder, that land more than 1 LSB off the end-point line or step the wrong way
      - 0
@@ -309,31 +309,31 @@ Rows of ``signoff/alec.toml``
      - 0
      - 
      - at most 0
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - loop
      - how far the core loop gain stays below unity at every frequency
-     - 5.164
-     - 5.314
+     - 5.151
+     - 5.307
      - 5.452
      - dB
      - at least 3
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - model_noise
      - model output noise at code 255 and 1 MHz against transistor .noise at the same corner
-     - 1.314
-     - 1.314
-     - 1.368
+     - 1.315
+     - 1.315
+     - 1.371
      - %
      - at most 15
      - model
    * - noise_integrated
      - output current noise integrated from 1 kHz to 20 MHz at code 255
-     - 0.07735
-     - 0.09886
-     - 0.126
+     - 0.07772
+     - 0.09899
+     - 0.1257
      - uA rms
      - at most 0.2 (stretch)
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - model_yield
      - share of 2000 model draws with \|INL\| at most 1 LSB, the unit sigma taken from the 255 units of each mismatch run
      - 100
@@ -400,116 +400,116 @@ Rows of ``signoff/alec.toml``
      - routed decoder
    * - track_settle
      - from the start of a 10 us supply ramp until full scale stays within 1% of its final value, in the top setting
-     - 14.85
-     - 18.95
-     - 27.23
+     - 15.04
+     - 19
+     - 27.11
      - us
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_overshoot
      - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255, in the top setting
-     - 0.1443
-     - 0.2755
-     - 0.5097
+     - 0.1433
+     - 0.2757
+     - 0.508
      - %
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_vce
      - highest collector-emitter voltage of any npn13G2 during the start-up at code 255, in the top setting
-     - 0.5434
-     - 0.6316
-     - 0.7293
+     - 0.5292
+     - 0.6132
+     - 0.7103
      - V
      - at most 1.5
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_vddl_late
      - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
      - 0
      - 0
-     - 3.099
+     - 3.046
      - us
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - restart_dead
      - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
-     - 8.701
-     - 12.61
-     - 20.2
+     - 8.854
+     - 12.62
+     - 20.46
      - us
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - restart_low
      - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
-     - 6.969
-     - 8.843
-     - 13.2
+     - 7.116
+     - 8.848
+     - 13.35
      - us
      - at most 200
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - vddl_absent
      - highest laser current during power-up at code 0 with vddl absent
-     - 0.136
-     - 0.2094
-     - 0.4634
+     - 0.1362
+     - 0.2093
+     - 0.4613
      - uA
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - vddl_late
      - highest laser current during power-up at code 0 with vddl arriving 100 us after vdd
-     - 0.136
-     - 0.2094
-     - 0.4634
+     - 0.1362
+     - 0.2093
+     - 0.4613
      - uA
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - vddl_first
      - highest laser current during power-up at code 0 with vddl up before vdd
-     - 0.1004
-     - 0.1394
-     - 0.2482
+     - 0.09883
+     - 0.1378
+     - 0.2704
      - uA
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - overshoot
      - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255
-     - 0.1487
-     - 0.2758
-     - 0.4883
+     - 0.149
+     - 0.2755
+     - 0.4872
      - %
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - fs_samples
      - end-point LSB of the linearity sweep in each of 30 fixed-seed mismatch samples, full scale between 2.04 and 3.06 mA
-     - 8.64
-     - 9.941
-     - 11.59
+     - 8.745
+     - 9.94
+     - 11.39
      - uA
      - at least 8, at most 12
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - fs_sigma
      - sigma of the settled full scale over its mean across the 30 fixed-seed mismatch samples of the linearity sweep, as a fraction
-     - 0.01201
+     - 0.009737
      - 
-     - 0.01492
+     - 0.01015
      - 
      - at most 0.015
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - step_settle
      - time from a 0 to 255 or 255 to 0 code change until the laser current stays within 1 LSB of its final value
      - 0.02497
      - 0.02513
-     - 0.02526
+     - 0.02559
      - us
      - at most 1
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - linearity_hold
      - largest change of INL and DNL at codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and their five adjacent pairs when read after 24 us holds instead of stepped, each set against its own end points
-     - 0.03584
-     - 0.04112
-     - 0.06071
+     - 0.03601
+     - 0.04106
+     - 0.06038
      - LSB
      - at most 0.1
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - core_window
      - points of the -40 to 85 C sweep at which the PTAT drop, the top of branch A or full scale lies outside the core's running window
      - 0
@@ -517,71 +517,79 @@ Rows of ``signoff/alec.toml``
      - 0
      - 
      - at most 0
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - noise_rf_share
      - share of the filter resistor's own noise in the output noise power at code 255 and 1 MHz
-     - 0.9744
-     - 1.624
-     - 2.88
+     - 0.9796
+     - 1.626
+     - 2.874
      - %
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - noise_reference_share
      - share of the core and start-up noise in the output noise power at code 255 and 1 MHz
-     - 0.04717
-     - 0.08031
-     - 0.1679
+     - 0.09147
+     - 0.1511
+     - 0.2999
      - %
      - at most 10
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_slope
      - departure of the core's iref end-point slope, (I(85 C) - I(-40 C)) / (125 K x I(27 C)), from 0.05 %/K a setting step, in each of 30 fixed-seed mismatch samples
-     - 7.169e-05
-     - 0.004243
-     - 0.02806
+     - 8.565e-06
+     - 0.001955
+     - 0.01005
      - %/K
      - at most 0.025
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_fs27
      - change of full scale at 27 C in the top setting against the flat setting of the same run
-     - -0.003558
-     - -0.003558
-     - -0.003558
+     - -0.006969
+     - -0.006969
+     - -0.006969
      - %
      - at least -2, at most 2
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_line
      - largest departure of full scale in the top setting from the straight line through its -40 and 85 C values, in % of its 27 C value
-     - 0.5874
-     - 0.6167
-     - 0.6516
+     - 0.8114
+     - 0.8358
+     - 0.863
      - %
      - at most 1
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_noise
      - output current noise at 1 MHz, code 255, from .noise, in the top setting
-     - 13.15
-     - 15.99
-     - 18.66
+     - 13.23
+     - 16.01
+     - 18.91
      - pA/rtHz
      - at most 30
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting
-     - 0.1693
-     - 0.1693
-     - 0.2341
+     - 0.1691
+     - 0.1691
+     - 0.2554
      - LSB
      - at most 0.5
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
+   * - track_compliance_samples
+     - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting, in each of 30 fixed-seed mismatch samples
+     - 0.2388
+     - 
+     - 0.266
+     - LSB
+     - at most 0.5
+     - schematic, extracted alec_sinks and alec_core
    * - track_switch
      - at code 255, with tc changed from 00 to 11 and back, the longer of the two times from a change until the laser current stays within 1% of the new setting's operating-point value
-     - 341.8
+     - 369.2
      - 
-     - 931.9
+     - 922.1
      - us
      - at most 2000
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_switch_band
      - largest excursion of the laser current outside the band between the two settings' operating-point values widened by 1 LSB, while tc changes from 00 to 11 and back at code 255
      - 0
@@ -589,17 +597,33 @@ Rows of ``signoff/alec.toml``
      - 0
      - LSB
      - at most 0
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
    * - track_switch_byp
      - highest voltage of byp as a fraction of vdd while tc changes from 00 to 11 and back at code 255, where 0.1 lies below the bypass switch's threshold
-     - 2.917e-06
+     - 7.041e-06
      - 
-     - 6.742e-06
+     - 1.703e-05
      - 
      - at most 0.1
-     - schematic, extracted array
+     - schematic, extracted alec_sinks and alec_core
+   * - track_switch_overlap
+     - highest voltage that both switch gates of one core resistor segment hold at once while tc changes from 00 to 11 and back at code 255, where 0.3 V lies below the switch threshold at every corner
+     - 0.04766
+     - 
+     - 0.133
+     - V
+     - at most 0.3
+     - schematic, extracted alec_sinks and alec_core
+   * - tcshift_gap
+     - smaller break-before-make gap of the temperature-setting level shifter over its two input edges, from the falling output crossing 0.3 V until the other output crosses 0.3 V, loaded with the gates of its R2a, R2b and R1 segment switches and the wire. The bar of 0.02 ns is the run's print step, so a gap must be positive
+     - 0.362
+     - 0.431
+     - 0.5143
+     - ns
+     - at least 0.02
+     - schematic, extracted alec_sinks and alec_core
 
-From clean-clone .ci/run of commit 37b6395.
+From .ci/run on a clean clone of commit 8cd14b0.
 
 Rows of ``signoff/alec_sinks.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -623,9 +647,35 @@ Rows of ``signoff/alec_sinks.toml``
      - 0.3851
      - LSB
      - at most 1
-     - extracted array
+     - extracted alec_sinks
 
-From clean-clone .ci/run of commit 37b6395.
+From .ci/run on a clean clone of commit 8cd14b0.
+
+Rows of ``signoff/alec_core.toml``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 8 8 8 7 15 12
+
+   * - Row
+     - Description
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - core_tempco
+     - largest change of the extracted core's reference output current from its 27 C value over -40 to 85 C in the flat temperature setting, into a load held at the replica's gate voltage, in each of 30 fixed-seed mismatch samples
+     - 0.1812
+     - 0.2929
+     - 0.7316
+     - %
+     - at most 3
+     - extracted alec_core
+
+From .ci/run on a clean clone of commit 8cd14b0.
 
 Temperature setting
 ~~~~~~~~~~~~~~~~~~~
@@ -641,91 +691,91 @@ Temperature setting
      - at 85 C (mA)
    * - 00
      - typical
-     - 0.0128
-     - 2.512
-     - 2.538
-     - 2.552
+     - 0.0022
+     - 2.536
+     - 2.545
+     - 2.543
    * - 00
      - slow_cold
-     - 0.0170
-     - 2.256
-     - 2.287
-     - 2.304
+     - 0.0062
+     - 2.281
+     - 2.296
+     - 2.299
    * - 00
      - fast_hot
-     - 0.0096
-     - 2.827
+     - -0.0007
      - 2.85
-     - 2.862
+     - 2.854
+     - 2.847
    * - 01
      - typical
-     - 0.0588
-     - 2.423
-     - 2.538
-     - 2.609
+     - 0.0513
+     - 2.457
+     - 2.545
+     - 2.62
    * - 01
      - slow_cold
-     - 0.0727
-     - 2.108
-     - 2.231
-     - 2.311
+     - 0.0569
+     - 2.146
+     - 2.232
+     - 2.305
    * - 01
      - fast_hot
-     - 0.0430
-     - 2.84
-     - 2.942
-     - 2.998
-   * - 10
-     - typical
-     - 0.1039
-     - 2.342
-     - 2.538
-     - 2.672
-   * - 10
-     - slow_cold
-     - 0.1215
-     - 1.987
-     - 2.18
-     - 2.318
-   * - 10
-     - fast_hot
-     - 0.0825
-     - 2.853
-     - 3.045
-     - 3.167
-   * - 11
-     - typical
-     - 0.1483
-     - 2.271
-     - 2.538
-     - 2.741
-   * - 11
-     - slow_cold
-     - 0.1644
-     - 1.886
-     - 2.134
-     - 2.325
-   * - 11
-     - fast_hot
-     - 0.1296
+     - 0.0458
      - 2.866
-     - 3.161
-     - 3.378
+     - 2.958
+     - 3.035
+   * - 10
+     - typical
+     - 0.1023
+     - 2.377
+     - 2.545
+     - 2.702
+   * - 10
+     - slow_cold
+     - 0.1080
+     - 2.021
+     - 2.172
+     - 2.314
+   * - 10
+     - fast_hot
+     - 0.0963
+     - 2.878
+     - 3.069
+     - 3.247
+   * - 11
+     - typical
+     - 0.1527
+     - 2.306
+     - 2.545
+     - 2.792
+   * - 11
+     - slow_cold
+     - 0.1537
+     - 1.917
+     - 2.118
+     - 2.324
+   * - 11
+     - fast_hot
+     - 0.1534
+     - 2.887
+     - 3.187
+     - 3.498
 
-The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic with the extracted array; settings 00 and 11 from clean-clone .ci/run of commit 37b6395, and settings 01 and 10 from make track on commit e4f19dd.
+The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic, extracted alec_sinks and alec_core; settings 00 and 11 from .ci/run on a clean clone of commit 8cd14b0, and settings 01 and 10 from make track on commit a94ea1d (schematic core).
 The kit holds the temperature coefficient of each resistor type fixed over its corners, so the spread of the slope shown here leaves out the silicon spread of the coefficients themselves.
 
 .. figure:: plots/fs_settings.png
 
-   Full scale against temperature in the four settings at the typical corner, from the same runs.
+   Full scale against temperature in the four settings at each corner, from the same runs.
 
 .. end of characteristics
 
 Typical performance
 -------------------
 
-The curves come from the runs of ``.ci/run`` on a clean clone of commit 7a5c6ad (schematic with
-the extracted array), drawn by ``make datasheet``. Each corner's nominal run is shown, and the
+The curves come from the runs of ``.ci/run`` on a clean clone of commit 8cd14b0 (schematic with
+the extracted array and core), drawn by ``make datasheet``. Each corner's nominal run is shown, and the
 linearity plot is that of the worst of the 90 mismatch samples.
 
 .. figure:: plots/fs_temperature.png
@@ -762,15 +812,11 @@ linearity plot is that of the worst of the 90 mismatch samples.
 Verification
 ------------
 
-That run ended SIGNOFF OPEN on ``signoff/alec.toml``, with every row met except ``track_slope``,
-which then stood in ``signoff/pending`` as out of reach (0.0281 %/K at worst over 270 core samples,
-against 0.025), and SIGNOFF PASS on ``signoff/alec_sinks.toml``, the drawn array's own configuration
-with DRC, LVS and extraction. The characteristics above are of that run, before R1 was switched and
-the npn13G2 pair enlarged. On the present circuit the clean-clone ``.ci/run`` of commit 2e5fc0d met
-``track_slope`` with at most 0.0105 %/K and every other row except five slow_cold linearity runs,
-whose operating points the deck of commit 3cf26c3 solves, and its figures are in the README. The
-tables above are to be generated again by ``make datasheet`` from a whole run of the present
-circuit. Each planted fault below was caught in the clean-clone ``.ci/run`` of commit 2e5fc0d.
+That run ended SIGNOFF PASS on ``signoff/alec.toml``, on ``signoff/alec_sinks.toml``, the drawn
+array's own configuration, and on ``signoff/alec_core.toml``, the drawn core's, each of the last two
+with DRC, LVS and extraction. The characteristics and curves above are of that run. The middle
+settings 01 and 10 of the settings table come from ``make track`` on commit a94ea1d, which ran the
+same circuit with the core as its schematic. Each planted fault below was caught in that run.
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +839,9 @@ circuit. Each planted fault below was caught in the clean-clone ``.ci/run`` of c
      - ``track_switch_overlap``
    * - one unit's drain on the next segment's bus
      - LVS of ``alec_sinks``
+   * - one Q2 unit of the npn square strapped to ``ta``
+     - LVS of ``alec_core``
 
-The linearity bench takes 109 to 194 s a run on one thread in that run, with eight simulations
+The linearity bench takes 128 to 197 s a run on one thread in that run, with eight simulations
 on the machine's 8 cores, against a budget of 60 s, and stands open in ``signoff/pending``. Every
 figure is untrimmed.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice, by reading it against the specification and the locked limits, before
 the circuits were designed. Each finding below is the failing case that the review showed, the fix
 that was built, the run that covers it, and that run's result, on the schematic or, where stated,
-with the extracted unit array. Results name the
+with the extracted unit array and core. Results name the
 ``signoff sim`` runs (``signoff sim signoff/alec.toml BENCH --corner C``) and, where stated, the
 whole ``signoff run signoff/alec.toml``.
 
@@ -59,7 +59,7 @@ whole ``signoff run signoff/alec.toml``.
      - medium
      - NMOS pair 160/2 um at gm/ID of 19 to 26; 2.4 pF on the PMOS gate line sets the dominant pole.
      - ``loop`` row at every corner
-     - met: 5.24 / 5.34 / 5.10 dB (extracted array, .ci/run on a clean clone of commit 83bc898)
+     - met: 5.31 / 5.45 / 5.15 dB (extracted core and array, .ci/run on a clean clone of commit 8cd14b0); 5.24 / 5.34 / 5.10 dB with the schematic core (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R6
      - A 0 to 255 step dips ``vcn`` by about 0.16 V through the cascodes' gate-drain capacitance.
      - medium
@@ -98,7 +98,7 @@ whole ``signoff run signoff/alec.toml``.
      - the check in the linearity, noise, compliance, startup, restart, system, iq and loop decks,
        and the project row ``core_window`` (points of the tempco sweep outside the window, at most
        0); the planted fault ``q2_as_q1`` (Q2 drawn with Q1's four units)
-     - met: every run passed the check, ``core_window`` read 0 at every corner, and the fault was caught by it (.ci/run on a clean clone of commit 83bc898)
+     - met: every run passed the check, ``core_window`` read 0 at every corner, and the fault, now drawn with thirty-two Q2 units in the schematic and the layout, was caught by it (extracted core and array, .ci/run on a clean clone of commit 8cd14b0)
    * - R11
      - The start-up record ended before the gate filter settled, so a settling error measured
        against the record's last value could pass unseen.
@@ -244,7 +244,7 @@ whole ``signoff run signoff/alec.toml``.
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - open against the 30-minute aim: the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+     - open against the 30-minute aim: the clean-clone .ci/run of commit 8cd14b0, with the extracted core as well as the array, took 2961 s (49.4 minutes) on 8 cores, its linearity runs 128 to 197 s each, and that of commit db08d35, with the core's shorted dummies still simulated, 3317 s; the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
    * - R26
      - The rising settings overlapped at the corners. With R1 of rppd alone, a sheet corner moved R2
        against R1 as well as R2's own coefficient, so each setting's corner means spread by 0.029
@@ -255,14 +255,14 @@ whole ``signoff run signoff/alec.toml``.
        remainder in R2a and R2b.
      - project row ``track_slope`` (0.025 %/K, 30 samples, three settings, three corners), without
        ``out_of_reach``; ``make track`` at the crossings
-     - met: at most 0.0056 / 0.0099 / 0.0105 %/K from the nominal slope over the 90 core samples at typical / slow_cold / fast_hot (clean-clone .ci/run of commit 2e5fc0d); every row of ``doc/track.rst`` met, ``track_slope_crossings`` at most 0.0051 %/K (``make track`` on commit a94ea1d)
+     - met: at most 0.0055 / 0.0101 / 0.0082 %/K from the nominal slope over the 90 core samples at typical / slow_cold / fast_hot (extracted core and array, .ci/run on a clean clone of commit 8cd14b0); every row of ``doc/track.rst`` met, ``track_slope_crossings`` at most 0.0051 %/K (``make track`` on commit a94ea1d, schematic core)
    * - R27
      - The flat setting was tilted to +0.013 %/K to centre the steps of R2 alone, which brought
        ``tempco`` to 1.05, 1.35 and 0.81%.
      - medium
      - R1/R2 of 0.0795 puts the flat setting's corner means near zero slope.
      - ``tempco``; ``core_tempco`` on the extracted core once it is drawn
-     - met: ``tempco`` 0.30 / 0.60 / 0.27% (clean-clone .ci/run of commit 2e5fc0d); ``core_tempco`` waits for the drawn core (``layout_core`` in ``signoff/pending``)
+     - met: ``tempco`` 0.35 / 0.64 / 0.22% (extracted core and array, .ci/run on a clean clone of commit 8cd14b0); ``core_tempco`` of the drawn core alone at most 0.48 / 0.73 / 0.51% over 30 samples a corner (``signoff run signoff/alec_core.toml`` in the same .ci/run)
    * - R28
      - With fixed remainders in R1 and R2 an overlap of a segment's two switches only lowers the
        resistors to their remainders, so the planted fault ``tc_make_before_break`` left ``byp``
@@ -273,7 +273,7 @@ whole ``signoff run signoff/alec.toml``.
        own gap by ``tcshift_gap``. ``r2b_gates_exchanged`` and ``q2_as_q1`` are planted again on
        the new core, and ``r1_lines_exchanged`` puts R1's rhigh pieces into the flat setting.
      - the faults check of ``signoff/alec.toml``
-     - met: all seven planted faults caught (clean-clone .ci/run of commit 2e5fc0d); by hand with the 16/64 pair (commit 29f1200) ``r1_lines_exchanged`` drifted 6.5 / 5.5 / 7.9% in the flat setting, the remade ``r2b_gates_exchanged`` read ``track_line`` 0.995% at slow_cold and 1.46% at fast_hot and lost its typical operating point, and the make-before-break shifter held both gates of a segment at 2.2 / 2.7 V against 0.03 / 0.12 V
+     - met: all seven planted faults caught (extracted core and array, .ci/run on a clean clone of commit 8cd14b0), the three in the core with the drawing remade from the patched copy; by hand with the 16/64 pair (commit 29f1200) ``r1_lines_exchanged`` drifted 6.5 / 5.5 / 7.9% in the flat setting, the remade ``r2b_gates_exchanged`` read ``track_line`` 0.995% at slow_cold and 1.46% at fast_hot and lost its typical operating point, and the make-before-break shifter held both gates of a segment at 2.2 / 2.7 V against 0.03 / 0.12 V
    * - R29
      - ``fs_sigma`` read 1.49% at fast_hot against 1.5%, and any change ahead of a device in the
        netlist draws its mismatch again, so the reading was a coin toss.
@@ -281,11 +281,11 @@ whole ``signoff run signoff/alec.toml``.
      - Q1 and Q2 of 32 and 128 npn13G2 units, with the start-up's comparison diode at 64 units for
        the same current density against Q1. The replica stays at four units.
      - project row ``fs_sigma``; ``doc/fs_split.rst``
-     - met: ``fs_sigma`` 1.20 / 1.22% over the 30 linearity samples at typical / fast_hot (clean-clone .ci/run of commit 2e5fc0d, where five slow_cold operating points failed on KLU) and 1.21% at slow_cold (``signoff sim signoff/alec.toml linearity --samples 30 --corner slow_cold`` on commit 3cf26c3, whose deck solves them); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c), so the replica stays at four units
+     - met: ``fs_sigma`` 0.98 / 1.02 / 0.97% over the 30 linearity samples at typical / slow_cold / fast_hot (extracted core and array, .ci/run on a clean clone of commit 8cd14b0), where the extracted core draws its mismatch finger by finger; 1.20 / 1.21 / 1.22% with the schematic core (clean-clone .ci/run of commit 2e5fc0d and, at slow_cold, ``signoff sim`` on commit 3cf26c3); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c, schematic core), so the replica stays at four units
    * - R30
      - The switched R1 brings the top setting's slope at fast_hot to its nominal 0.15 %/K, so full
        scale at 85 C rises to about 3.5 mA, and higher in the highest sample.
      - low
      - No change of the output stack was needed.
      - project rows ``track_compliance`` and ``track_compliance_samples`` (30 samples at fast_hot)
-     - met: ``track_compliance`` 0.169 / 0.192 / 0.256 LSB and ``track_compliance_samples`` at most 0.272 LSB over 30 fast_hot samples (clean-clone .ci/run of commit 2e5fc0d); full scale at 0.9 V and 85 C reached 3.60 mA in the highest sample (``signoff sim signoff/alec.toml compliance --samples 30 --at tc=3`` on commit 29f1200, 16/64 pair)
+     - met: ``track_compliance`` 0.169 / 0.192 / 0.255 LSB and ``track_compliance_samples`` at most 0.266 LSB over 30 fast_hot samples (extracted core and array, .ci/run on a clean clone of commit 8cd14b0); full scale at 0.9 V and 85 C reached 3.60 mA in the highest sample (``signoff sim signoff/alec.toml compliance --samples 30 --at tc=3`` on commit 29f1200, 16/64 pair)

@@ -21,35 +21,31 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 2e5fc0d (67 minutes on
-8 cores, with up to four further simulations of other work on the machine at the same time), with
-`alec_sinks` as its extracted layout (capacitance only) and every other block as its schematic. In
-that run five of the 30 slow_cold linearity samples failed their operating point on the KLU solver,
-so the slow_cold linearity figures come from `signoff sim signoff/alec.toml linearity --samples 30
---corner slow_cold` on commit 3cf26c3, whose deck raises the iteration limits of the operating
-point and changes nothing else. The run is over the 30 minutes that CI aims at, mostly for the
-linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the three corners of the specification
-(typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot: ff, 3.6 V, 85 C). The rows with
-samples were run over 30 fixed-seed mismatch samples at each corner (the model's yield over 2), and
-the worst is given. The model rows come from `alec/model.py`, the decoder rows from its RTL in
-Icarus and from the stock OpenROAD flow, which times its own slow and fast corners. The rows below
-the specification's own are the project's: power-up with `vddl` absent, late and first, start-up
-overshoot, full scale over the mismatch samples, held against stepped linearity readings, the
-settling of a full-scale code step, recovery from the core's two dead states, the core's running
-window over temperature, and the shares of the filter resistor and of the reference in the output
-noise at 1 MHz. All of them are judged in the flat setting, `tc1` `tc0` = 00; the rising settings
-have their own rows below.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 8cd14b0 (2961 s, 49.4
+minutes on 8 cores), with `alec_sinks` and `alec_core` as their extracted layouts (capacitance
+only) and every other block as its schematic. The run is over the 30 minutes that CI aims at,
+mostly for the linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the
+three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C;
+fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30 fixed-seed mismatch samples at
+each corner (the model's yield over 2), and the worst is given. The model rows come from
+`alec/model.py`, the decoder rows from its RTL in Icarus and from the stock OpenROAD flow, which
+times its own slow and fast corners. The rows below the specification's own are the project's:
+power-up with `vddl` absent, late and first, start-up overshoot, full scale over the mismatch
+samples, held against stepped linearity readings, the settling of a full-scale code step, recovery
+from the core's two dead states, the core's running window over temperature, and the shares of the
+filter resistor and of the reference in the output noise at 1 MHz. All of them are judged in the
+flat setting, `tc1` `tc0` = 00; the rising settings have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.227 (worst of 30) | 0.263 (worst of 30) | 0.200 (worst of 30) |
-| inl | at most 1 | LSB | 0.345 (worst of 30) | 0.421 (worst of 30) | 0.294 (worst of 30) |
+| dnl | at most 0.5 | LSB | 0.256 (worst of 30) | 0.292 (worst of 30) | 0.228 (worst of 30) |
+| inl | at most 1 | LSB | 0.403 (worst of 30) | 0.483 (worst of 30) | 0.345 (worst of 30) |
 | noise | at most 30 | pA/rtHz | 16.0 | 14.1 | 17.5 |
-| tempco | at most 3 | % | 0.299 | 0.604 | 0.267 |
+| tempco | at most 3 | % | 0.353 | 0.644 | 0.218 |
 | compliance | at most 0.5 | LSB | 0.169 | 0.174 | 0.188 |
-| settle | at most 200 | us | 18.8 | 26.3 | 15.2 |
+| settle | at most 200 | us | 19.0 | 26.8 | 15.4 |
 | vce | at most 1.5 | V | 0.613 | 0.715 | 0.521 |
-| iq | at most 200 | uA | 78.0 | | |
+| iq | at most 200 | uA | 77.9 | | |
 | function_typical | at least 2.4735, at most 2.6265 | mA | 2.54 | | |
 | function_fs | at least 2.04, at most 3.06 | mA | 2.54 | 2.28 | 2.85 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
@@ -64,32 +60,34 @@ have their own rows below.
 | flow_setup | at least 0 | ns | 8.92 | | |
 | flow_hold | at least 0 | ns | 0.176 | | |
 | flow_derate | at least 5 | % | 5 |  |  |
-| vddl_absent | at most 10 | uA | 0.210 | 0.463 | 0.136 |
-| vddl_late | at most 10 | uA | 0.210 | 0.463 | 0.136 |
-| vddl_first | at most 10 | uA | 0.139 | 0.249 | 0.0999 |
+| vddl_absent | at most 10 | uA | 0.209 | 0.461 | 0.136 |
+| vddl_late | at most 10 | uA | 0.209 | 0.461 | 0.136 |
+| vddl_first | at most 10 | uA | 0.138 | 0.270 | 0.0988 |
 | overshoot | at most 10 | % | 0.275 | 0.487 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.74 to 10.2 | 8.73 to 9.15 | 10.9 to 11.4 |
-| fs_sigma | at most 0.015 | of the mean | 0.0120 | 0.0121 | 0.0122 |
+| fs_samples | at least 8, at most 12 | uA | 9.78 to 10.2 | 8.75 to 9.13 | 11.0 to 11.4 |
+| fs_sigma | at most 0.015 | of the mean | 0.00983 | 0.0102 | 0.00974 |
 | step_settle | at most 1 | us | 0.0251 | 0.0256 | 0.0250 |
-| restart_dead | at most 200 | us | 12.2 | 19.7 | 8.57 |
-| restart_low | at most 200 | us | 8.58 | 12.9 | 6.94 |
-| linearity_hold | at most 0.1 | LSB | 0.0422 (worst of 30) | 0.0609 (worst of 30) | 0.0370 (worst of 30) |
+| restart_dead | at most 200 | us | 12.6 | 20.5 | 8.85 |
+| restart_low | at most 200 | us | 8.85 | 13.4 | 7.12 |
+| linearity_hold | at most 0.1 | LSB | 0.0418 (worst of 30) | 0.0604 (worst of 30) | 0.0370 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
 | noise_rf_share | at most 10 | % | 1.63 | 0.980 | 2.87 |
-| noise_reference_share | at most 10 | % | 0.155 | 0.0939 | 0.309 |
+| noise_reference_share | at most 10 | % | 0.151 | 0.0915 | 0.300 |
 
 `fs_sigma` is the sigma of full scale over its mean across the 30 linearity samples. Its split by
 block, 30 seeds with mismatch in one group of devices at a time at typical, is in
-`doc/fs_split.rst` (`make fs-split` on commit 60afa5c, the same circuit): 1.20% with all devices,
-of which the npn13G2 pair (32 and 128 units) gives 0.67%, the replica 0.61%, the NMOS pair 0.32%
-and the PMOS units 0.23%.
+`doc/fs_split.rst` (`make fs-split` on commit 60afa5c, with the schematic core): 1.20% with all
+devices, of which the npn13G2 pair (32 and 128 units) gives 0.67%, the replica 0.61%, the NMOS pair
+0.32% and the PMOS units 0.23%. The extracted core draws its mismatch finger by finger, and its
+`fs_sigma` of 0.97 to 1.02% in the run above is one draw of 30 samples a corner; the split has not
+been run on it.
 
-The same run ended SIGNOFF PASS on `signoff/alec_sinks.toml` (DRC, LVS, `segments_inl` and the
-layout fault) and SIGNOFF FAIL on `signoff/alec.toml` for the five lost slow_cold linearity runs
-alone: every other row above and every row of the temperature setting below was met, and the seven
-planted faults were caught. `signoff/pending` also lists the run time of the linearity bench,
-against a budget of 60 s a run, which the attempts recorded in `doc/design_notes.rst` have not
-brought down.
+The same run ended SIGNOFF PASS on `signoff/alec.toml`, `signoff/alec_sinks.toml` and
+`signoff/alec_core.toml`: every row above and every row of the temperature setting below was met,
+the seven planted faults of `signoff/alec.toml` were caught, and each drawn block passed DRC and LVS
+with its layout fault caught. The linearity runs took 128 to 197 s each, eight at a time, and
+`signoff/pending` lists that run time against a budget of 60 s a run, which the attempts recorded in
+`doc/design_notes.rst` have not brought down.
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
@@ -98,9 +96,10 @@ f3db58b, extracted array): every row met, listed in `doc/crossings.rst`, with co
 restart at ff, 3.6 V, -40 C to a step-size collapse; the restart deck now takes a 30 ns step for
 the restart from zero current and itl2=200 for the low state (design notes). That table is of
 the core before R1 was switched and the npn13G2 pair enlarged; `make crossings` has not been run
-on the present circuit, whose restart, start-up and power-up transients were run at the crossings
-one bench at a time while it was built (design notes), and whose rising settings `make track`
-ran at four crossings.
+on the present circuit or on the extracted core. The restart, start-up and power-up transients of
+the switched schematic core were run at the crossings one bench at a time while it was built
+(design notes), and its rising settings by `make track` at four crossings (commit a94ea1d,
+schematic core).
 
 ## Temperature setting
 
@@ -131,29 +130,29 @@ break-before-make, so a change of setting only raises R1 and R2 for a moment. Th
 setting while `vddl` is absent, and the start-up keeps the gate filter bypassed until `vddl` has
 arrived, restarting its interval when it does.
 
-The rows of the rising settings, on the schematic core with the extracted array:
+The rows of the rising settings, on the extracted core and array:
 
 | Row | Limit | Setting | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| track_line | at most 1.0% | 11 | 0.836 | 0.812 | 0.862 | A |
-| track_fs27 | within 2% at typical | 11 | -0.0049 | -7.7 (printed) | +11.7 (printed) | A |
+| track_line | at most 1.0% | 11 | 0.836 | 0.811 | 0.863 | A |
+| track_fs27 | within 2% at typical | 11 | -0.0070 | -7.7 (printed) | +11.7 (printed) | A |
 | track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.2 | 18.9 | A |
-| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.192 | 0.256 | A |
-| track_compliance_samples | at most 0.5 LSB | 11 | | | 0.272 (worst of 30) | A |
-| track_settle | at most 200 us | 11 | 18.8 | 26.7 | 14.9 | A |
+| track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.192 | 0.255 | A |
+| track_compliance_samples | at most 0.5 LSB | 11 | | | 0.266 (worst of 30) | A |
+| track_settle | at most 200 us | 11 | 19.0 | 27.1 | 15.0 | A |
 | track_overshoot | at most 10% | 11 | 0.276 | 0.508 | 0.143 | A |
 | track_vce | at most 1.5 V | 11 | 0.613 | 0.710 | 0.529 | A |
-| track_vddl_late | at most 200 us | 11 | 0 | 3.0 | 1.2 | A |
+| track_vddl_late | at most 200 us | 11 | 0 | 3.05 | 1.2 | A |
 | track_switch | at most 2 ms | 00 to 11 and back | | 922 us | 369 us | A |
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
-| track_switch_overlap | at most 0.3 V | 00 to 11 and back | | 0.030 | 0.120 | A |
-| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 1.2e-5 | 2.9e-5 | A |
+| track_switch_overlap | at most 0.3 V | 00 to 11 and back | | 0.048 | 0.133 | A |
+| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 7.0e-6 | 1.7e-5 | A |
 | tcshift_gap | at least 0.02 ns | either pin, 0 to 1 and back | 0.431 | 0.514 | 0.362 | A |
-| track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0056 (worst of 90) | 0.0099 (worst of 90) | 0.0105 (worst of 90) | A |
+| track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0055 (worst of 90) | 0.0101 (worst of 90) | 0.0082 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit 2e5fc0d above, and B `make track` on commit a94ea1d, the
-same circuits, which also runs the rising settings at four crossings: all 78 of its entries met,
+A is the clean-clone `.ci/run` of commit 8cd14b0 above, and B `make track` on commit a94ea1d, with
+the schematic core of the same circuit, which also runs the rising settings at four crossings: all 78 of its entries met,
 with the late-`vddl` power-up at most 2.70 us and `track_slope_crossings` at most 0.0051 %/K. The
 late-`vddl` power-up runs in a deck of its own, `late_vddl`, at a 200 ns step with gmin=1e-11 and
 trtol=1; where earlier decks stopped is in the design notes. The 27 C values at slow_cold and
@@ -238,7 +237,7 @@ and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each se
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 2e5fc0d as the table above, with
+The rows below come from the same clean-clone `.ci/run` of commit 8cd14b0 as the table above, with
 the 8/1.5 um unit cascode, except the wiring capacitance, which was summed from the extraction of
 the clean-clone `.ci/run` of commit 37b6395 with the same layout script.
 
@@ -285,6 +284,18 @@ core to the specification's `core_tempco` row. Its testbench `benches/core_refer
 core alone in the flat setting, with `iref` into 0.9 V and `icas` into 1.35 V, as a dc sweep from
 -40 to 85 C, and prints the largest change of `iref` from its 27 C value.
 
+The rows below come from the clean-clone `.ci/run` of commit 8cd14b0 of the results table.
+
+| Check | Result (extracted layout) | Run |
+|---|---|---|
+| size | 161.5 x 225.5 um, 36,416 um2 | `make gds`, `signoff run signoff/alec_core.toml` |
+| DRC, KLayout deck | 0 errors | `signoff run signoff/alec_core.toml` |
+| LVS, Magic and netgen | match, 252 devices and 13 ports | same run |
+| wiring capacitance, the extraction's couplings summed | 2.30 pF | same run |
+| core_tempco, worst of 30 samples | 0.478 typical, 0.732 slow_cold, 0.509 fast_hot % (limit 3) | same run |
+| layout fault (one Q2 unit strapped to `ta`) | caught by LVS | same run |
+| every row of `signoff/alec.toml` | met, with the extracted core in every bench | `signoff run signoff/alec.toml`, same `.ci/run` |
+
 ## Use
 
 Two commands on a fresh machine of the `chip` kind, from the project root:
@@ -320,7 +331,7 @@ SIGNOFF FAIL.
 | `rtl/alec_decoder.sv` | binary-to-thermometer decoder, registered on the 50 MHz clock |
 | `flow/` | the decoder's stock OpenROAD flow: configuration, constraints and the script that prints its figures |
 | `benches/` | ngspice decks and their post scripts, the model's bench and decks, the decoder's testbench, reset test and co-simulation wrapper |
-| `alec/` | gm/ID sweeps, sizing, the array placement, the measurements that the post scripts use, the model, and the generators of the datasheet and the records |
+| `alec/` | gm/ID sweeps, sizing, the array placement, the simulated netlist of the drawn core, the measurements that the post scripts use, the model, and the generators of the datasheet and the records |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/`, `track/` | configurations of the longer runs outside CI |
