@@ -103,10 +103,10 @@ build/benches/linearity_codes.txt: alec/steps.py | venv
 
 gds: build/gds/alec_sinks.gds build/netlists/alec_core.spice
 
-build/gds/alec_sinks.gds: layout/alec_sinks.py alec/placement.py | venv
+build/gds/alec_sinks.gds: layout/alec_sinks.py layout/drawing.py alec/placement.py | venv
 	$(PYTHON) layout/alec_sinks.py
 
-build/netlists/alec_core.spice: layout/alec_core.py spice/alec_core.sp alec/netlist.py | venv
+build/netlists/alec_core.spice: layout/alec_core.py layout/drawing.py spice/alec_core.sp alec/netlist.py | venv
 	$(MAKE) core
 
 # the drawn core and the netlist that the benches simulate (alec/netlist.py); the planted faults in

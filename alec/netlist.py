@@ -19,7 +19,7 @@ def simulated(text):
     lines, npn, dropped = [], 0, 0
     for line in text.splitlines():
         words = line.split()
-        if not words or not words[0][0] in "xX":
+        if not words or words[0][0] not in "xX":
             lines.append(line)
             continue
         model = next((word for word in words[1:] if word.lower() in TERMINALS), None)

@@ -7,30 +7,32 @@ alone, with its exported nets labelled, to build/gds/alec_core_NAME.gds.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from drawing import box, klayout, picture, shapes, via  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_core.gds"
 DEVICES = ROOT / "build" / "gds" / "alec_core_devices.gds"
 PICTURE = ROOT / "doc" / "alec_core_layout.png"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_KLAYOUT = KIT / "libs.tech" / "klayout"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, THICK_OXIDE = (29, 0), (30, 0), (49, 0), (50, 0), (44, 0)
 METAL2_PIN, METAL2_TEXT, METAL3_PIN, METAL3_TEXT = (10, 2), (10, 25), (30, 2), (30, 25)
 
-VIA = 0.19
 TRUNK_PITCH, TRUNK_WIDTH, PART_GAP = 1.2, 0.6, 4.0
 
 # the left channel, one metal3 trunk a net, outermost first
 TRUNKS = ["vdd", "vss", "iref", "icas", "pc", "pg", "ngd", "ng", "ta", "tb", "rb", "h0", "p0", "h1", "p1"]
 PORTS = ["vdd", "vss", "iref", "icas", "pg", "pc", "ngd", "ng", "ta", "h0", "p0", "h1", "p1"]
 
-# kit pcell variants of each part: cell name -> (pcell, parameters)
+# kit pcell variants of the npn and mos parts: cell name -> (pcell, parameters); the resistor
+# part takes its own from the schematic (resistor_devices)
 NPN_DEVICES = {  # substrate ties of the npn square, each a unit pitch (5.8 x 6.21 um) less 0.6 um long
     "alec_core_npn_tap_across": ("ptap1", {"w": "5.2u", "l": "0.5u"}),
     "alec_core_npn_tap_along": ("ptap1", {"w": "0.5u", "l": "5.61u"}),
@@ -45,21 +47,6 @@ MOS_DEVICES = {
     "alec_core_mos_ntap": ("ntap1", {"w": "4u", "l": "1u"}),
     "alec_core_mos_ptap": ("ptap1", {"w": "4u", "l": "0.5u"}),
     "alec_core_mos_cap": ("cmim", {"w": "40u", "l": "40u"}),
-}
-RESISTOR_DEVICES = {
-    "alec_core_res_rppd_5p68": ("rppd", {"w": "1u", "l": "5.68u"}),
-    "alec_core_res_rppd_9p40": ("rppd", {"w": "1u", "l": "9.40u"}),
-    "alec_core_res_rppd_18p02": ("rppd", {"w": "1u", "l": "18.02u"}),
-    "alec_core_res_rppd_19p04": ("rppd", {"w": "1u", "l": "19.04u"}),
-    "alec_core_res_rppd_19p92": ("rppd", {"w": "1u", "l": "19.92u"}),
-    "alec_core_res_rppd_21p22": ("rppd", {"w": "1u", "l": "21.22u"}),
-    "alec_core_res_rhigh3_15p86": ("rhigh", {"w": "3u", "l": "15.86u"}),
-    "alec_core_res_rhigh3_17p67": ("rhigh", {"w": "3u", "l": "17.67u"}),
-    "alec_core_res_rhigh6_10p70": ("rhigh", {"w": "6u", "l": "10.70u"}),
-    "alec_core_res_rhigh6_20p34": ("rhigh", {"w": "6u", "l": "20.34u"}),
-    "alec_core_res_switch_10": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "2"}),
-    "alec_core_res_switch_48": ("nmosHV", {"w": "48u", "l": "0.45u", "ng": "8"}),
-    "alec_core_res_tap": ("ptap1", {"w": "1u", "l": "5u"}),
 }
 
 
@@ -77,43 +64,6 @@ def pcells(wanted, out):
         if cell.name not in wanted:
             layout.delete_cell(cell.cell_index())
     layout.write(out)
-
-
-def picture(gds, png):
-    """Runs inside KLayout: a PNG of the whole core with the kit's layer colours."""
-    import pya
-
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(str(KIT_KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 1000)
-
-
-def klayout(step, **values):
-    command = ["klayout", "-zz", "-rd", f"step={step}"]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
-    subprocess.run(command + ["-r", str(Path(__file__).resolve())], check=True, env=env)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    import gdstk
-
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, layer, x, y):
-    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def shapes(cell, layer):
-    """Bounding boxes of one layer of a cell, left to right."""
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-    return sorted(boxes, key=lambda b: (b[0][0], b[0][1]))
 
 
 # Each part returns its cell and its exports, a list of (net, y0, y1): a metal2 stub of that
@@ -566,6 +516,23 @@ def resistor_netlist():
     return devices
 
 
+def resistor_variant(model, values):
+    """Cell name of a strip's or a switch's PCell variant."""
+    if model == "sg13_hv_nmos":
+        return "alec_core_res_switch_" + values["w"].rstrip("u")
+    width = "" if model == "rppd" else values["w"].rstrip("u")
+    return f"alec_core_res_{model}{width}_" + values["l"].rstrip("u").replace(".", "p")
+
+
+def resistor_devices():
+    """The part's PCell variants at the sizes of the schematic, and its substrate tie."""
+    wanted = {"alec_core_res_tap": ("ptap1", {"w": "1u", "l": "5u"})}
+    for model, _, values in resistor_netlist().values():
+        pcell = "nmosHV" if model == "sg13_hv_nmos" else model
+        wanted[resistor_variant(model, values)] = (pcell, {key: values[key] for key in ("w", "l", "ng") if key in values})
+    return wanted
+
+
 def resistor_stack(cell, x, y):
     """Via1 to via3 on one spot, for a pin that leaves on metal4."""
     for layer in (VIA1, VIA2, VIA3):
@@ -625,11 +592,7 @@ def resistor_strips(kit):
 
     def variant(strip):
         model, _, values = devices[strip]
-        width = "" if model == "rppd" else values["w"].rstrip("u")
-        name = f"alec_core_res_{model}{width}_" + values["l"].rstrip("u").replace(".", "p")
-        if name not in kit:
-            sys.exit(f"error: {strip} has no strip {name} in RESISTOR_DEVICES")
-        return name
+        return resistor_variant(model, values)
 
     # each branch runs up one strip and down the next, and r2 starts at the top to bring its
     # segment nodes down to the channel above the switches
@@ -657,7 +620,7 @@ def resistor_strips(kit):
             if previous not in (None, name):
                 x += wide_gap - gap
             previous = name
-            width = float(RESISTOR_DEVICES[name][1]["w"].rstrip("u"))
+            width = float(devices[like][2]["w"].rstrip("u"))
             pads = shapes(kit[name], METAL1)
             cell.add(gdstk.Reference(kit[name], (x, 0)))
             bottom, upper = ends[strip] if strip else ("vss", "vss")
@@ -678,7 +641,7 @@ def resistor_strips(kit):
             closed = piece(branch + ("p" if name[4] == "h" else "h") + name[5:])
             slots.setdefault((branch == "xr1_", name[4:]), []).append((name, closed))
     wired = {}
-    for name in ("alec_core_res_switch_10", "alec_core_res_switch_48"):
+    for name in {resistor_variant(model, values) for model, _, values in devices.values() if model == "sg13_hv_nmos"}:
         wired[name] = resistor_switch(kit, name)
     tap = kit["alec_core_res_tap"]
     (_, _), (tap_width, tap_height) = shapes(tap, ACTIV)[0]
@@ -690,7 +653,7 @@ def resistor_strips(kit):
     placed, oxide, right = [], [], 1.5
     for members in sorted(slots.values(), key=middle):
         want = middle(members)
-        variants = [wired["alec_core_res_switch_" + devices[name][2]["w"].rstrip("u")] for name, _ in members]
+        variants = [wired[resistor_variant("sg13_hv_nmos", devices[name][2])] for name, _ in members]
         span = tap_width + 1.4 + sum(v[1] for v in variants) + 1.2 * (len(variants) - 1)
         left = max(want - span / 2, right + 0.6)
         device_x = left + tap_width + 1.4
@@ -780,10 +743,10 @@ def kit_cells():
     import gdstk
 
     DEVICES.parent.mkdir(parents=True, exist_ok=True)
-    wanted = {**NPN_DEVICES, **MOS_DEVICES, **RESISTOR_DEVICES}
+    wanted = {**NPN_DEVICES, **MOS_DEVICES, **resistor_devices()}
     kit = {}
     if wanted:
-        klayout("devices", wanted=repr(wanted), out=DEVICES)
+        klayout(__file__, "devices", wanted=repr(wanted), out=DEVICES)
         kit.update({cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells})
     kit.update({cell.name: cell for cell in gdstk.read_gds(str(KIT_CELLS)).cells if cell.name == "npn13G2"})
     return kit
@@ -824,7 +787,7 @@ def draw():
     for name in ("npn", "res", "mos"):
         cell, exports = PARTS[name](kit)
         if not exports:
-            continue
+            sys.exit(f"error: part {name} exports no net")
         (x0, y0), (x1, y1) = cell.bounding_box()
         if x0 < -1e-6:
             sys.exit(f"error: part {name} reaches left of its edge")
@@ -849,7 +812,7 @@ def draw():
     (x0, y0), (x1, y1) = top_cell.bounding_box()
     print(f"alec_core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    klayout("picture", gds=GDS, png=PICTURE)
+    klayout(__file__, "picture", gds=GDS, png=PICTURE)
 
 
 # klayout -rd puts its values among the globals, and runs the script as __main__ too
@@ -858,7 +821,7 @@ if globals().get("step") == "devices":
 
     pcells(ast.literal_eval(wanted), out)  # noqa: F821
 elif globals().get("step") == "picture":
-    picture(gds, png)  # noqa: F821
+    picture(gds, png, 1000, 1000)  # noqa: F821
 elif __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--part":
         draw_part(sys.argv[2])

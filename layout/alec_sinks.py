@@ -5,22 +5,23 @@ picture need KLayout, so the script calls itself under `klayout -zz` for those
 two steps and draws everything else with gdstk.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from drawing import box, klayout, picture, shapes, via  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_sinks.gds"
 DEVICES = ROOT / "build" / "gds" / "alec_sinks_devices.gds"
 PICTURE = ROOT / "doc" / "alec_sinks_layout.png"
-KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, THICK_OXIDE = (29, 0), (30, 0), (49, 0), (50, 0), (44, 0)
 METAL1_PIN, METAL3_PIN, METAL3_TEXT = (8, 2), (30, 2), (30, 25)
 
-CONTACT, VIA = 0.16, 0.19
+CONTACT = 0.16
 TAP_WIDTH, TAP_GAP, UNIT_GAP = 0.3, 0.5, 0.6
 PAD_NEAR, PAD_FAR = 0.24, 0.64
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.24
@@ -50,43 +51,6 @@ def pcells(sink, cascode, tap_length, out):
     layout.write(out)
 
 
-def picture(gds, png):
-    """Runs inside KLayout: a PNG of the whole array with the kit's layer colours."""
-    import pya
-
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(str(KIT_KLAYOUT / "tech" / "sg13g2.lyp"))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 1100)
-
-
-def klayout(step, **values):
-    command = ["klayout", "-zz", "-rd", f"step={step}"]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
-    subprocess.run(command + ["-r", str(Path(__file__).resolve())], check=True, env=env)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    import gdstk
-
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, layer, x, y):
-    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def shapes(cell, layer):
-    """Bounding boxes of one layer of a cell, left to right."""
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-    return sorted(boxes, key=lambda b: (b[0][0], b[0][1]))
-
-
 def draw():
     import gdstk
 
@@ -94,7 +58,7 @@ def draw():
     from alec.placement import CASCODE, DUMMY, SINK, SIZE, THERMOMETER, placement
 
     DEVICES.parent.mkdir(parents=True, exist_ok=True)
-    klayout("devices", sink=repr(SINK), cascode=repr(CASCODE), tap=SINK["w"], out=DEVICES)
+    klayout(__file__, "devices", sink=repr(SINK), cascode=repr(CASCODE), tap=SINK["w"], out=DEVICES)
     kit = {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}
     sink, cascode, tap = kit["alec_sinks_sink"], kit["alec_sinks_cascode"], kit["alec_sinks_tap"]
 
@@ -239,7 +203,7 @@ def draw():
     print(f"alec_sinks: {x1 - x0:.1f} x {y1 - y0:.1f} um, unit pitch {pitch_x} x {pitch_y} um")
 
     PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    klayout("picture", gds=GDS, png=PICTURE)
+    klayout(__file__, "picture", gds=GDS, png=PICTURE)
 
 
 # klayout -rd puts its values among the globals, and runs the script as __main__ too
@@ -248,6 +212,6 @@ if globals().get("step") == "devices":
 
     pcells(ast.literal_eval(sink), ast.literal_eval(cascode), float(tap), out)  # noqa: F821
 elif globals().get("step") == "picture":
-    picture(gds, png)  # noqa: F821
+    picture(gds, png, 900, 1100)  # noqa: F821
 elif __name__ == "__main__":
     draw()

@@ -1,0 +1,46 @@
+"""Shapes and KLayout steps shared by the drawing scripts under layout/."""
+
+import os
+import subprocess
+from pathlib import Path
+
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+VIA = 0.19
+
+
+def klayout(script, step, **values):
+    """Runs a drawing script under KLayout for one step, with its values as globals."""
+    command = ["klayout", "-zz", "-rd", f"step={step}"]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
+    subprocess.run(command + ["-r", str(Path(script).resolve())], check=True, env=env)
+
+
+def picture(gds, png, width, height):
+    """Runs inside KLayout: a PNG of the whole layout with the kit's layer colours."""
+    import pya
+
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(KIT_KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    import gdstk
+
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y):
+    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def shapes(cell, layer):
+    """Bounding boxes of one layer of a cell, left to right."""
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    return sorted(boxes, key=lambda b: (b[0][0], b[0][1]))

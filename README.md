@@ -327,7 +327,7 @@ SIGNOFF FAIL.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf blocks `alec_core`, `alec_startup`, `alec_bias`, `alec_sinks`, `alec_steer`, `alec_lshift`, `alec_vddlok`, `alec_tcshift`, and the parents `alec_array` and `alec` |
-| `layout/alec_sinks.py`, `layout/alec_core.py` | the drawing scripts of the unit array and the reference core |
+| `layout/alec_sinks.py`, `layout/alec_core.py` | the drawing scripts of the unit array and the reference core, with the shapes and KLayout steps they share in `layout/drawing.py` |
 | `rtl/alec_decoder.sv` | binary-to-thermometer decoder, registered on the 50 MHz clock |
 | `flow/` | the decoder's stock OpenROAD flow: configuration, constraints and the script that prints its figures |
 | `benches/` | ngspice decks and their post scripts, the model's bench and decks, the decoder's testbench, reset test and co-simulation wrapper |
