@@ -592,6 +592,17 @@ Extracted core slowed every bench
    sweep from 5.8 to 4.6 s for four settings. Merging the parallel MOS fingers gave 129 s and was
    not kept. ``alec/netlist.py`` leaves the dummies out of the simulated netlist, as LVS does.
 
+Planted faults lost to the kit's PCell library
+   In the clean-clone ``.ci/run`` of commit 2f7d81c the builds of ``q2_as_q1`` and
+   ``r1_lines_exchanged``, which redraw the core side by side, failed inside KLayout with
+   "No such file or directory: '/tmp/NoFillerStack_code_pre.py'" and a null cell in ``copy_tree``,
+   so the two faults counted as not caught. At every start the kit's PCell library writes each
+   PCell module, preprocessed, to a file of fixed name in the temporary folder, imports it and
+   deletes it, so two KLayout runs that start together remove each other's files. Every KLayout run
+   of the drawing scripts now gets a temporary folder of its own (``TMPDIR``). Four drawings of the
+   core side by side, with the old and with the new script, all passed, so the failure was not
+   reproduced by hand.
+
 PMOS units too tall for the latch-up rule
    A single 48 um finger of each gate-line unit failed LU.a of the kit's deck, which wants every P+
    point within 20 um of an NWell tie. Each unit is two 24 um fingers in two stacked halves, with a

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -13,8 +14,11 @@ def klayout(script, step, **values):
     command = ["klayout", "-zz", "-rd", f"step={step}"]
     for key, value in values.items():
         command += ["-rd", f"{key}={value}"]
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
-    subprocess.run(command + ["-r", str(Path(script).resolve())], check=True, env=env)
+    # the kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder at every start, so KLayout runs side by side (planted faults) get a folder each
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT), TMPDIR=folder)
+        subprocess.run(command + ["-r", str(Path(script).resolve())], check=True, env=env)
 
 
 def picture(gds, png, width, height):
