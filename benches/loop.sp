@@ -6,7 +6,7 @@ ALEC core loop gain, broken between the branch A diode and the NMOS pair gate li
 xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
 xcore vdd 0 iref icas pg pc ngd ng ta h0 p0 h1 p1 alec_core
 xstart vdd 0 ng ta pg pc byp vdd alec_startup
-xbias vdd 0 iref icas byp vgn vcn alec_bias
+xbias 0 iref icas byp vgn vcn alec_bias
 vdd vdd 0 {vdd}
 btemp tsense 0 v=temper
 

@@ -1,4 +1,4 @@
-.subckt alec_bias vdd vss iref icas byp vgn vcn
+.subckt alec_bias vss iref icas byp vgn vcn
 
 * cascode gate bias
 xmct icas icas cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; array cascode copy at 10 uA, so v(cx) sets the sink drains

@@ -13,7 +13,7 @@ ALEC model input: reference and bias noise ahead of the gate filters, and the fi
 xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
 xcore vdd vss iref icas pg pc ng ng ta h0 p0 h1 p1 alec_core
 xstart vdd vss ng ta pg pc byp vdd alec_startup
-xbias vdd vss iref icas byp vgn vcn alec_bias
+xbias vss iref icas byp vgn vcn alec_bias
 xsinks vss vgn vcn seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg alec_sinks
 cw_iref iref vss 50f
 cw_icas icas vss 50f
