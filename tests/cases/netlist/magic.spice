@@ -1,5 +1,5 @@
 * written here for the netlist tests, in the form of Magic's extraction of alec_core
-.subckt alec_core vdd vss ta
+.subckt alec_core vdd vss ta a01 rb
 X0 net_99_9_121_01 a01 vss rhigh l=15.86u w=3u b=0
 X1 vss vss vss rppd l=19.92u w=1u b=0
 X2 rb rb vss vss npn13g2 nx=1
