@@ -110,28 +110,11 @@ def units_include(netlist, count):
     return "\n".join(lines) + "\n"
 
 
-def resistor_device(netlist, subcircuit, instance):
-    """Model and parameters of a three-terminal resistor instance."""
-    for words in device_lines(netlist, subcircuit):
-        if words[0].lower() == instance and len(words) > 4:
-            return words[4], " ".join(words[5:])
-    raise ValueError(f"no resistor {instance} in {subcircuit}")
-
-
-def resistors_include(netlist, instances):
-    """Copies of the named alec_bias resistors, each with 1 V across it from the source v<name>."""
-    lines = []
-    for instance in instances:
-        model, parameters = resistor_device(netlist, "alec_bias", instance)
-        lines += [f"v{instance} {instance}_top 0 1", f"{instance} {instance}_top 0 0 {model} {parameters}"]
-    return "\n".join(lines) + "\n"
-
-
-def resistance(text, instance):
-    """Resistance of a copy that resistors_include wrote, from the operating-point dump."""
-    current = read_figures(text, [f"v{instance}#branch"])[f"v{instance}#branch"]
+def resistance(text, source):
+    """Resistance with 1 V across it, from an operating-point dump of the 0 V source at its far end."""
+    current = read_figures(text, [f"{source}#branch"])[f"{source}#branch"]
     if current == 0:
-        raise ValueError(f"no current through {instance}")
+        raise ValueError(f"no current through {source}")
     return 1 / abs(current)
 
 

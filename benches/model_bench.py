@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from alec import kit, model, model_inputs  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-FILTER_RESISTORS = ("xrf", "xrcn")
 NOMINAL_FULL_SCALE_A = 2.55e-3
 NOISE_FREQUENCY_HZ = 1e6
 DRAWS = 2000
@@ -53,13 +52,12 @@ def parameters_line(**values):
 
 
 def passives(run):
-    include = model_inputs.resistors_include(run.netlist, FILTER_RESISTORS)
-    folder, _ = run.simulate("passives", {"resistors.inc": include})
+    folder, _ = run.simulate("passives")
     dump = (folder / "resistors.txt").read_text()
     laser = model_inputs.read_table(folder / "laser.dat", 2)
     return {"laser_current": laser[:, 0], "laser_drop": laser[:, 1],
-            "gate_resistance": model_inputs.resistance(dump, "xrf"),
-            "cascode_resistance": model_inputs.resistance(dump, "xrcn")}
+            "gate_resistance": model_inputs.resistance(dump, "vgate"),
+            "cascode_resistance": model_inputs.resistance(dump, "vcascode")}
 
 
 def bias(run, segment_voltage):

@@ -2,17 +2,20 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from alec import noise  # noqa: E402
 
-FILTER_RESISTOR = ["xdut.xbias.xrf"]
 REFERENCE = ["xdut.xcore", "xdut.xstart"]
 
 
 def main():
-    devices, total = noise.read_contributions(Path(os.environ["SIGNOFF_DIR"]) / "noise_devices.txt")
-    for name, prefixes in (("rf", FILTER_RESISTOR), ("reference", REFERENCE)):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    devices, total = noise.read_contributions(folder / "noise_devices.txt")
+    filter_resistor = noise.filter_resistor((ROOT / "spice" / "alec_bias.sp").read_text(),
+                                            (folder / "cells.spice").read_text(), "xdut.xbias")
+    for name, prefixes in (("rf", filter_resistor), ("reference", REFERENCE)):
         density, share = noise.share(devices, total, prefixes)
         print(f"{name}_pa = {density * 1e12:.4g}")
         print(f"{name}_share_pct = {share:.4g}")

@@ -35,8 +35,9 @@ it.
      - Circuit
      - Parameters
    * - ``passives.sp``
-     - bench laser with its current swept from 0 to 4 mA, and copies of ``xrf`` and ``xrcn`` with
-       1 V across each
+     - bench laser with its current swept from 0 to 4 mA, and ``alec_bias`` with ``byp`` low and
+       1 V from ``iref`` to ``vgn`` and from ``icas`` to ``vcn``, each current read at ``vgn`` or
+       ``vcn`` because ``xmct`` and ``xmcb`` also draw from ``icas``
      - laser drop against current, R_f, R_cn
    * - ``bias.sp``
      - core, start-up and bias as in ``alec``, with ``alec_sinks`` as the load of ``vgn`` and

@@ -165,7 +165,10 @@ def test_unit_currents_and_resistance_of_an_operating_point():
     currents = model_inputs.read_branch_currents(dump, "vunit", 3)
     assert currents.tolist() == [1.001e-05, 9.99e-06, 1.0e-05]
     assert model_inputs.relative_sigma(currents) == pytest.approx(0.001, rel=1e-6)
-    assert model_inputs.resistance(dump, "xrf") == pytest.approx(2e6)
+    assert model_inputs.resistance(dump, "vgate") == pytest.approx(2e6)
+    assert model_inputs.resistance(dump, "vcascode") == pytest.approx(138.5e3, rel=1e-3)
+    with pytest.raises(ValueError, match="no current"):
+        model_inputs.resistance(dump, "vcn")
 
 
 def test_garbled_or_short_unit_currents_fail():
@@ -201,21 +204,16 @@ def test_unit_devices_of_the_extracted_and_schematic_array():
     assert sink == ("sg13_hv_nmos", "w=4u l=2u ng=1") and cascode == ("sg13_hv_nmos", "w=8u l=1.5u ng=1")
 
 
-def test_units_and_resistors_written_for_their_decks():
+def test_units_written_for_their_deck():
     cells = (CASES / "cells.spice").read_text()
     lines = model_inputs.units_include(cells, 3).splitlines()
     assert len(lines) == 9
     assert lines[0].startswith("xsink1 source1 vgn 0 0 sg13_hv_nmos ad=1.5p")
     assert lines[1].startswith("xcascode1 drain1 vcn source1 0 sg13_hv_nmos ad=2.72p")
     assert lines[8] == "vunit3 seg drain3 0"
-    resistors = model_inputs.resistors_include(cells, ["xrf", "xrcn"]).splitlines()
-    assert resistors == ["vxrf xrf_top 0 1", "xrf xrf_top 0 0 rhigh w=0.5u l=57u b=9",
-                         "vxrcn xrcn_top 0 1", "xrcn xrcn_top 0 0 rhigh w=0.5u l=21u b=1"]
 
 
-def test_array_without_cascode_or_resistor_fails():
+def test_array_without_cascode_fails():
     cells = (CASES / "cells_no_cascode.spice").read_text()
     with pytest.raises(ValueError, match="vcn"):
         model_inputs.unit_devices(cells)
-    with pytest.raises(ValueError, match="xrbig"):
-        model_inputs.resistors_include(cells, ["xrbig"])
