@@ -23,9 +23,12 @@ from pathlib import Path
 KIT_DEVICES = r"sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|npn13G2|rppd|rhigh|rsil|cap_cmim"
 DEVICE = re.compile(rf"^(x\S*\s.*?\s)({KIT_DEVICES})(\s|$)", re.IGNORECASE)
 
+# an array device with the replica drain or gate among its four terminals
+REPLICA = r"\S+\s+(\S+\s+){0,3}irefg?\s"
+
 # group name: (subcircuit, pattern matched from the start of the lowercase device line); "all"
-# (None) keeps every draw. The core's groups go by model and size, because its extracted devices
-# carry no schematic names.
+# (None) keeps every draw. The core's groups go by model and size and the replica's by its nets,
+# because extracted devices carry no schematic names.
 GROUPS = {
     "all": None,
     "core npn pair": ("alec_core", r"\S+ .*\bnpn13g2\b"),
@@ -33,9 +36,9 @@ GROUPS = {
     "core nmos pair": ("alec_core", r"(?!.*\bw=2u l=2u\b)(?=.*\bl=2u\b)\S+ .*\bsg13_hv_nmos\b"),
     "core resistors": ("alec_core", r"\S+ .*\b(rppd|rhigh)\b"),
     "core cascode bias": ("alec_core", r"(?=.*\b(w=2u l=2u|w=1u l=4u)\b)\S+ .*\bsg13_hv_[np]mos\b"),
-    "bias replica": ("alec_bias", r"xmr[sc]"),
+    "array replica": ("alec_sinks", REPLICA),
     "bias cascode line": ("alec_bias", r"xm(ct|cb|by)"),
-    "unit array": ("alec_sinks", r"x"),
+    "unit array": ("alec_sinks", rf"(?!{REPLICA})x"),
 }
 
 HEADER = (

@@ -26,7 +26,6 @@ UNIT_AREA_UM2 = 7.0
 TRANSISTORS = [
     ("alec_sinks", "xmsink", "sg13_hv_nmos", 2.0, UNIT_CURRENT, 6.0, "unit sink, thermal noise and 2% matching"),
     ("alec_sinks", "xmcasc", "sg13_hv_nmos", 0.5, UNIT_CURRENT, 8.0, "unit cascode, 0.25 V of saturation budget"),
-    ("alec_bias", "xmrs1", "sg13_hv_nmos", 2.0, UNIT_CURRENT, 6.0, "replica sink, same as the unit"),
     ("alec_core", "xmna", "sg13_hv_nmos", 2.0, BRANCH_CURRENT, 18.0, "core pair in weak inversion, loop gain"),
     ("alec_core", "xmpa", "sg13_hv_pmos", 2.0, BRANCH_CURRENT, 4.6, "core source unit, low gm for low noise"),
     ("alec_core", "xmca", "sg13_hv_pmos", 0.5, BRANCH_CURRENT, 8.0, "core cascode unit, 0.25 V of saturation"),

@@ -2,13 +2,9 @@ alec_sinks segment currents at full-scale segment voltages, for the 256-code tra
 
 vdd vdd 0 {vdd}
 
-* two-unit replica diode sets vgn, as in the bias block
-iref vdd ref 20u
-vrep ref vgn 0
-xmrs1 rd1 vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc1 vgn vcn rd1 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs2 rd2 vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc2 vgn vcn rd2 0 sg13_hv_nmos w=8u l=1.5u ng=1
+* reference current into the array's own replica diode, irefg and vgn held at its drain
+iref vdd vgn 40u
+vrep vgn rd 0
 
 * cascode gate from a copy of the bias block's cascode bias
 icn vdd vcn 10u
@@ -41,7 +37,7 @@ vsb2 lb2 sb2 0
 vsb1 lb1 sb1 0
 vsb0 lb0 sb0 0
 
-xdut 0 vgn vcn sb0 sb1 sb2 sb3 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 st11 st12 st13 st14 st15 alec_sinks
+xdut 0 vgn vcn rd vgn sb0 sb1 sb2 sb3 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 st11 st12 st13 st14 st15 alec_sinks
 
 .control
 set num_threads=1
@@ -50,8 +46,8 @@ let replica = i(vrep)
 let total = i(vst1) + i(vst2) + i(vst3) + i(vst4) + i(vst5) + i(vst6) + i(vst7) + i(vst8)
 let total = total + i(vst9) + i(vst10) + i(vst11) + i(vst12) + i(vst13) + i(vst14) + i(vst15)
 let total = total + i(vsb3) + i(vsb2) + i(vsb1) + i(vsb0)
-if replica < 19e-6 or replica > 21e-6
-  echo "error: replica current outside 19 to 21 uA"
+if replica < 39e-6 or replica > 41e-6
+  echo "error: replica current outside 39 to 41 uA"
 end
 if v(vgn) < 0.5 or v(vgn) > 1.4 or v(vcn) < v(vgn)
   echo "error: gate lines outside their range"

@@ -74,8 +74,9 @@ Start-up
    output settles within the 200 us of the specification after a supply ramp.
 
 Bias and filters
-   `iref` flows into a replica of four array units. Its gate voltage reaches the sinks through
-   R_f (rhigh, 1.87 MOhm) and C_f (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates).
+   `iref` flows into four replica units, which stand in the middle row of the array inside its
+   dummy ring. Their gate voltage reaches the sinks through R_f (rhigh, 1.87 MOhm) and C_f
+   (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates).
    The cascode gate `vcn` comes from `icas` into a cascode copy over a triode device, through
    a 140 kOhm rhigh and 12.6 pF of cap_cmim, which sets its pole near 90 kHz.
 

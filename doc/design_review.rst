@@ -193,11 +193,16 @@ whole ``signoff run signoff/alec.toml``.
        centroid, with other neighbours and no dummies, so gradients between the two places go
        straight into full scale and no simulation shows them.
      - medium
-     - Not built yet. The replica units are to move into the drawn array, inside its dummy ring,
-       with their centroid on the array's.
+     - The four replica units stand in a row of their own between the two halves of the array's
+       map, in its middle four columns with dummies in the other twelve, inside the dummy ring and
+       with their centroid on the array's. Their drains and gates are the ports ``iref`` and
+       ``irefg`` of ``alec_sinks``, which leave on lines of their own, away from ``vgn``, and join
+       at the input of R_f in ``alec``.
      - LVS of ``alec_sinks`` with the replica ports, ``fs_samples`` and ``segments_inl`` on the
        extracted array
-     - open: ``replica_in_array`` in ``signoff/pending``
+     - LVS matches, and ``segments_inl`` is met with 0.351 / 0.383 / 0.322 LSB at typical /
+       slow_cold / fast_hot over 30 samples, with 40 uA into the array's own replica
+       (``signoff sim signoff/alec_sinks.toml segments``). ``fs_samples`` is not rerun yet.
    * - R21
      - Full-scale sigma was 2.40 to 2.48% over the 30 linearity samples, and the highest fast_hot
        sample kept only about 1% from the upper end of ``fs_samples``.

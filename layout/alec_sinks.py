@@ -55,7 +55,7 @@ def draw():
     import gdstk
 
     sys.path.insert(0, str(ROOT))
-    from alec.placement import CASCODE, DUMMY, SINK, SIZE, THERMOMETER, placement
+    from alec.placement import CASCODE, DUMMY, REPLICA, REPLICA_ROW, ROWS, SINK, SIZE, THERMOMETER, placement
 
     DEVICES.parent.mkdir(parents=True, exist_ok=True)
     klayout(__file__, "devices", sink=repr(SINK), cascode=repr(CASCODE), tap=SINK["w"], out=DEVICES)
@@ -140,20 +140,20 @@ def draw():
         unit[kind] = cell
 
     matrix = placement()
-    rows, columns = range(-1, SIZE + 1), range(-1, SIZE + 1)
+    rows, columns = range(-1, ROWS + 1), range(-1, SIZE + 1)
     left, right = tap_x - 0.3, (SIZE + 1) * pitch_x + cascode_right + 0.3
-    bottom, top = gn_y - 1.0, (SIZE + 1) * pitch_y + max(track_y[-1], cn_y) + 0.5
-    segments = ["vss"] + THERMOMETER + ["sb3", "sb2", "sb1", "sb0"]
+    bottom, top = gn_y - 1.0, (ROWS + 1) * pitch_y + max(track_y[-1], cn_y) + 0.5
+    segments = ["vss"] + THERMOMETER + ["sb3", "sb2", "sb1", "sb0", "iref", "irefg"]
     bus_x = {name: right + 1.0 + k * BUS_PITCH for k, name in enumerate(segments)}
     spine_x = {"vgn": left - 1.0, "vcn": left - 2.0}
 
     top_cell = gdstk.Cell("alec_sinks")
-    box(top_cell, THICK_OXIDE, left - 0.2, gn_y - 0.6, right + 0.2, (SIZE + 1) * pitch_y + cn_y + 0.6)
+    box(top_cell, THICK_OXIDE, left - 0.2, gn_y - 0.6, right + 0.2, (ROWS + 1) * pitch_y + cn_y + 0.6)
     for row in rows:
         y0 = (row + 1) * pitch_y
         for column in columns:
             x0 = (column + 1) * pitch_x
-            ring = row in (-1, SIZE) or column in (-1, SIZE)
+            ring = row in (-1, ROWS) or column in (-1, SIZE)
             name = DUMMY if ring else matrix[row][column]
             top_cell.add(gdstk.Reference(unit["dummy" if name == DUMMY else "active"], (x0, y0)))
 
@@ -170,16 +170,26 @@ def draw():
             box(top_cell, METAL3, drain_mid - 0.15, y0 + track_y[0] - 0.15, drain_mid + 0.15, y0 + stub_top + 0.15)
 
         # gate lines from the spines
+        shield_end = {gn_y: bus_x["vss"], cn_y: bus_x["vss"]}
         for net, y in (("vgn", gn_y), ("vcn", cn_y)):
+            if net == "vgn" and row == REPLICA_ROW:
+                continue
             box(top_cell, METAL2, spine_x["vcn"] - 0.25, y0 + y - 0.15, right, y0 + y + 0.15)
             via(top_cell, VIA2, spine_x[net], y0 + y)
 
+        # the replica gates leave to the right on a line of their own, away from the vgn spine,
+        # because coupling from irefg onto vgn would pass the core's noise around the gate filter
+        if row == REPLICA_ROW:
+            box(top_cell, METAL2, left, y0 + gn_y - 0.15, bus_x["irefg"] + BUS_WIDTH / 2, y0 + gn_y + 0.15)
+            via(top_cell, VIA2, bus_x["irefg"], y0 + gn_y)
+            shield_end[gn_y] = bus_x["irefg"]
+
         # shields and drain tracks to their buses
         for y in (gn_y, cn_y):
-            box(top_cell, METAL4, left, y0 + y - SHIELD_WIDTH / 2, bus_x["vss"] + BUS_WIDTH / 2, y0 + y + SHIELD_WIDTH / 2)
+            box(top_cell, METAL4, left, y0 + y - SHIELD_WIDTH / 2, shield_end[y] + BUS_WIDTH / 2, y0 + y + SHIELD_WIDTH / 2)
             via(top_cell, VIA3, bus_x["vss"], y0 + y)
         for k, y in enumerate(track_y):
-            net = "vss" if row in (-1, SIZE) or matrix[row][k] == DUMMY else matrix[row][k]
+            net = "vss" if row in (-1, ROWS) else {DUMMY: "vss", REPLICA: "iref"}.get(matrix[row][k], matrix[row][k])
             x1 = bus_x[net] + BUS_WIDTH / 2
             box(top_cell, METAL4, left, y0 + y - TRACK_WIDTH / 2, x1, y0 + y + TRACK_WIDTH / 2)
             via(top_cell, VIA3, bus_x[net], y0 + y)

@@ -2,7 +2,7 @@
 xcore vdd vss iref icas pg pc ng ng ta h0 p0 h1 p1 alec_core
 xstart vdd vss ng ta pg pc byp lok alec_startup
 xbias vss iref icas byp vgn vcn alec_bias
-xarray vdd vddl vss vgn vcn out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok alec_array
+xarray vdd vddl vss vgn vcn iref iref out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok alec_array
 
 * temperature setting
 xtc0 vdd vddl vss tc0 lok h0 p0 alec_tcshift

@@ -1,5 +1,5 @@
-.subckt alec_array vdd vddl vss vgn vcn out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok
-xsinks vss vgn vcn sb0 sb1 sb2 sb3 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 st11 st12 st13 st14 st15 alec_sinks
+.subckt alec_array vdd vddl vss vgn vcn iref irefg out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok
+xsinks vss vgn vcn iref irefg sb0 sb1 sb2 sb3 st1 st2 st3 st4 st5 st6 st7 st8 st9 st10 st11 st12 st13 st14 st15 alec_sinks
 xlok vdd vddl vss lok alec_vddlok
 
 * binary segments

@@ -26,6 +26,16 @@ def test_array_group_reaches_extracted_devices():
     lines = device_lines(fs_split.keep_draws(cells, fs_split.GROUPS["unit array"]))
     assert "mm_ok" not in lines["X0"] and "mm_ok" not in lines["X1"]
     assert "mm_ok=0" in lines["xmpa"] and "mm_ok=0" in lines["xq1_1"]
+    assert "mm_ok=0" in lines["X2"] and "mm_ok=0" in lines["X3"]
+
+
+def test_replica_goes_by_whole_net_names():
+    cells = (CASES / "cells.spice").read_text()
+    lines = device_lines(fs_split.keep_draws(cells, fs_split.GROUPS["array replica"]))
+    # net_irefs and iref_s only contain the port names
+    assert "mm_ok=0" in lines["X4"]
+    lines = device_lines(fs_split.keep_draws(cells, fs_split.GROUPS["unit array"]))
+    assert "mm_ok" not in lines["X4"]
 
 
 @pytest.mark.parametrize("group, members", [
@@ -34,7 +44,7 @@ def test_array_group_reaches_extracted_devices():
     ("core nmos pair", {"xmna", "X20"}),
     ("core resistors", {"xr1", "xr2b", "X23"}),
     ("core cascode bias", {"xmpk", "X25"}),
-    ("bias replica", {"xmrs4", "xmrc4"}),
+    ("array replica", {"X2", "X3"}),
     ("bias cascode line", {"xmct", "xmbyc"}),
 ])
 def test_each_group_draws_exactly_its_devices(group, members):

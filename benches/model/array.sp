@@ -11,7 +11,8 @@ vddl vddl 0 {vddl}
 vgn vgn 0 dc {gate_voltage} ac 0
 vcn vcn 0 dc {cascode_voltage} ac 0
 xlines vddl t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 static_lines
-xarray vdd vddl 0 vgn vcn out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok alec_array
+* replica units off, as ideal sources hold both gate lines
+xarray vdd vddl 0 vgn vcn 0 0 out b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lok alec_array
 
 * laser current read through a 0 V source, as 1 V per ampere; vshift moves the out node
 xlaser vdd sense vcsel

@@ -14,7 +14,7 @@ xtc vdd h0 p0 h1 p1 tc_gates setting={tc}
 xcore vdd vss iref icas pg pc ng ng ta h0 p0 h1 p1 alec_core
 xstart vdd vss ng ta pg pc byp vdd alec_startup
 xbias vss iref icas byp vgn vcn alec_bias
-xsinks vss vgn vcn seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg alec_sinks
+xsinks vss vgn vcn iref iref seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg alec_sinks
 cw_iref iref vss 50f
 cw_icas icas vss 50f
 cw_pg pg vss 50f

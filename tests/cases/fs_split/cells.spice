@@ -1,8 +1,11 @@
 * written here for the fs_split tests: three subcircuits in the form of a signoff cells file, the core
 * with schematic lines and with lines in the form of its extracted netlist
-.subckt alec_sinks vss vgn vcn d
+.subckt alec_sinks vss vgn vcn iref irefg d
 X0 s vgn vss vss sg13_hv_nmos ad=1.5p pd=8.41u w=4u l=2u pre_layout=0
 X1 d vcn s vss sg13_hv_nmos w=8u l=1.5u pre_layout=0
+X2 net_50_26_86_4 irefg vss vss sg13_hv_nmos ad=1.5p pd=8.41u as=1.36p ps=8.68u w=4u l=2u pre_layout=0
+X3 iref vcn net_50_26_86_4 vss sg13_hv_nmos ad=2.72p pd=16.68u as=1.5p ps=8.41u w=8u l=1.5u pre_layout=0
+X4 net_irefs vcn iref_s vss sg13_hv_nmos w=8u l=1.5u pre_layout=0
 .ends alec_sinks
 .subckt alec_core vdd vss ta
 xmpa sa pg vdd vdd sg13_hv_pmos w=16u l=4u ; unit
@@ -26,9 +29,7 @@ X23 net_99_9_121_01 a01 vss rhigh l=15.86u w=3u b=0
 X24 a0 p0 a01 vss sg13_hv_nmos ad=1.9p pd=10.76u as=1.9p ps=10.76u w=5u l=0.45u pre_layout=0
 X25 pc pc vdd vdd sg13_hv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0
 .ends alec_core
-.subckt alec_bias vdd vss iref
-xmrs4 rd4 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ; replica sink
-xmrc4 iref vcn rd4 vss sg13_hv_nmos w=8u l=1.5u ng=1 ; replica cascode
+.subckt alec_bias vss iref
 xmct icas icas cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; cascode line copy
 xmbyc icas byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; cascode line bypass
 .ends alec_bias

@@ -222,18 +222,37 @@ netlist that the benches simulate, so each is caught on the extracted core.
 `alec_sinks` is drawn by `layout/alec_sinks.py` (`make gds`), which writes `build/gds/alec_sinks.gds`
 and the picture above. The sink and the cascode of a unit are the kit's `nmosHV` PCells, made by
 KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share one diffusion. A
-`ptap1` tie beside each sink carries its source to `vss`. The units stand in the 16 x 16 map of
-`alec/placement.py` inside a ring of 68 dummies, all at the same orientation. Every row has its own
-`vgn` and `vcn` lines on Metal2, fed from two Metal3 spines at the left, and 16 drain tracks on
-Metal4, one for each column, which run to the 19 segment buses on Metal3 at the right. Each gate
-line lies under a `vss` shield on Metal4, and the `vss` column lines on Metal3 also cover the gates,
-so no drain wire couples onto `vgn` directly. Dummies have their gates, drains and sources on `vss`.
-The array measures 130.3 x 173.7 um (22,634 um2) with the 8/1.5 um cascode. The script also draws any cascode from 4 to
+`ptap1` tie beside each sink carries its source to `vss`. The units stand in the 17 x 16 map of
+`alec/placement.py` inside a ring of 70 dummies, all at the same orientation. The map is the
+16 x 16 common-centroid map of the segments with one row inserted between its two halves. That row
+(row 8) holds the four replica units, which carry `iref` and set the mirror ratio of 63.75, in
+columns 6 to 9 and dummies in its other twelve columns, so the replica and every segment have their
+centroid on the array centre and the replica units have array units and dummies as neighbours.
+Every row has its own `vgn` and `vcn` lines on Metal2, fed from two Metal3 spines at the left, and
+16 drain tracks on Metal4, one for each column, which run to the 19 segment buses on Metal3 at the
+right. Each gate line lies under a `vss` shield on Metal4, and the `vss` column lines on Metal3 also
+cover the gates, so no drain wire couples onto `vgn` directly. In the replica row the sink gate line
+is `irefg` and has no connection to the `vgn` spine. It leaves to the right under its own shield to
+the last bus, and the replica drains run on their tracks to the `iref` bus beside it, so neither
+net comes near `vgn`. Dummies have their gates, drains and sources on `vss`. The array measures
+132.3 x 183.3 um (24,252 um2) with the 8/1.5 um cascode. The script also draws any cascode from 4 to
 8 um wide and 0.5 to 2 um long, where the shared strip keeps only the cascode's contacts.
 
+| Port | Connection |
+|---|---|
+| `vss` | sink sources, substrate ties, shields and dummies |
+| `vgn` | sink gates of the 255 array units |
+| `vcn` | cascode gates, the replica's included |
+| `iref` | replica cascode drains |
+| `irefg` | replica sink gates |
+| `sb0` to `sb3`, `st1` to `st15` | cascode drains of each segment |
+
+In `alec` both `iref` and `irefg` join the net `iref` at the input of the bias block's R_f.
+
 The configuration `signoff/alec_sinks.toml` (kind analog) holds the array to the specification's
-`segments_inl` row. Its testbench `benches/segments.sp` sets `vgn` from 20 uA into a two-unit replica
-and `vcn` from 10 uA into a copy of the bias block's cascode bias, holds each segment node at its
+`segments_inl` row. Its testbench `benches/segments.sp` drives 40 uA into the array's own replica at
+`iref`, with `irefg` and `vgn` tied to it, sets `vcn` from 10 uA into a copy of the bias block's
+cascode bias, holds each segment node at its
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
