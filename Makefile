@@ -101,10 +101,16 @@ stimulus: build/benches/linearity_codes.txt
 build/benches/linearity_codes.txt: alec/steps.py | venv
 	$(PYTHON) -m alec.steps $@
 
-gds: build/gds/alec_sinks.gds build/netlists/alec_core.spice
+gds: build/netlists/alec_sinks.spice build/netlists/alec_core.spice
 
 build/gds/alec_sinks.gds: layout/alec_sinks.py layout/drawing.py alec/placement.py | venv
 	$(PYTHON) layout/alec_sinks.py
+
+# the array's netlist for the benches of signoff/alec.toml, without its dummy units (alec/netlist.py)
+build/netlists/alec_sinks.spice: build/gds/alec_sinks.gds spice/alec_sinks.sp alec/netlist.py | venv
+	mkdir -p build/netlists
+	signoff extract signoff/alec_sinks.toml alec_sinks
+	$(PYTHON) -m alec.netlist build/extracted/alec_sinks.spice $@
 
 build/netlists/alec_core.spice: layout/alec_core.py layout/drawing.py spice/alec_core.sp alec/netlist.py | venv
 	$(MAKE) core

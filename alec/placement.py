@@ -114,7 +114,7 @@ def netlist(matrix):
         for col in range(SIZE):
             name = matrix[row][col]
             if name == DUMMY:
-                lines.append(f"xu_{row:02d}_{col:02d} vss vss vss vss alec_sinks_unit")
+                lines.append(f"xu_{row:02d}_{col:02d} vss alec_sinks_dummy")
             elif name == REPLICA:
                 lines.append(f"xu_{row:02d}_{col:02d} iref irefg vcn vss alec_sinks_unit")
             else:
@@ -124,7 +124,7 @@ def netlist(matrix):
     ring = [(-1, col) for col in range(-1, SIZE + 1)] + [(ROWS, col) for col in range(-1, SIZE + 1)]
     ring += [(row, side) for row in range(ROWS) for side in (-1, SIZE)]
     for index, _ in enumerate(ring):
-        lines.append(f"xring_{index:02d} vss vss vss vss alec_sinks_unit")
+        lines.append(f"xring_{index:02d} vss alec_sinks_dummy")
 
     lines += [
         ".ends",
@@ -134,6 +134,12 @@ def netlist(matrix):
         " ; gm/id 5.9 at 10 ua, w*l 8 um2 for 2% sigma",
         f"xmcasc d vcn s vss sg13_hv_nmos w={CASCODE['w']}u l={CASCODE['l']}u ng=1"
         " ; l=1.5u for output resistance, w/l keeps the stack inside 0.9 v at out",
+        ".ends",
+        "",
+        "* the shared node is tied as well, so no node of a dummy floats",
+        ".subckt alec_sinks_dummy vss",
+        f"xmsink vss vss vss vss sg13_hv_nmos w={SINK['w']}u l={SINK['l']}u ng=1",
+        f"xmcasc vss vss vss vss sg13_hv_nmos w={CASCODE['w']}u l={CASCODE['l']}u ng=1",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

@@ -132,11 +132,12 @@ def draw():
                 via(cell, VIA2, x, y)
                 y += 0.5
 
-        # dummies tie both gates to the source
+        # dummies tie both gates and the shared node to the source
         if kind == "dummy":
             box(cell, METAL1, vss_x0, gn_y - 0.2, pads[0][1], gn_y + 0.2)
             box(cell, METAL1, vss_x0, cn_y - 0.2, pads[1][1], cn_y + 0.2)
             box(cell, METAL1, vss_x0, gn_y - 0.2, vss_x1, cn_y + 0.2)
+            box(cell, METAL1, vss_x0, SINK["w"] / 2 - 0.15, cascode_strips[0][1][0] + shift, SINK["w"] / 2 + 0.15)
         unit[kind] = cell
 
     matrix = placement()
