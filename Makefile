@@ -101,10 +101,13 @@ stimulus: build/benches/linearity_codes.txt
 build/benches/linearity_codes.txt: alec/steps.py | venv
 	$(PYTHON) -m alec.steps $@
 
-gds: build/gds/alec_sinks.gds build/netlists/alec_core.spice
+gds: build/gds/alec_sinks.gds build/netlists/alec_core.spice build/gds/alec_bias.gds
 
 build/gds/alec_sinks.gds: layout/alec_sinks.py layout/drawing.py alec/placement.py | venv
 	$(PYTHON) layout/alec_sinks.py
+
+build/gds/alec_bias.gds: layout/alec_bias.py layout/drawing.py spice/alec_bias.sp | venv
+	$(PYTHON) layout/alec_bias.py
 
 build/netlists/alec_core.spice: layout/alec_core.py layout/drawing.py spice/alec_core.sp alec/netlist.py | venv
 	$(MAKE) core

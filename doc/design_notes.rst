@@ -627,6 +627,24 @@ Strip heads in the resistor values
    -0.078% at fast_hot in the top setting and the slopes by at most 0.0009 %/K (``signoff sim
    signoff/alec.toml reference --samples 0 --at tc=0,1,2,3`` on the schematic before and after).
 
+Drawn bias block
+----------------
+
+Filter caps turned over for the vgn shield
+   The schematic had ``vgn`` and ``vcn`` on the top plates of the cap_cmim units, and the top plate
+   is TopMetal1, the highest metal of the block, so ``vgn`` would have had nothing above it. Every
+   cap now has ``vss`` on its top plate, listed first in ``spice/alec_bias.sp`` because LVS compares
+   the top plate first. The ``vgn`` plates form one Metal5 sheet between ``vss`` stripes on Metal4
+   and the ``vss`` TopMetal1 sheet, inside a ``vss`` ring on Metal5. The model is the same in both
+   orientations apart from its 55 mOhm in series with the top plate. The sheet adds 4.8 pF of wiring
+   to ``vss`` on ``vgn`` (Magic), 4.7% of C_f, which lowers the filter corner by about as much.
+
+First drawing failed two DRC rules
+   The drain riser of the bypass switch across R_f ended 0.15 um from the ``vss`` line beside
+   ``vgn`` (M2.b), because the 1 um switch stood only 0.3 um below the strip heads. It now sits
+   0.6 um lower. The Metal4 shield stripes were spread evenly over the block's width, which put
+   their edges off the 5 nm grid, so their pitch is rounded down to 10 nm.
+
 Benches and measurements
 ------------------------
 
