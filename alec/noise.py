@@ -68,12 +68,16 @@ def spice_number(text):
 
 
 def devices(netlist, subcircuit):
-    """(instance, model, {parameter: text}) of each subcircuit call in one subcircuit, in lower case."""
+    """(instance, model, {parameter: text}) of each subcircuit call in one subcircuit, in lower case.
+
+    Shorted dummies (every terminal on one net) are left out, as they carry no signal.
+    """
     found = []
     for words in model_inputs.device_lines(re.sub(r"[ \t]*=[ \t]*", "=", netlist), subcircuit):
         nodes = [word.lower() for word in words if "=" not in word]
         parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        found.append((nodes[0], nodes[-1], parameters))
+        if len(set(nodes[1:-1])) > 1:
+            found.append((nodes[0], nodes[-1], parameters))
     return found
 
 
