@@ -569,6 +569,17 @@ Drawing broke at the wider cascode
    shield. DRC and LVS then passed at 8/1.5 um and at 4/0.5, 4/2, 5.3/1, 6/2, 8/0.5 and 8/2 um, and
    at 4/0.5 um the array is the same 111.8 x 171.9 um as before.
 
+Dummy units with a floating node
+   The 83 dummy units held their gates, drains and sources on ``vss``, but the node between sink and
+   cascode floated, so LVS kept them as devices and every bench of ``signoff/alec.toml`` carried 166
+   devices that conduct nothing. A netlist without them was refused by ``signoff sim`` as not an
+   extraction of the array (510 devices in the layout, 648 in the schematic). Each dummy now ties
+   that node to its source on Metal1 as well, and the schematic's dummy has every terminal on
+   ``vss``, so LVS drops them as shorted devices and ``alec/netlist.py`` leaves them out of
+   ``build/netlists/alec_sinks.spice``. A linearity run at typical then took 120 s against 129 s
+   with them, with the output current within 0.1 uA at every point (the same deck run twice side by
+   side, ngspice alone).
+
 Drawn reference core
 --------------------
 
