@@ -656,6 +656,13 @@ First drawing failed two DRC rules
    0.6 um lower. The Metal4 shield stripes were spread evenly over the block's width, which put
    their edges off the 5 nm grid, so their pitch is rounded down to 10 nm.
 
+TopMetal1 gap beside the C_f block
+   The block was rearranged to 376.6 x 233.4 um, with the ``vcn`` caps, the strips and the
+   transistors in a column beside the C_f block instead of in a row below it. The first drawing of
+   it left 0.6 um between the TopMetal1 of the C_f block and that of the ``vcn`` caps (TM1.b asks
+   for 1.64 um). One TopMetal1 piece now joins the two over the full height of the ``vcn`` caps and
+   also covers the Metal5 lead from the ``vgn`` stack into the sheet.
+
 Benches and measurements
 ------------------------
 

@@ -225,42 +225,55 @@ def draw():
     track_y = {net: 0.6 + k * TRACK_PITCH for k, net in enumerate(order)}
     row_y0 = track_y[order[-1]] + 0.6 + 1.0
 
-    # row height: the row caps, the filter strips and the transistors
+    # row height: the strips and the transistors, with the other caps above them
     filter_length = devices[filter_chain[0][0]][2]["l"]
     heights = [filter_length + 6.0]
-    heights += [caps[names[0]][2]["l"] + 2 * PLATE_RIM for names in row_caps.values()]
     heights += [devices[chain[0][0]][2]["l"] + 5.0 for base, chain in series.items() if base not in filters]
     heights += [mos_size(kit_cell(name))[1] + 5.0 for name in row_mos]
     row_y1 = row_y0 + max(heights)
     pad_y = row_y1 - 1.0
     vgn_y = pad_y + 0.8
 
+    # the filter caps' sheet at the left, the row and the other caps in a column beside it
+    count = len(filter_caps)
+    columns = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / columns)
+    unit_w, unit_l = caps[filter_caps[0]][2]["w"], caps[filter_caps[0]][2]["l"]
+    sheet_x0 = sheet_y0 = RING_GAP + RING_WIDTH
+    sheet_x1 = sheet_x0 + columns * (unit_w + MIM_GAP) - MIM_GAP + 2 * PLATE_RIM
+    sheet_y1 = sheet_y0 + rows * (unit_l + MIM_GAP) - MIM_GAP + 2 * PLATE_RIM
+    if not sheet_y0 + 3.0 < vgn_y < sheet_y1 - 3.0:
+        sys.exit(f"error: the {FILTERED} sheet does not reach the height of its switch")
+    column_x0 = sheet_x1 + RING_GAP + RING_WIDTH + 1.0
+
     top = gdstk.Cell("alec_bias")
     pins = []  # (net, x, y, via1 there): a metal2 riser from (x, y) down to the net's track
     tm1, vss_m4, holes = [], [], []
 
-    # caps in the row, lower plates joined on metal5 and led down to their track
-    x = 0.5
+    # other caps above the row, a column for each net, lower plates joined on metal5 and led down to their track
+    x = column_x0
+    caps_y0 = row_y1 + 3.8
     for net, names in row_caps.items():
-        plates = []
+        plates, y = [], caps_y0
         for name in names:
             w, l = caps[name][2]["w"], caps[name][2]["l"]
-            top.add(gdstk.Reference(kit_cell(name), (x + PLATE_RIM, row_y0 + PLATE_RIM)))
-            plates.append(gdstk.rectangle((x, row_y0), (x + w + 2 * PLATE_RIM, row_y0 + l + 2 * PLATE_RIM)))
-            tm1.append(gdstk.rectangle((x + PLATE_RIM - 1.0, row_y0 + PLATE_RIM - 1.0),
-                                       (x + PLATE_RIM + w + 1.0, row_y0 + PLATE_RIM + l + 1.0)))
-            x += w + MIM_GAP
-        x += 2 * PLATE_RIM - MIM_GAP
+            top.add(gdstk.Reference(kit_cell(name), (x + PLATE_RIM, y + PLATE_RIM)))
+            plates.append(gdstk.rectangle((x, y), (x + w + 2 * PLATE_RIM, y + l + 2 * PLATE_RIM)))
+            tm1.append(gdstk.rectangle((x + PLATE_RIM - 1.0, y + PLATE_RIM - 1.0),
+                                       (x + PLATE_RIM + w + 1.0, y + PLATE_RIM + l + 1.0)))
+            y += l + MIM_GAP
+        x += max(caps[name][2]["w"] for name in names) + 2 * PLATE_RIM
         for plate in gdstk.boolean(plates, [], "or"):
             top.add(gdstk.Polygon(plate.points, layer=METAL5[0], datatype=METAL5[1]))
-        tab_x = x - 1.0
-        box(top, METAL5, tab_x - 0.5, track_y[net] - 0.5, tab_x + 0.5, row_y0 + 0.5)
+        # the tab keeps clear of the metal4 tie from the vss track up to the shield at the right edge
+        tab_x = x - 2.5
+        box(top, METAL5, tab_x - 0.5, track_y[net] - 0.5, tab_x + 0.5, caps_y0 + 0.5)
         for layer in (VIA3, VIA4):
             via(top, layer, tab_x, track_y[net])
         box(top, METAL4, tab_x - 0.25, track_y[net] - 0.25, tab_x + 0.25, track_y[net] + 0.25)
         pins.append((net, tab_x, None, False))
         x += GROUP_GAP
-    caps_top = row_y0 + PLATE_RIM + max((caps[names[0]][2]["l"] for names in row_caps.values()), default=0.0)
+    caps_x1 = x - GROUP_GAP + 1.0 - PLATE_RIM
 
     # strip series: equal strips side by side, a dummy at each end, junctions joined on metal1
     def strip_pads(name):
@@ -311,50 +324,12 @@ def draw():
         box(top, METAL2, left_x - 0.15, y + 0.65, x + 0.15, y + 0.95)
         pins.append((net, left_x, y + 0.8, False))
 
-    for base, chain in series.items():
-        if base in filters:
-            continue
-        right, centres, ends = strip_group(chain, x, row_y0 + 2.5 - strip_pads(chain[0][0])[0][0][1], False)
-        for net, px, py, upper in ends:
-            lead(net, px, py, upper, centres[0] - 0.8)
-        x = right + GROUP_GAP
-
-    # transistors in one row over their substrate tie, gates led out on the left
-    tap = kit["alec_bias_tap_row"]
-    mos_y = row_y0 + 2.5
-    row_x0 = x + 0.5
-    x = row_x0
-    for name in row_mos:
-        drain, gate_net, source, _ = transistors[name][1]
-        device = kit_cell(name)
-        left, right, gate = mos(top, device, x, mos_y)
-        strip_pin(top, left, mos_y, mos_y + 0.5)
-        strip_pin(top, right, mos_y, mos_y + 0.5)
-        pins += [(source, left, mos_y + 0.25, False), (drain, right, mos_y + 0.25, False), (gate_net, *gate, True)]
-        x += mos_size(device)[0] + MOS_GAP
-    row_x1 = x - MOS_GAP
-    if row_mos:
-        oxide_top = mos_y + max(mos_size(kit_cell(name))[1] for name in row_mos) + 0.8
-        box(top, THICK_OXIDE, row_x0 - 0.27, mos_y - 0.52, row_x1 + 0.27, oxide_top)
-        top.add(gdstk.Reference(tap, (row_x0 - 0.8, row_y0 + 0.6)))
-        tap_x = row_x0 - 0.8 + tap_length - 0.6
-        box(top, METAL1, tap_x - 0.15, row_y0 + 0.65, tap_x + 0.15, row_y0 + 0.6 + TAP_HEIGHT - 0.05)
-        pins.append(("vss", tap_x, row_y0 + 0.6 + TAP_HEIGHT / 2, True))
-        x = row_x0 - 0.8 + tap_length + GROUP_GAP
-
-    # the filter series and its switch at the right end, under the filter caps
+    # the filter series and its switch at the left end, beside the filter caps
     switch = kit_cell(bypass)
     switch_width, switch_height = mos_size(switch)
     strip_width = devices[filter_chain[0][0]][2]["w"]
-    filter_width = (len(filter_chain) + 2) * (strip_width + STRIP_GAP) - STRIP_GAP
-    count = len(filter_caps)
-    columns = math.ceil(math.sqrt(count))
-    rows = math.ceil(count / columns)
-    unit_w, unit_l = caps[filter_caps[0]][2]["w"], caps[filter_caps[0]][2]["l"]
-    sheet_width = columns * (unit_w + MIM_GAP) - MIM_GAP + 2 * PLATE_RIM
-    right_edge = round(max(x + filter_width + 1.5 + switch_width + 4.0, 0.5 + sheet_width + 6.0), 2)
-    switch_x = right_edge - 4.0 - switch_width
-    filter_x = switch_x - 1.5 - filter_width
+    filter_x = column_x0 + 1.0
+    switch_x = filter_x + (len(filter_chain) + 2) * (strip_width + STRIP_GAP) - STRIP_GAP + 1.5
     even = len(filter_chain) % 2 == 0
     upper_pad = strip_pads(filter_chain[0][0])[1]
     _, centres, ends = strip_group(filter_chain, filter_x, pad_y - (upper_pad[0][1] + upper_pad[1][1]) / 2, even)
@@ -377,8 +352,44 @@ def draw():
     box(top, METAL1, left - 0.15, tap_y + 0.05, left + 0.15, tap_y + TAP_HEIGHT - 0.05)
     pins.append(("vss", left, tap_y + TAP_HEIGHT / 2, True))
 
-    # vgn: the last strip and the switch joined on metal2, up to the filter caps at one point, and
-    # out to the port on metal3; vss lines run beside it on metal2 and metal3, metal4 covers it
+    # the other strip series and the transistors
+    x = switch_x + switch_width + 0.65 + GROUP_GAP
+    for base, chain in series.items():
+        if base in filters:
+            continue
+        x, centres, ends = strip_group(chain, x, row_y0 + 2.5 - strip_pads(chain[0][0])[0][0][1], False)
+        for net, px, py, upper in ends:
+            lead(net, px, py, upper, centres[0] - 0.8)
+        x += GROUP_GAP
+
+    # transistors in one row over their substrate tie, gates led out on the left
+    tap = kit["alec_bias_tap_row"]
+    mos_y = row_y0 + 2.5
+    row_x0 = x + 0.5
+    x = row_x0
+    for name in row_mos:
+        drain, gate_net, source, _ = transistors[name][1]
+        device = kit_cell(name)
+        source_x, drain_x, gate = mos(top, device, x, mos_y)
+        strip_pin(top, source_x, mos_y, mos_y + 0.5)
+        strip_pin(top, drain_x, mos_y, mos_y + 0.5)
+        pins += [(source, source_x, mos_y + 0.25, False), (drain, drain_x, mos_y + 0.25, False), (gate_net, *gate, True)]
+        x += mos_size(device)[0] + MOS_GAP
+    row_x1 = x - MOS_GAP
+    if row_mos:
+        oxide_top = mos_y + max(mos_size(kit_cell(name))[1] for name in row_mos) + 0.8
+        box(top, THICK_OXIDE, row_x0 - 0.27, mos_y - 0.52, row_x1 + 0.27, oxide_top)
+        top.add(gdstk.Reference(tap, (row_x0 - 0.8, row_y0 + 0.6)))
+        tap_x = row_x0 - 0.8 + tap_length - 0.6
+        box(top, METAL1, tap_x - 0.15, row_y0 + 0.65, tap_x + 0.15, row_y0 + 0.6 + TAP_HEIGHT - 0.05)
+        pins.append(("vss", tap_x, row_y0 + 0.6 + TAP_HEIGHT / 2, True))
+        x = row_x0 - 0.8 + tap_length + GROUP_GAP
+
+    right_edge = round(max(x - GROUP_GAP + 2.0, caps_x1), 2)
+
+    # vgn: the last strip and the switch joined on metal2, up to metal5 at one point and over to the
+    # filter caps, and out to the port on metal3; vss lines run beside it on metal2 and metal3, and
+    # metal4 lies between the metal3 and metal5 parts
     box(top, METAL1, end_x - 0.15, pad_y - 0.13, end_x + 0.15, vgn_y + 0.2)
     via(top, VIA1, end_x, vgn_y)
     box(top, METAL2, end_x - 0.15, vgn_y - 0.15, left + 0.15, vgn_y + 0.15)
@@ -393,12 +404,9 @@ def draw():
         box(top, METAL3, end_x - 1.0, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
     box(top, METAL2, left + 0.6, pad_y, right_edge - 0.5, pad_y + 1.6)
     shield_x = [end_x - 0.6] + [stack_x + 1.6 + 2.0 * k for k in range(int((right_edge - stack_x - 3.0) / 2.0))]
-    vss_m4.append(gdstk.rectangle((end_x - 3.0, pad_y - 1.5), (right_edge - 0.3, pad_y + 3.0)))
+    vss_m4.append(gdstk.rectangle((sheet_x1, pad_y - 1.5), (right_edge - 0.3, pad_y + 3.3)))
 
     # filter caps in a block, lower plates merged into one vgn sheet inside a vss ring
-    sheet_x1 = right_edge - 3.5
-    sheet_x0 = sheet_x1 - sheet_width
-    sheet_y0 = row_y1 + 3.8
     plates = []
     for k, name in enumerate(filter_caps):
         column, row = k % columns, k // columns
@@ -408,24 +416,22 @@ def draw():
         plates.append(gdstk.rectangle((mim_x - PLATE_RIM, mim_y - PLATE_RIM),
                                       (mim_x + unit_w + PLATE_RIM, mim_y + unit_l + PLATE_RIM)))
     sheet = gdstk.boolean(plates, [], "or")
-    sheet_y1 = sheet_y0 + rows * (unit_l + MIM_GAP) - MIM_GAP + 2 * PLATE_RIM
     outside = gdstk.offset(sheet, RING_GAP + RING_WIDTH, join="miter")
     ring = gdstk.boolean(outside, gdstk.offset(sheet, RING_GAP, join="miter"), "not")
-    gap = gdstk.rectangle((stack_x - 1.5, sheet_y0 - RING_GAP - RING_WIDTH - 1.0), (stack_x + 1.5, sheet_y0))
+    gap = gdstk.rectangle((sheet_x1, vgn_y - 1.5), (sheet_x1 + RING_GAP + RING_WIDTH + 1.0, vgn_y + 1.5))
     ring = gdstk.boolean(ring, gap, "not")
     for polygon in sheet + ring:
         top.add(gdstk.Polygon(polygon.points, layer=METAL5[0], datatype=METAL5[1]))
-    if not sheet_x0 + 1.0 < stack_x < sheet_x1 - 1.0:
-        sys.exit(f"error: the {FILTERED} sheet does not reach over its switch")
-    box(top, METAL5, stack_x - 0.5, vgn_y - 0.5, stack_x + 0.5, sheet_y0 + 0.5)
+    box(top, METAL5, sheet_x1 - 0.5, vgn_y - 0.5, stack_x + 0.5, vgn_y + 0.5)
     for side in (-1, 1):
-        x0 = stack_x + side * 1.5
-        box(top, METAL5, min(x0, x0 + side * 1.0), vgn_y - 0.5, max(x0, x0 + side * 1.0), sheet_y0 - RING_GAP)
-        via(top, VIA4, x0 + side * 0.5, vgn_y)
+        y0 = vgn_y + side * 1.5
+        box(top, METAL5, sheet_x1 + RING_GAP, min(y0, y0 + side * 1.0), stack_x + 0.5, max(y0, y0 + side * 1.0))
+        via(top, VIA4, stack_x, y0 + side * 0.5)
+
+    # one topmetal1 sheet over every cap and the metal5 part of vgn
+    caps_y1 = max([caps_y0 + 1.0] + [polygon.bounding_box()[1][1] for polygon in tm1])
     tm1 += outside
-    tm1_x0 = min(polygon.bounding_box()[0][0] for polygon in tm1)
-    tm1_x1 = max(polygon.bounding_box()[1][0] for polygon in tm1)
-    tm1.append(gdstk.rectangle((tm1_x0, caps_top - PLATE_RIM - 0.8), (tm1_x1, sheet_y0 - RING_GAP - 1.0)))
+    tm1.append(gdstk.rectangle((sheet_x1, vgn_y - 2.5), (stack_x + 2.5, caps_y1)))
     for polygon in gdstk.boolean(tm1, [], "or"):
         top.add(gdstk.Polygon(polygon.points, layer=TOPMETAL1[0], datatype=TOPMETAL1[1]))
 
@@ -436,7 +442,7 @@ def draw():
     for k in range(stripes):
         x0 = round(stripes_x0 + k * pitch, 2)
         x1 = stripes_x1 if k == stripes - 1 else x0 + pitch - STRIPE_GAP
-        vss_m4.append(gdstk.rectangle((x0, row_y1 + 0.2), (x1, sheet_y1 + RING_GAP + RING_WIDTH)))
+        vss_m4.append(gdstk.rectangle((x0, sheet_y0 - RING_GAP - RING_WIDTH), (x1, sheet_y1 + RING_GAP + RING_WIDTH)))
     vss_m4.append(gdstk.rectangle((right_edge - 1.3, track_y["vss"] - 0.25), (right_edge - 0.3, pad_y)))
     via(top, VIA3, right_edge - 0.8, track_y["vss"])
     shield = gdstk.boolean(gdstk.boolean(vss_m4, [], "or"), holes, "not")
@@ -448,10 +454,10 @@ def draw():
 
     # the ring tied to the top plates above and to the shield below, along its lower and left sides
     ring_y, ring_x = sheet_y0 - RING_GAP - RING_WIDTH / 2, sheet_x0 - RING_GAP - RING_WIDTH / 2
-    spots = [(ring_x0, ring_y) for ring_x0 in (sheet_x0 - 1.5 + 2.0 * k for k in range(int(sheet_width / 2.0) + 2))]
+    spots = [(x0, ring_y) for x0 in (sheet_x0 - 1.5 + 2.0 * k for k in range(int((sheet_x1 - sheet_x0) / 2.0) + 2))]
     spots += [(ring_x, y) for y in (sheet_y0 + 2.0 * k for k in range(int((sheet_y1 - sheet_y0) / 2.0)))]
     for x0, y0 in spots:
-        if abs(x0 - stack_x) < 3.0 or x0 > sheet_x1 + 1.5:
+        if x0 > sheet_x1 + 1.5:
             continue
         box(top, TOPVIA1, x0 - 0.21, y0 - 0.21, x0 + 0.21, y0 + 0.21)
         for dx in (-0.5, 0.5):
@@ -506,6 +512,6 @@ if globals().get("step") == "devices":
 
     pcells(ast.literal_eval(wanted), out)  # noqa: F821
 elif globals().get("step") == "picture":
-    picture(gds, png, 800, 800)  # noqa: F821
+    picture(gds, png, 800, 500)  # noqa: F821
 elif __name__ == "__main__":
     draw()
