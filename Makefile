@@ -60,7 +60,8 @@ datasheet: venv stimulus
 	$(PYTHON) -m alec.datasheet --config signoff/alec.toml --values build/signoff/alec/spec/values.csv \
 		--config signoff/alec_sinks.toml --values build/signoff/alec_sinks/spec/values.csv \
 		--config signoff/alec_core.toml --values build/signoff/alec_core/spec/values.csv \
-		--drawn signoff/alec_sinks.toml --drawn signoff/alec_core.toml --run "$(RUN)" \
+		--config signoff/alec_bias.toml --values build/signoff/alec_bias/spec/values.csv \
+		--drawn signoff/alec_sinks.toml --drawn signoff/alec_core.toml --drawn signoff/alec_bias.toml --run "$(RUN)" \
 		--settings build/signoff/alec 0,3 "$(RUN)" --settings build/signoff/alec_track 1,2 "$(TRACK_RUN)" doc/datasheet.rst
 	$(PYTHON) -m alec.plots build/signoff/alec doc/plots --track build/signoff/alec_track
 

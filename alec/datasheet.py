@@ -73,7 +73,8 @@ def drawn_cells(config):
 def netlists(config, drawn):
     """What a configuration's rows were simulated on, in words."""
     names = drawn_cells(config)
-    cells = "extracted " + " and ".join(names) if names else ""
+    listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+    cells = "extracted " + listed if names else ""
     if drawn:
         return cells
     return f"schematic, {cells}" if cells else "schematic"

@@ -39,10 +39,10 @@ end
 let final = i(vsense)
 set final = "$&final"
 
-* a 30 ns largest step: at 50 ns the run at ff, 3.6 V and -40 C stopped on a step-size collapse in
-* q1 5.8 us in, and at 40 ns the one at ss, 3.0 V, -40 C with fast passives; 30 ns moved no reading
-* by more than 0.005 us against 20 ns at the seven corners and crossings (design notes)
-tran 100n 250u 0 30n
+* a 25 ns largest step: at 50 ns the run at ff, 3.6 V and -40 C stopped on a step-size collapse in
+* q1 5.8 us in, at 40 ns the one at ss, 3.0 V, -40 C with fast passives, and at 30 ns the one at
+* typical with the first drawing of the bias block (design notes)
+tran 100n 250u 0 25n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last
@@ -58,12 +58,12 @@ echo "dead_us = $&dead_us"
 
 * itl2=200 for the low state: at ff, 3.6 V, -40 C gmin stepping meets the start-up's hysteresis near
 * gmin=4e-9 and the held point is reached only through source stepping, which ran out of iterations at
-* the default 50; 30 ns as above, because at 50 ns the run at ss, 3.0 V, -40 C with fast passives
+* the default 50; 25 ns as above, because at 50 ns the run at ss, 3.0 V, -40 C with fast passives
 * stopped on sa
 alterparam low_state = 1
 reset
 option itl2=200
-tran 100n 250u 0 30n
+tran 100n 250u 0 25n
 let start_ua = i(vsense)[0] * 1e6
 let error = abs(i(vsense) / $final - 1)
 meas tran recover when error = 0.01 cross = last

@@ -663,6 +663,14 @@ TopMetal1 gap beside the C_f block
    for 1.64 um). One TopMetal1 piece now joins the two over the full height of the ``vcn`` caps and
    also covers the Metal5 lead from the ``vgn`` stack into the sheet.
 
+Restart stopped with the first bias drawing
+   With the first drawing of the bias block extracted and the array without its dummies, the
+   restart from zero current at typical stopped 7.2 us in on a step-size collapse in one npn13G2
+   unit of the core. The same deck passed with either change alone, and with the present drawing,
+   so the 30 ns largest step left little margin. The restart deck now takes 25 ns in both
+   transients, which passed on the failing netlist (12.83 and 8.96 us) and moved no reading at the
+   three corners by more than 0.001 us, at about 10% more run time.
+
 Benches and measurements
 ------------------------
 
