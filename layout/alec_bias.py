@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, picture, shapes, via  # noqa: E402
+from drawing import box, klayout, pcells, picture, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "alec_bias.sp"
@@ -34,22 +34,6 @@ STRIP_GAP, GROUP_GAP, MOS_GAP = 0.3, 3.0, 1.6
 TRACK_PITCH, TRACK_WIDTH = 1.1, 0.5
 STRIPE_WIDTH, STRIPE_GAP = 24.0, 1.0
 TAP_HEIGHT = 0.5
-
-
-def pcells(wanted, out):
-    """Runs inside KLayout: every device variant from the kit's PCells, one at a time."""
-    import pya
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    for name, (pcell, parameters) in wanted.items():
-        variant = layout.create_cell(pcell, "SG13_dev", parameters)
-        cell = layout.create_cell(name)
-        cell.copy_tree(variant)
-    for cell in list(layout.each_cell()):
-        if cell.name not in wanted:
-            layout.delete_cell(cell.cell_index())
-    layout.write(out)
 
 
 def schematic():
@@ -495,10 +479,7 @@ def draw():
         box(top, METAL3_PIN, right_edge - 1.0, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
         top.add(gdstk.Label(net, (right_edge - 0.5, y), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
+    write(top, GDS)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"alec_bias: {x1 - x0:.1f} x {y1 - y0:.1f} um, {count} filter caps in {columns} x {rows}")
 

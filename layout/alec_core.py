@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, picture, shapes, via  # noqa: E402
+from drawing import box, klayout, pcells, picture, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_core.gds"
@@ -48,22 +48,6 @@ MOS_DEVICES = {
     "alec_core_mos_ptap": ("ptap1", {"w": "4u", "l": "0.5u"}),
     "alec_core_mos_cap": ("cmim", {"w": "40u", "l": "40u"}),
 }
-
-
-def pcells(wanted, out):
-    """Runs inside KLayout: every device variant from the kit's PCells, one at a time."""
-    import pya
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    for name, (pcell, parameters) in wanted.items():
-        variant = layout.create_cell(pcell, "SG13_dev", parameters)
-        cell = layout.create_cell(name)
-        cell.copy_tree(variant)
-    for cell in list(layout.each_cell()):
-        if cell.name not in wanted:
-            layout.delete_cell(cell.cell_index())
-    layout.write(out)
 
 
 # Each part returns its cell and its exports, a list of (net, y0, y1): a metal2 stub of that
@@ -750,15 +734,6 @@ def kit_cells():
         kit.update({cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells})
     kit.update({cell.name: cell for cell in gdstk.read_gds(str(KIT_CELLS)).cells if cell.name == "npn13G2"})
     return kit
-
-
-def write(top_cell, path):
-    import gdstk
-
-    library = gdstk.Library()
-    library.add(top_cell, *top_cell.dependencies(True))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
 
 
 def draw_part(name):

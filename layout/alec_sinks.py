@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, picture, shapes, via  # noqa: E402
+from drawing import box, klayout, pcells, picture, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_sinks.gds"
@@ -30,27 +30,6 @@ BUS_PITCH, BUS_WIDTH = 1.0, 0.5
 GATE_TO_ACTIV, LINE_GAP = 0.07, 0.7
 
 
-def pcells(sink, cascode, tap_length, out):
-    """Runs inside KLayout: the two devices and the substrate tie from the kit's PCells."""
-    import pya
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    wanted = {
-        "alec_sinks_sink": ("nmosHV", {"w": f"{sink['w']}u", "l": f"{sink['l']}u", "ng": "1"}),
-        "alec_sinks_cascode": ("nmosHV", {"w": f"{cascode['w']}u", "l": f"{cascode['l']}u", "ng": "1"}),
-        "alec_sinks_tap": ("ptap1", {"w": f"{TAP_WIDTH}u", "l": f"{tap_length}u"}),
-    }
-    for name, (pcell, parameters) in wanted.items():
-        variant = layout.create_cell(pcell, "SG13_dev", parameters)
-        cell = layout.create_cell(name)
-        cell.copy_tree(variant)
-    for cell in list(layout.each_cell()):
-        if not cell.name.startswith("alec_sinks_"):
-            layout.delete_cell(cell.cell_index())
-    layout.write(out)
-
-
 def draw():
     import gdstk
 
@@ -58,7 +37,12 @@ def draw():
     from alec.placement import CASCODE, DUMMY, REPLICA, REPLICA_ROW, ROWS, SINK, SIZE, THERMOMETER, placement
 
     DEVICES.parent.mkdir(parents=True, exist_ok=True)
-    klayout(__file__, "devices", sink=repr(SINK), cascode=repr(CASCODE), tap=SINK["w"], out=DEVICES)
+    wanted = {
+        "alec_sinks_sink": ("nmosHV", {"w": f"{SINK['w']}u", "l": f"{SINK['l']}u", "ng": "1"}),
+        "alec_sinks_cascode": ("nmosHV", {"w": f"{CASCODE['w']}u", "l": f"{CASCODE['l']}u", "ng": "1"}),
+        "alec_sinks_tap": ("ptap1", {"w": f"{TAP_WIDTH}u", "l": f"{SINK['w']}u"}),
+    }
+    klayout(__file__, "devices", wanted=repr(wanted), out=DEVICES)
     kit = {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}
     sink, cascode, tap = kit["alec_sinks_sink"], kit["alec_sinks_cascode"], kit["alec_sinks_tap"]
 
@@ -206,10 +190,7 @@ def draw():
         box(top_cell, METAL3_PIN, x - BUS_WIDTH / 2, top - 1.0, x + BUS_WIDTH / 2, top)
         top_cell.add(gdstk.Label(net, (x, top - 0.5), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
-    library = gdstk.Library()
-    library.add(top_cell, *top_cell.dependencies(True))
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
+    write(top_cell, GDS)
     (x0, y0), (x1, y1) = top_cell.bounding_box()
     print(f"alec_sinks: {x1 - x0:.1f} x {y1 - y0:.1f} um, unit pitch {pitch_x} x {pitch_y} um")
 
@@ -221,7 +202,7 @@ def draw():
 if globals().get("step") == "devices":
     import ast
 
-    pcells(ast.literal_eval(sink), ast.literal_eval(cascode), float(tap), out)  # noqa: F821
+    pcells(ast.literal_eval(wanted), out)  # noqa: F821
 elif globals().get("step") == "picture":
     picture(gds, png, 900, 1100)  # noqa: F821
 elif __name__ == "__main__":

@@ -34,6 +34,32 @@ def picture(gds, png, width, height):
     view.save_image(png, width, height)
 
 
+def pcells(wanted, out):
+    """Runs inside KLayout: every device variant from the kit's PCells, one at a time."""
+    import pya
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    for name, (pcell, parameters) in wanted.items():
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        cell = layout.create_cell(name)
+        cell.copy_tree(variant)
+    for cell in list(layout.each_cell()):
+        if cell.name not in wanted:
+            layout.delete_cell(cell.cell_index())
+    layout.write(out)
+
+
+def write(top_cell, path):
+    """The cell and everything under it as a GDS file."""
+    import gdstk
+
+    library = gdstk.Library()
+    library.add(top_cell, *top_cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
 def box(cell, layer, x0, y0, x1, y1):
     import gdstk
 
