@@ -27,8 +27,8 @@ DEVICE = re.compile(rf"^(x\S*\s.*?\s)({KIT_DEVICES})(\s|$)", re.IGNORECASE)
 REPLICA = r"\S+\s+(\S+\s+){0,3}irefg?\s"
 
 # group name: (subcircuit, pattern matched from the start of the lowercase device line); "all"
-# (None) keeps every draw. The core's groups go by model and size and the replica's by its nets,
-# because extracted devices carry no schematic names.
+# (None) keeps every draw. The core's and the bias block's groups go by model and size and the
+# replica's by its nets, because extracted devices carry no schematic names.
 GROUPS = {
     "all": None,
     "core npn pair": ("alec_core", r"\S+ .*\bnpn13g2\b"),
@@ -37,7 +37,7 @@ GROUPS = {
     "core resistors": ("alec_core", r"\S+ .*\b(rppd|rhigh)\b"),
     "core cascode bias": ("alec_core", r"(?=.*\b(w=2u l=2u|w=1u l=4u)\b)\S+ .*\bsg13_hv_[np]mos\b"),
     "array replica": ("alec_sinks", REPLICA),
-    "bias cascode line": ("alec_bias", r"xm(ct|cb|by)"),
+    "bias cascode line": ("alec_bias", r"\S+ .*\bsg13_hv_nmos\b"),
     "unit array": ("alec_sinks", rf"(?!{REPLICA})x"),
 }
 
@@ -48,7 +48,7 @@ HEADER = (
 
 def keep_draws(cells, group):
     """cells.spice text with mm_ok=0 on every kit device outside the group."""
-    out = []
+    out, kept = [], 0
     subckt = None
     for line in cells.splitlines():
         low = line.lower()
@@ -61,7 +61,10 @@ def keep_draws(cells, group):
             inside = group is None or (subckt == group[0] and re.match(group[1], low.partition(";")[0]))
             if not inside:
                 line = line[: match.end(2)] + " mm_ok=0" + line[match.end(2) :]
+            kept += bool(inside)
         out.append(line)
+    if not kept:
+        raise ValueError(f"no device of {group[0]} matches {group[1]!r}")
     return "\n".join(out) + "\n"
 
 
@@ -128,7 +131,7 @@ def main(argv=None):
     lines = [
         HEADER,
         f"Spread of full scale with mismatch in one group of devices at a time, {args.seeds} seeds each,",
-        f"extracted core and array with the schematic bias block, {corner}, out at 1.5 V ({args.run}).",
+        f"extracted core, array and bias block, {corner}, out at 1.5 V ({args.run}).",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -45,12 +45,18 @@ def test_replica_goes_by_whole_net_names():
     ("core resistors", {"xr1", "xr2b", "X23"}),
     ("core cascode bias", {"xmpk", "X25"}),
     ("array replica", {"X2", "X3"}),
-    ("bias cascode line", {"xmct", "xmbyc"}),
+    ("bias cascode line", {"xmct", "xmbyc", "X30"}),
 ])
 def test_each_group_draws_exactly_its_devices(group, members):
     cells = (CASES / "cells.spice").read_text()
     lines = device_lines(fs_split.keep_draws(cells, fs_split.GROUPS[group]))
     assert {name for name, line in lines.items() if "mm_ok" not in line} == members
+
+
+def test_group_that_matches_nothing_fails():
+    cells = (CASES / "cells.spice").read_text()
+    with pytest.raises(ValueError, match="no device of alec_bias"):
+        fs_split.keep_draws(cells, ("alec_bias", r"xmr[sc]"))
 
 
 def test_all_keeps_every_draw():

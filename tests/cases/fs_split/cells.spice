@@ -32,4 +32,7 @@ X25 pc pc vdd vdd sg13_hv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre
 .subckt alec_bias vss iref
 xmct icas icas cx vss sg13_hv_nmos w=8u l=1.5u ng=1 ; cascode line copy
 xmbyc icas byp vcn vss sg13_hv_nmos w=1u l=0.45u ng=1 ; cascode line bypass
+X30 cx icas vss vss sg13_hv_nmos ad=0.24p pd=2.08u as=0.24p ps=2.08u w=0.7u l=2u pre_layout=0
+X31 iref net_3_1_8_2 vss rhigh l=57.52u w=0.5u b=0
+X32 vss vgn cap_cmim w=75u l=75u
 .ends alec_bias
