@@ -76,9 +76,10 @@ Start-up
 Bias and filters
    `iref` flows into four replica units, which stand in the middle row of the array inside its
    dummy ring. Their gate voltage reaches the sinks through R_f (rhigh, 1.87 MOhm) and C_f
-   (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates).
-   The cascode gate `vcn` comes from `icas` into a cascode copy over a triode device, through
-   a 140 kOhm rhigh and 12.6 pF of cap_cmim, which sets its pole near 90 kHz.
+   (twelve 8.4 pF cap_cmim devices plus the 7 pF of the sink gates and about 4.8 pF of the drawn
+   block's wiring). The cascode gate `vcn` comes from `icas` into a cascode copy over a triode
+   device, through a 140 kOhm rhigh and 12.6 pF of cap_cmim, which sets its pole near 90 kHz.
+   The block is drawn with `vgn` between `vss` metal on every side, because it sits behind R_f.
 
 Array
    The 255 units of 10 uA (an sg13_hv NMOS sink of 4/2 um under an 8/1.5 um cascode) form fifteen
@@ -200,8 +201,8 @@ Each row below is a row of the specification or of the project, with its least, 
 greatest value over the three corners and, for rows with samples, over 30 fixed-seed mismatch
 samples at each corner (2 for the model's yield). Typ is the typical corner's nominal run, or the
 median of its samples. The whole-circuit rows simulate the schematic of every block with the
-extracted layouts of ``alec_sinks`` and ``alec_core`` (capacitance only) in place, and the
-``From`` column names the netlists of each row. The model rows come from
+extracted layouts of ``alec_sinks``, ``alec_core`` and ``alec_bias`` (capacitance only) in place,
+and the ``From`` column names the netlists of each row. The model rows come from
 ``alec/model.py`` with its parameters simulated at the same corner. The decoder rows come from its
 RTL in Icarus and from the stock OpenROAD flow, which times its own slow and fast corners, so they
 stand at the typical corner alone.
@@ -225,36 +226,36 @@ Rows of ``signoff/alec.toml``
      - From
    * - dnl
      - largest \|DNL\| over the 256 codes into the VCSEL load, in each of 30 fixed-seed mismatch samples
-     - 0.08437
-     - 0.1453
-     - 0.2918
+     - 0.0579
+     - 0.132
+     - 0.2497
      - LSB
      - at most 0.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - inl
      - largest \|INL\| against the end-point line, same sweeps as dnl
-     - 0.09982
-     - 0.2138
-     - 0.4832
+     - 0.09157
+     - 0.1771
+     - 0.4255
      - LSB
      - at most 1
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - noise
      - output current noise at 1 MHz, code 255, from .noise
-     - 14.11
-     - 16.01
-     - 17.5
+     - 14.12
+     - 16
+     - 17.48
      - pA/rtHz
      - at most 30
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - tempco
      - largest departure of full scale from its own 27 C value over -40 to 85 C
-     - 0.2183
-     - 0.3534
-     - 0.6438
+     - 0.2185
+     - 0.353
+     - 0.6431
      - %
      - at most 3
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V
      - 0.1691
@@ -262,15 +263,15 @@ Rows of ``signoff/alec.toml``
      - 0.188
      - LSB
      - at most 0.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - settle
      - from the start of a 10 us supply ramp until full scale stays within 1% of its final value
-     - 15.36
-     - 19
-     - 26.75
+     - 15.52
+     - 19.21
+     - 26.99
      - us
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - vce
      - highest collector-emitter voltage of any npn13G2 during and after the supply ramp
      - 0.5211
@@ -278,7 +279,7 @@ Rows of ``signoff/alec.toml``
      - 0.7152
      - V
      - at most 1.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - iq
      - supply current with the array current excluded, taken from a transient
      - 77.95
@@ -286,23 +287,23 @@ Rows of ``signoff/alec.toml``
      - 77.95
      - uA
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - function_typical
      - code 255 registered by the decoder on the 50 MHz clock, whole circuit into the VCSEL load
-     - 2.543
-     - 2.543
-     - 2.543
+     - 2.544
+     - 2.544
+     - 2.544
      - mA
      - at least 2.4735, at most 2.6265
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - function_fs
      - untrimmed full scale within 20% of 2.55 mA at every corner
      - 2.278
-     - 2.543
+     - 2.544
      - 2.846
      - mA
      - at least 2.04, at most 3.06
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - function_codes
      - stepped codes, each registered by the decoder, that land more than 1 LSB off the end-point line or step the wrong way
      - 0
@@ -310,7 +311,7 @@ Rows of ``signoff/alec.toml``
      - 0
      - 
      - at most 0
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - loop
      - how far the core loop gain stays below unity at every frequency
      - 5.151
@@ -318,23 +319,23 @@ Rows of ``signoff/alec.toml``
      - 5.452
      - dB
      - at least 3
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - model_noise
      - model output noise at code 255 and 1 MHz against transistor .noise at the same corner
-     - 1.315
-     - 1.315
-     - 1.371
+     - 1.265
+     - 1.265
+     - 1.319
      - %
      - at most 15
      - model
    * - noise_integrated
      - output current noise integrated from 1 kHz to 20 MHz at code 255
-     - 0.07772
-     - 0.09899
-     - 0.1257
+     - 0.07664
+     - 0.09714
+     - 0.1229
      - uA rms
      - at most 0.2 (stretch)
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - model_yield
      - share of 2000 model draws with \|INL\| at most 1 LSB, the unit sigma taken from the 255 units of each mismatch run
      - 100
@@ -401,20 +402,20 @@ Rows of ``signoff/alec.toml``
      - routed decoder
    * - track_settle
      - from the start of a 10 us supply ramp until full scale stays within 1% of its final value, in the top setting
-     - 15.04
-     - 19
-     - 27.11
+     - 15.17
+     - 19.21
+     - 27.38
      - us
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_overshoot
      - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255, in the top setting
-     - 0.1433
-     - 0.2757
-     - 0.508
+     - 0.1424
+     - 0.2741
+     - 0.5049
      - %
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_vce
      - highest collector-emitter voltage of any npn13G2 during the start-up at code 255, in the top setting
      - 0.5292
@@ -422,95 +423,95 @@ Rows of ``signoff/alec.toml``
      - 0.7103
      - V
      - at most 1.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_vddl_late
      - with vddl arriving 1 ms after vdd at code 255 in the top setting, from vddl reaching 1.08 V until full scale stays within 1% of its operating-point value
      - 0
      - 0
-     - 3.046
+     - 3.226
      - us
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - restart_dead
      - at steady supply, from all core currents held at zero, until full scale stays within 1% of its operating-point value
-     - 8.854
-     - 12.62
-     - 20.46
+     - 8.999
+     - 12.83
+     - 20.7
      - us
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - restart_low
      - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
-     - 7.116
-     - 8.848
-     - 13.35
+     - 7.206
+     - 8.965
+     - 13.59
      - us
      - at most 200
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - vddl_absent
      - highest laser current during power-up at code 0 with vddl absent
-     - 0.1362
-     - 0.2093
-     - 0.4613
+     - 0.1359
+     - 0.2095
+     - 0.4523
      - uA
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - vddl_late
      - highest laser current during power-up at code 0 with vddl arriving 100 us after vdd
-     - 0.1362
-     - 0.2093
-     - 0.4613
+     - 0.1359
+     - 0.2095
+     - 0.4523
      - uA
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - vddl_first
      - highest laser current during power-up at code 0 with vddl up before vdd
-     - 0.09883
-     - 0.1378
-     - 0.2704
+     - 0.09881
+     - 0.1371
+     - 0.2714
      - uA
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - overshoot
      - how far the laser current rises above its operating-point value during the 10 us supply ramp at code 255
-     - 0.149
-     - 0.2755
-     - 0.4872
+     - 0.1483
+     - 0.2739
+     - 0.4841
      - %
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - fs_samples
      - end-point LSB of the linearity sweep in each of 30 fixed-seed mismatch samples, full scale between 2.04 and 3.06 mA
-     - 8.745
-     - 9.94
-     - 11.39
+     - 8.64
+     - 9.928
+     - 11.35
      - uA
      - at least 8, at most 12
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - fs_sigma
      - sigma of the settled full scale over its mean across the 30 fixed-seed mismatch samples of the linearity sweep, as a fraction
-     - 0.009737
+     - 0.009886
      - 
-     - 0.01015
+     - 0.01002
      - 
      - at most 0.015
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - step_settle
      - time from a 0 to 255 or 255 to 0 code change until the laser current stays within 1 LSB of its final value
-     - 0.02497
-     - 0.02513
-     - 0.02559
+     - 0.02503
+     - 0.02509
+     - 0.02563
      - us
      - at most 1
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - linearity_hold
      - largest change of INL and DNL at codes 0, 1, 15, 16, 127, 128, 239, 240, 254 and 255 and their five adjacent pairs when read after 24 us holds instead of stepped, each set against its own end points
-     - 0.03601
-     - 0.04106
-     - 0.06038
+     - 0.03439
+     - 0.03985
+     - 0.05882
      - LSB
      - at most 0.1
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - core_window
      - points of the -40 to 85 C sweep at which the PTAT drop, the top of branch A or full scale lies outside the core's running window
      - 0
@@ -518,23 +519,23 @@ Rows of ``signoff/alec.toml``
      - 0
      - 
      - at most 0
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - noise_rf_share
      - share of the filter resistor's own noise in the output noise power at code 255 and 1 MHz
-     - 0.9796
-     - 1.626
-     - 2.874
+     - 0.9252
+     - 1.508
+     - 2.631
      - %
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - noise_reference_share
      - share of the core and start-up noise in the output noise power at code 255 and 1 MHz
-     - 0.09147
-     - 0.1511
-     - 0.2999
+     - 0.08828
+     - 0.1447
+     - 0.2847
      - %
      - at most 10
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_slope
      - departure of the core's iref end-point slope, (I(85 C) - I(-40 C)) / (125 K x I(27 C)), from 0.05 %/K a setting step, in each of 30 fixed-seed mismatch samples
      - 8.565e-06
@@ -542,15 +543,15 @@ Rows of ``signoff/alec.toml``
      - 0.01005
      - %/K
      - at most 0.025
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_fs27
      - change of full scale at 27 C in the top setting against the flat setting of the same run
-     - -0.006969
-     - -0.006969
-     - -0.006969
+     - -0.006935
+     - -0.006935
+     - -0.006935
      - %
      - at least -2, at most 2
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_line
      - largest departure of full scale in the top setting from the straight line through its -40 and 85 C values, in % of its 27 C value
      - 0.8114
@@ -558,15 +559,15 @@ Rows of ``signoff/alec.toml``
      - 0.863
      - %
      - at most 1
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_noise
      - output current noise at 1 MHz, code 255, from .noise, in the top setting
      - 13.23
-     - 16.01
-     - 18.91
+     - 16
+     - 18.89
      - pA/rtHz
      - at most 30
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_compliance
      - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting
      - 0.1691
@@ -574,23 +575,23 @@ Rows of ``signoff/alec.toml``
      - 0.2554
      - LSB
      - at most 0.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_compliance_samples
      - change of full scale as the output node sweeps from 0.9 to 2.5 V, in the top setting, in each of 30 fixed-seed mismatch samples
-     - 0.2388
+     - 0.243
      - 
-     - 0.266
+     - 0.2705
      - LSB
      - at most 0.5
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_switch
      - at code 255, with tc changed from 00 to 11 and back, the longer of the two times from a change until the laser current stays within 1% of the new setting's operating-point value
-     - 369.2
+     - 387.3
      - 
-     - 922.1
+     - 959
      - us
      - at most 2000
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_switch_band
      - largest excursion of the laser current outside the band between the two settings' operating-point values widened by 1 LSB, while tc changes from 00 to 11 and back at code 255
      - 0
@@ -598,15 +599,15 @@ Rows of ``signoff/alec.toml``
      - 0
      - LSB
      - at most 0
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_switch_byp
      - highest voltage of byp as a fraction of vdd while tc changes from 00 to 11 and back at code 255, where 0.1 lies below the bypass switch's threshold
-     - 7.041e-06
+     - 9.064e-05
      - 
-     - 1.703e-05
+     - 0.0002146
      - 
      - at most 0.1
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - track_switch_overlap
      - highest voltage that both switch gates of one core resistor segment hold at once while tc changes from 00 to 11 and back at code 255, where 0.3 V lies below the switch threshold at every corner
      - 0.04766
@@ -614,7 +615,7 @@ Rows of ``signoff/alec.toml``
      - 0.133
      - V
      - at most 0.3
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
    * - tcshift_gap
      - smaller break-before-make gap of the temperature-setting level shifter over its two input edges, from the falling output crossing 0.3 V until the other output crosses 0.3 V, loaded with the gates of its R2a, R2b and R1 segment switches and the wire. The bar of 0.02 ns is the run's print step, so a gap must be positive
      - 0.362
@@ -622,9 +623,9 @@ Rows of ``signoff/alec.toml``
      - 0.5143
      - ns
      - at least 0.02
-     - schematic, extracted alec_sinks and alec_core
+     - schematic, extracted alec_sinks, alec_bias and alec_core
 
-From .ci/run on a clean clone of commit 8cd14b0.
+From .ci/run on a clean clone of commit 1f16b02.
 
 Rows of ``signoff/alec_sinks.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,14 +644,14 @@ Rows of ``signoff/alec_sinks.toml``
      - From
    * - segments_inl
      - largest \|INL\| against the end-point line of the 256-code transfer built from the 19 segment currents of the extracted array, segment nodes held at their lowest full-scale voltage, in each of 30 fixed-seed mismatch samples
-     - 0.07179
-     - 0.1958
-     - 0.3851
+     - 0.1334
+     - 0.239
+     - 0.3834
      - LSB
      - at most 1
      - extracted alec_sinks
 
-From .ci/run on a clean clone of commit 8cd14b0.
+From .ci/run on a clean clone of commit 1f16b02.
 
 Rows of ``signoff/alec_core.toml``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -676,7 +677,33 @@ Rows of ``signoff/alec_core.toml``
      - at most 3
      - extracted alec_core
 
-From .ci/run on a clean clone of commit 8cd14b0.
+From .ci/run on a clean clone of commit 1f16b02.
+
+Rows of ``signoff/alec_bias.toml``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 8 8 8 7 15 12
+
+   * - Row
+     - Description
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - filter_noise
+     - output current noise at 1 MHz of the 255 array units at full scale, biased through the extracted bias block from a noiseless reference current into the replica, from .noise
+     - 14.71
+     - 15.99
+     - 16.75
+     - pA/rtHz
+     - at most 30
+     - extracted alec_bias
+
+From .ci/run on a clean clone of commit 1f16b02.
 
 Temperature setting
 ~~~~~~~~~~~~~~~~~~~
@@ -763,7 +790,7 @@ Temperature setting
      - 3.187
      - 3.498
 
-The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic, extracted alec_sinks and alec_core; settings 00 and 11 from .ci/run on a clean clone of commit 8cd14b0, and settings 01 and 10 from make track on commit a94ea1d (schematic core).
+The slope is (I(85 C) - I(-40 C)) / (125 K x I(27 C)) from the dc temperature sweep of the tempco bench at code 255, on the schematic, extracted alec_sinks, alec_bias and alec_core; settings 00 and 11 from .ci/run on a clean clone of commit 1f16b02, and settings 01 and 10 from make track on commit a94ea1d.
 The kit holds the temperature coefficient of each resistor type fixed over its corners, so the spread of the slope shown here leaves out the silicon spread of the coefficients themselves.
 
 .. figure:: plots/fs_settings.png
@@ -775,8 +802,8 @@ The kit holds the temperature coefficient of each resistor type fixed over its c
 Typical performance
 -------------------
 
-The curves come from the runs of ``.ci/run`` on a clean clone of commit 8cd14b0 (schematic with
-the extracted array and core), drawn by ``make datasheet``. Each corner's nominal run is shown, and the
+The curves come from the runs of ``.ci/run`` on a clean clone of commit 1f16b02 (schematic with
+the extracted array, core and bias block), drawn by ``make datasheet``. Each corner's nominal run is shown, and the
 linearity plot is that of the worst of the 90 mismatch samples.
 
 .. figure:: plots/fs_temperature.png
@@ -802,7 +829,8 @@ linearity plot is that of the worst of the 90 mismatch samples.
 
 .. figure:: alec_sinks_layout.png
 
-   Drawn unit array ``alec_sinks``, 130.3 x 173.7 um (``make gds``).
+   Drawn unit array ``alec_sinks``, 132.3 x 183.3 um (24,252 um2, ``make gds``), with the row of
+   the four replica units between its two halves.
 
 .. figure:: alec_core_layout.png
 
@@ -810,12 +838,19 @@ linearity plot is that of the worst of the 90 mismatch samples.
    square at the bottom, the resistor strips and their switches in the middle and the MOS rows with
    the dominant-pole capacitor at the top.
 
+.. figure:: alec_bias_layout.png
+
+   Drawn bias block ``alec_bias``, 376.6 x 233.4 um (87,898 um2, ``make gds``), with the twelve C_f
+   units at the left, the ``vcn`` capacitors at the right over the resistor strips, the bypass
+   switches and the cascode bias.
+
 Verification
 ------------
 
 That run ended SIGNOFF PASS on ``signoff/alec.toml``, on ``signoff/alec_sinks.toml``, the drawn
-array's own configuration, and on ``signoff/alec_core.toml``, the drawn core's, each of the last two
-with DRC, LVS and extraction. The characteristics and curves above are of that run. The middle
+array's own configuration, on ``signoff/alec_core.toml``, the drawn core's, and on
+``signoff/alec_bias.toml``, the drawn bias block's, each of the last three with DRC, LVS and
+extraction. The characteristics and curves above are of that run. The middle
 settings 01 and 10 of the settings table come from ``make track`` on commit a94ea1d, which ran the
 same circuit with the core as its schematic. Each planted fault below was caught in that run.
 
@@ -842,7 +877,9 @@ same circuit with the core as its schematic. Each planted fault below was caught
      - LVS of ``alec_sinks``
    * - one Q2 unit of the npn square strapped to ``ta``
      - LVS of ``alec_core``
+   * - the gate of R_f's bypass switch wired to ``icas``
+     - LVS of ``alec_bias``
 
-The linearity bench takes 128 to 197 s a run on one thread in that run, with eight simulations
+The linearity bench takes 113 to 189 s a run on one thread in that run, with eight simulations
 on the machine's 8 cores, against a budget of 60 s, and stands open in ``signoff/pending``. Every
 figure is untrimmed.

@@ -674,6 +674,12 @@ Restart stopped with the first bias drawing
 Benches and measurements
 ------------------------
 
+Full-scale split group on schematic names
+   With the bias block extracted, the group "bias cascode line" of ``make fs-split`` still looked for
+   the schematic names ``xmct``, ``xmcb`` and ``xmby*``, found none and printed a spread of 0.00%
+   as if measured. It now takes the block's MOS devices by model, and a group that matches no
+   device stops the run.
+
 Table current density does not scale to wide devices in weak inversion
    A gm/ID table made at W = 10 um predicted 11.7 uA for a 160 um, 8-finger NMOS at gm/ID of 20,
    and the device gave 10.6 uA. The tables set the first size, and the core pair's width was then

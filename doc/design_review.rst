@@ -200,9 +200,12 @@ whole ``signoff run signoff/alec.toml``.
        at the input of R_f in ``alec``.
      - LVS of ``alec_sinks`` with the replica ports, ``fs_samples`` and ``segments_inl`` on the
        extracted array
-     - LVS matches, and ``segments_inl`` is met with 0.351 / 0.383 / 0.322 LSB at typical /
-       slow_cold / fast_hot over 30 samples, with 40 uA into the array's own replica
-       (``signoff sim signoff/alec_sinks.toml segments``). ``fs_samples`` is not rerun yet.
+     - met: LVS of ``alec_sinks`` matches with the replica ports (684 devices and 24 ports),
+       ``segments_inl`` is 0.351 / 0.383 / 0.322 LSB at typical / slow_cold / fast_hot over 30
+       samples with 40 uA into the array's own replica, and with the replica in the extracted
+       array in every bench ``fs_samples`` reads 9.65 to 10.2 / 8.64 to 9.09 / 10.8 to 11.4 uA and
+       ``fs_sigma`` 0.99 / 0.99 / 1.00% (clean-clone .ci/run of commit 1f16b02); the placement is
+       in ``doc/alec_sinks_layout.png``
    * - R21
      - Full-scale sigma was 2.40 to 2.48% over the 30 linearity samples, and the highest fast_hot
        sample kept only about 1% from the upper end of ``fs_samples``.
@@ -249,7 +252,7 @@ whole ``signoff run signoff/alec.toml``.
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - open against the 30-minute aim: the clean-clone .ci/run of commit 8cd14b0, with the extracted core as well as the array, took 2961 s (49.4 minutes) on 8 cores, its linearity runs 128 to 197 s each, and that of commit db08d35, with the core's shorted dummies still simulated, 3317 s; the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+     - open against the 30-minute aim: the clean-clone .ci/run of commit 1f16b02, with the extracted bias block as well and the array without its dummy units, took 2779 s (46.3 minutes) on 8 cores, its linearity runs 113 to 189 s each and 13017 of the 19934 s summed over the runs of its decks from the times of their files (the command benches left out); that of commit 8cd14b0, with the extracted core as well as the array, took 2961 s (49.4 minutes) on 8 cores, its linearity runs 128 to 197 s each, and that of commit db08d35, with the core's shorted dummies still simulated, 3317 s; the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
    * - R26
      - The rising settings overlapped at the corners. With R1 of rppd alone, a sheet corner moved R2
        against R1 as well as R2's own coefficient, so each setting's corner means spread by 0.029
@@ -286,7 +289,7 @@ whole ``signoff run signoff/alec.toml``.
      - Q1 and Q2 of 32 and 128 npn13G2 units, with the start-up's comparison diode at 64 units for
        the same current density against Q1. The replica stays at four units.
      - project row ``fs_sigma``; ``doc/fs_split.rst``
-     - met: ``fs_sigma`` 0.98 / 1.02 / 0.97% over the 30 linearity samples at typical / slow_cold / fast_hot (extracted core and array, .ci/run on a clean clone of commit 8cd14b0), where the extracted core draws its mismatch finger by finger; 1.20 / 1.21 / 1.22% with the schematic core (clean-clone .ci/run of commit 2e5fc0d and, at slow_cold, ``signoff sim`` on commit 3cf26c3); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c, schematic core), so the replica stays at four units
+     - met: ``fs_sigma`` 0.99 / 0.99 / 1.00% over the 30 linearity samples at typical / slow_cold / fast_hot with the replica in the array (extracted core, array and bias block, .ci/run on a clean clone of commit 1f16b02), 0.99% at typical in the split by block with the replica units at 0.80% and the npn pair at 0.54% (``make fs-split`` on commit aec9aa5); 0.98 / 1.02 / 0.97% (extracted core and array, .ci/run on a clean clone of commit 8cd14b0), where the extracted core draws its mismatch finger by finger; 1.20 / 1.21 / 1.22% with the schematic core (clean-clone .ci/run of commit 2e5fc0d and, at slow_cold, ``signoff sim`` on commit 3cf26c3); 1.20% at typical with the npn pair at 0.67% and the replica at 0.61% (``make fs-split`` on commit 60afa5c, schematic core), so the replica stays at four units
    * - R30
      - The switched R1 brings the top setting's slope at fast_hot to its nominal 0.15 %/K, so full
        scale at 85 C rises to about 3.5 mA, and higher in the highest sample.

@@ -16,15 +16,17 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
       |        tc1, tc0 --> alec_tcshift x2 --^    |  vcn (decoupled)          out
       |        (R1, R2 type ratio, h0 p0 h1 p1)    v                           |
    code[7:0], clk --> alec_decoder --t1..t15, b0..b3--> alec_lshift x19 --> alec_steer x19 <-- alec_sinks
-                      (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units)
+                      (1.2 V)              alec_vddlok --^    (to vdd)      dump side to vdd   (255 units, and
+                                                                                               the 4-unit replica
+                                                                                               that iref flows into)
 ```
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 8cd14b0 (2961 s, 49.4
-minutes on 8 cores), with `alec_sinks` and `alec_core` as their extracted layouts (capacitance
-only) and every other block as its schematic. The run is over the 30 minutes that CI aims at,
-mostly for the linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1f16b02 (2779 s, 46.3
+minutes on 8 cores), with `alec_sinks`, `alec_core` and `alec_bias` as their extracted layouts
+(capacitance only) and every other block as its schematic. The run is over the 30 minutes that CI
+aims at, mostly for the linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the
 three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C;
 fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30 fixed-seed mismatch samples at
 each corner (the model's yield over 2), and the worst is given. The model rows come from
@@ -38,20 +40,20 @@ flat setting, `tc1` `tc0` = 00; the rising settings have their own rows below.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 | LSB | 0.256 (worst of 30) | 0.292 (worst of 30) | 0.228 (worst of 30) |
-| inl | at most 1 | LSB | 0.403 (worst of 30) | 0.483 (worst of 30) | 0.345 (worst of 30) |
+| dnl | at most 0.5 | LSB | 0.220 (worst of 30) | 0.250 (worst of 30) | 0.195 (worst of 30) |
+| inl | at most 1 | LSB | 0.354 (worst of 30) | 0.426 (worst of 30) | 0.303 (worst of 30) |
 | noise | at most 30 | pA/rtHz | 16.0 | 14.1 | 17.5 |
-| tempco | at most 3 | % | 0.353 | 0.644 | 0.218 |
+| tempco | at most 3 | % | 0.353 | 0.643 | 0.219 |
 | compliance | at most 0.5 | LSB | 0.169 | 0.174 | 0.188 |
-| settle | at most 200 | us | 19.0 | 26.8 | 15.4 |
+| settle | at most 200 | us | 19.2 | 27.0 | 15.5 |
 | vce | at most 1.5 | V | 0.613 | 0.715 | 0.521 |
 | iq | at most 200 | uA | 77.9 | | |
 | function_typical | at least 2.4735, at most 2.6265 | mA | 2.54 | | |
 | function_fs | at least 2.04, at most 3.06 | mA | 2.54 | 2.28 | 2.85 |
 | function_codes | at most 0 |  | 0 | 0 | 0 |
 | loop | at least 3 | dB | 5.31 | 5.45 | 5.15 |
-| model_noise | at most 15 | % | 1.31 | 1.32 | 1.37 |
-| noise_integrated (stretch) | at most 0.2 | uA rms | 0.0990 | 0.0777 | 0.126 |
+| model_noise | at most 15 | % | 1.26 | 1.27 | 1.32 |
+| noise_integrated (stretch) | at most 0.2 | uA rms | 0.0971 | 0.0766 | 0.123 |
 | model_yield (stretch) | at least 99 | % | 100 (worst of 2) | 100 (worst of 2) | 100 (worst of 2) |
 | decoder_bench | at most 0 |  | 0 |  |  |
 | decoder_codes | at least 256 |  | 256 |  |  |
@@ -60,41 +62,42 @@ flat setting, `tc1` `tc0` = 00; the rising settings have their own rows below.
 | flow_setup | at least 0 | ns | 8.92 | | |
 | flow_hold | at least 0 | ns | 0.176 | | |
 | flow_derate | at least 5 | % | 5 |  |  |
-| vddl_absent | at most 10 | uA | 0.209 | 0.461 | 0.136 |
-| vddl_late | at most 10 | uA | 0.209 | 0.461 | 0.136 |
-| vddl_first | at most 10 | uA | 0.138 | 0.270 | 0.0988 |
-| overshoot | at most 10 | % | 0.275 | 0.487 | 0.149 |
-| fs_samples | at least 8, at most 12 | uA | 9.78 to 10.2 | 8.75 to 9.13 | 11.0 to 11.4 |
-| fs_sigma | at most 0.015 | of the mean | 0.00983 | 0.0102 | 0.00974 |
+| vddl_absent | at most 10 | uA | 0.210 | 0.452 | 0.136 |
+| vddl_late | at most 10 | uA | 0.210 | 0.452 | 0.136 |
+| vddl_first | at most 10 | uA | 0.137 | 0.271 | 0.0988 |
+| overshoot | at most 10 | % | 0.274 | 0.484 | 0.148 |
+| fs_samples | at least 8, at most 12 | uA | 9.65 to 10.2 | 8.64 to 9.09 | 10.8 to 11.4 |
+| fs_sigma | at most 0.015 | of the mean | 0.00989 | 0.00993 | 0.0100 |
 | step_settle | at most 1 | us | 0.0251 | 0.0256 | 0.0250 |
-| restart_dead | at most 200 | us | 12.6 | 20.5 | 8.85 |
-| restart_low | at most 200 | us | 8.85 | 13.4 | 7.12 |
-| linearity_hold | at most 0.1 | LSB | 0.0418 (worst of 30) | 0.0604 (worst of 30) | 0.0370 (worst of 30) |
+| restart_dead | at most 200 | us | 12.8 | 20.7 | 9.00 |
+| restart_low | at most 200 | us | 8.96 | 13.6 | 7.21 |
+| linearity_hold | at most 0.1 | LSB | 0.0404 (worst of 30) | 0.0588 (worst of 30) | 0.0357 (worst of 30) |
 | core_window | at most 0 |  | 0 | 0 | 0 |
-| noise_rf_share | at most 10 | % | 1.63 | 0.980 | 2.87 |
-| noise_reference_share | at most 10 | % | 0.151 | 0.0915 | 0.300 |
+| noise_rf_share | at most 10 | % | 1.51 | 0.925 | 2.63 |
+| noise_reference_share | at most 10 | % | 0.145 | 0.0883 | 0.285 |
 
 `fs_sigma` is the sigma of full scale over its mean across the 30 linearity samples. Its split by
 block, 30 seeds with mismatch in one group of devices at a time at typical, is in
-`doc/fs_split.rst` (`make fs-split` on commit 60afa5c, with the schematic core): 1.20% with all
-devices, of which the npn13G2 pair (32 and 128 units) gives 0.67%, the replica 0.61%, the NMOS pair
-0.32% and the PMOS units 0.23%. The extracted core draws its mismatch finger by finger, and its
-`fs_sigma` of 0.97 to 1.02% in the run above is one draw of 30 samples a corner; the split has not
-been run on it.
+`doc/fs_split.rst` (`make fs-split` on commit aec9aa5, with the extracted core, array and bias
+block): 0.99% with all devices, of which the replica units in the array give 0.80%, the npn13G2
+pair (32 and 128 units) 0.54%, the NMOS pair 0.42%, the PMOS units 0.20% and the core's resistors
+0.16%. The parts sum in power to 1.09%, a little above the whole, as one draw of 30 seeds a group
+allows.
 
-The same run ended SIGNOFF PASS on `signoff/alec.toml`, `signoff/alec_sinks.toml` and
-`signoff/alec_core.toml`: every row above and every row of the temperature setting below was met,
-the seven planted faults of `signoff/alec.toml` were caught, and each drawn block passed DRC and LVS
-with its layout fault caught. The linearity runs took 128 to 197 s each, eight at a time, and
-`signoff/pending` lists that run time against a budget of 60 s a run, which the attempts recorded in
-`doc/design_notes.rst` have not brought down.
+The same run ended SIGNOFF PASS on `signoff/alec.toml`, `signoff/alec_sinks.toml`,
+`signoff/alec_core.toml` and `signoff/alec_bias.toml`: every row above and every row of the
+temperature setting below was met, the seven planted faults of `signoff/alec.toml` were caught,
+and each drawn block passed DRC and LVS, met its own row and had its layout fault caught. The
+linearity runs took 113 to 189 s each, eight at a time, and `signoff/pending` lists that run time
+against a budget of 60 s a run, which the attempts recorded in `doc/design_notes.rst` have not
+brought down.
 
 The shortest benches were also run once at five supply, temperature and passive crossings, and
 start-up with 1 us and 1 ms supply ramps at slow_cold and fast_hot (`make crossings` on commit
 f3db58b, extracted array): every row met, listed in `doc/crossings.rst`, with compliance at most
 0.251 LSB and restart at most 20.2 us. The run of that table before it, on commit 6a3d946, lost the
-restart at ff, 3.6 V, -40 C to a step-size collapse; the restart deck now takes a 30 ns step for
-the restart from zero current and itl2=200 for the low state (design notes). That table is of
+restart at ff, 3.6 V, -40 C to a step-size collapse; the restart deck has since taken a smaller
+largest step, now 25 ns, and itl2=200 for the low state (design notes). That table is of
 the core before R1 was switched and the npn13G2 pair enlarged; `make crossings` has not been run
 on the present circuit or on the extracted core. The restart, start-up and power-up transients of
 the switched schematic core were run at the crossings one bench at a time while it was built
@@ -130,28 +133,28 @@ break-before-make, so a change of setting only raises R1 and R2 for a moment. Th
 setting while `vddl` is absent, and the start-up keeps the gate filter bypassed until `vddl` has
 arrived, restarting its interval when it does.
 
-The rows of the rising settings, on the extracted core and array:
+The rows of the rising settings, on the extracted core, array and bias block:
 
 | Row | Limit | Setting | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
 | track_line | at most 1.0% | 11 | 0.836 | 0.811 | 0.863 | A |
-| track_fs27 | within 2% at typical | 11 | -0.0070 | -7.7 (printed) | +11.7 (printed) | A |
+| track_fs27 | within 2% at typical | 11 | -0.0069 | -7.7 (printed) | +11.7 (printed) | A |
 | track_noise | at most 30 pA/rtHz | 11 | 16.0 | 13.2 | 18.9 | A |
 | track_compliance | at most 0.5 LSB | 11 | 0.169 | 0.192 | 0.255 | A |
-| track_compliance_samples | at most 0.5 LSB | 11 | | | 0.266 (worst of 30) | A |
-| track_settle | at most 200 us | 11 | 19.0 | 27.1 | 15.0 | A |
-| track_overshoot | at most 10% | 11 | 0.276 | 0.508 | 0.143 | A |
+| track_compliance_samples | at most 0.5 LSB | 11 | | | 0.270 (worst of 30) | A |
+| track_settle | at most 200 us | 11 | 19.2 | 27.4 | 15.2 | A |
+| track_overshoot | at most 10% | 11 | 0.274 | 0.505 | 0.142 | A |
 | track_vce | at most 1.5 V | 11 | 0.613 | 0.710 | 0.529 | A |
-| track_vddl_late | at most 200 us | 11 | 0 | 3.05 | 1.2 | A |
-| track_switch | at most 2 ms | 00 to 11 and back | | 922 us | 369 us | A |
+| track_vddl_late | at most 200 us | 11 | 0 | 3.23 | 1.2 | A |
+| track_switch | at most 2 ms | 00 to 11 and back | | 959 us | 387 us | A |
 | track_switch_band | at most 0 LSB | 00 to 11 and back | | 0 | 0 | A |
 | track_switch_overlap | at most 0.3 V | 00 to 11 and back | | 0.048 | 0.133 | A |
-| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 7.0e-6 | 1.7e-5 | A |
+| track_switch_byp | at most 0.1 of `vdd` | 00 to 11 and back | | 9.1e-5 | 2.1e-4 | A |
 | tcshift_gap | at least 0.02 ns | either pin, 0 to 1 and back | 0.431 | 0.514 | 0.362 | A |
 | track_slope | at most 0.025 %/K | 01, 10, 11 | 0.0055 (worst of 90) | 0.0101 (worst of 90) | 0.0082 (worst of 90) | A |
 | every row of `doc/track.rst` | as there | 01, 10 | met | met | met | B |
 
-A is the clean-clone `.ci/run` of commit 8cd14b0 above, and B `make track` on commit a94ea1d, with
+A is the clean-clone `.ci/run` of commit 1f16b02 above, and B `make track` on commit a94ea1d, with
 the schematic core of the same circuit, which also runs the rising settings at four crossings: all 78 of its entries met,
 with the late-`vddl` power-up at most 2.70 us and `track_slope_crossings` at most 0.0051 %/K. The
 late-`vddl` power-up runs in a deck of its own, `late_vddl`, at a 200 ns step with gmin=1e-11 and
@@ -170,7 +173,7 @@ code 255 (`doc/model.rst`). Its command bench `benches/model_bench.py` simulates
 the corner and mismatch sample of the run: the unit sigma from 255 single units built of kit
 devices, the output conductance, transconductances and own noise of the extracted array, and the
 filter transfers and input noise of the core and bias. It then runs the whole circuit's `.noise`
-for comparison only. In the run above the model's density at 1 MHz lies within 1.31 to 1.37% of the
+for comparison only. In the run above the model's density at 1 MHz lies within 1.26 to 1.32% of the
 transistors' (`model_noise`, at most 15%), and all 2000 draws of each mismatch sample keep |INL|
 within 1 LSB (`model_yield`, stretch). `make model-records` draws 20,000 times in each run and sets
 the model's INL against the 30 transistor samples at typical, with medians of 0.199 LSB for both
@@ -201,7 +204,9 @@ early and late (`make flow`, about 40 s).
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The
 three faults of `signoff/alec.toml` in the core (`q2_as_q1`, `r2b_gates_exchanged`,
 `r1_lines_exchanged`) change its schematic and its drawing alike, and `make core` then remakes the
-netlist that the benches simulate, so each is caught on the extracted core.
+netlist that the benches simulate, so each is caught on the extracted core. The two in the bias
+block (`triode_as_cascode`, `one_filter_cap`) change its schematic, from which
+`layout/alec_bias.py` redraws it, so each is caught on the extracted bias block.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -214,13 +219,40 @@ netlist that the benches simulate, so each is caught on the extracted core.
 | `tc_make_before_break.patch` | the setting pins shifted by the array's make-before-break level shifter, so both switches of a segment conduct for a moment at a change | `track_switch_overlap` |
 | `drain_on_next_bus.patch` (`alec_sinks`) | one unit's drain on the next segment's bus | LVS |
 | `npn_unit_on_q1.patch` (`alec_core`) | one Q2 unit of the npn square strapped to `ta`, so Q1 has 33 units and Q2 127 | LVS |
+| `bypass_gate_on_icas.patch` (`alec_bias`) | the gate of R_f's bypass switch wired to `icas` rather than `byp` | LVS |
+
+## Layout and area
+
+The unit array, the reference core and the bias block are drawn, each by one short script under
+`layout/` (`make gds`), and pass DRC and LVS in their own configurations. Every bench of
+`signoff/alec.toml` simulates these three blocks as their extracted layouts (capacitance only) and
+the other blocks as their schematics with estimated wire loads. The wires between blocks at the
+level of `alec` are estimates as well (`spice/alec.sp`, 30 to 100 fF a net). The sizes of the drawn
+blocks are signoff's figures from the clean-clone `.ci/run` of commit 1f16b02.
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| `alec_bias` | 376.6 x 233.4 um | 87,898 um2 | drawn, `signoff run signoff/alec_bias.toml` |
+| `alec_core` | 161.5 x 225.5 um | 36,416 um2 | drawn, `signoff run signoff/alec_core.toml` |
+| `alec_sinks` | 132.3 x 183.3 um | 24,252 um2 | drawn, `signoff run signoff/alec_sinks.toml` |
+| `alec_decoder` | | 11,056 um2 | die of the stock OpenROAD flow at 25% utilization (`make flow`) |
+| `alec_startup` | | about 11,800 um2 | estimate |
+| `alec_steer` x19, `alec_lshift` x19, `alec_vddlok`, `alec_tcshift` x2 | | about 2,400 um2 | estimate |
+| `alec` | | about 0.21 mm2 | estimate: the sum, and 20% for the wiring between blocks |
+
+The undrawn blocks are estimated from the summed footprint of the devices in their schematics
+(channel width times the channel length plus 1 um for source and drain, and the drawn area of each
+resistor and capacitor) at the ratio of block area to device footprint of the drawn blocks: 2.2 for the core and the array, 1.15 for the bias block, whose
+area is mostly cap_cmim. The 8 pF cap_cmim of the start-up timer is taken at 1.15, the rest at 2.2.
+
+| `alec_sinks` | `alec_core` | `alec_bias` |
+|---|---|---|
+| ![alec_sinks layout](doc/alec_sinks_layout.png) | ![alec_core layout](doc/alec_core_layout.png) | ![alec_bias layout](doc/alec_bias_layout.png) |
 
 ## Drawn unit array
 
-![alec_sinks layout](doc/alec_sinks_layout.png)
-
 `alec_sinks` is drawn by `layout/alec_sinks.py` (`make gds`), which writes `build/gds/alec_sinks.gds`
-and the picture above. The sink and the cascode of a unit are the kit's `nmosHV` PCells, made by
+and its picture `doc/alec_sinks_layout.png`. The sink and the cascode of a unit are the kit's `nmosHV` PCells, made by
 KLayout at the sizes of `SINK` and `CASCODE` in `alec/placement.py`, and share one diffusion. A
 `ptap1` tie beside each sink carries its source to `vss`. The units stand in the 17 x 16 map of
 `alec/placement.py` inside a ring of 70 dummies, all at the same orientation. The map is the
@@ -234,7 +266,8 @@ right. Each gate line lies under a `vss` shield on Metal4, and the `vss` column 
 cover the gates, so no drain wire couples onto `vgn` directly. In the replica row the sink gate line
 is `irefg` and has no connection to the `vgn` spine. It leaves to the right under its own shield to
 the last bus, and the replica drains run on their tracks to the `iref` bus beside it, so neither
-net comes near `vgn`. Dummies have their gates, drains and sources on `vss`. The array measures
+net comes near `vgn`. Dummies have their gates, drains, sources and the node between sink and
+cascode on `vss`, so LVS drops them as shorted devices. The array measures
 132.3 x 183.3 um (24,252 um2) with the 8/1.5 um cascode. The script also draws any cascode from 4 to
 8 um wide and 0.5 to 2 um long, where the shared strip keeps only the cascode's contacts.
 
@@ -256,30 +289,28 @@ cascode bias, holds each segment node at its
 voltage with `out` at 0.9 V (the lowest of the three corners, which is fast_hot), and sums the
 19 segment currents into the 256-code transfer.
 
-The rows below come from the same clean-clone `.ci/run` of commit 8cd14b0 as the table above, with
-the 8/1.5 um unit cascode, except the wiring capacitance, which was summed from the extraction of
-the clean-clone `.ci/run` of commit 37b6395 with the same layout script.
+The rows below come from the same clean-clone `.ci/run` of commit 1f16b02 as the table above.
 
 | Check | Result (extracted layout) | Run |
 |---|---|---|
 | DRC, KLayout deck | 0 errors | `signoff run signoff/alec_sinks.toml` |
-| LVS, Magic and netgen | match, 648 devices and 22 ports | same run |
-| segments_inl, worst of 30 samples | 0.353 typical, 0.385 slow_cold, 0.325 fast_hot LSB (limit 1) | same run |
-| wiring capacitance, each net's extracted couplings summed | 0.08 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.02 pF on `vcn`, 9.19 pF in all | `.ci/run` of commit 37b6395 |
+| LVS, Magic and netgen | match, 684 devices and 24 ports | same run |
+| segments_inl, worst of 30 samples | 0.351 typical, 0.383 slow_cold, 0.322 fast_hot LSB (limit 1) | same run |
+| wiring capacitance, each net's extracted couplings summed | 0.09 to 0.46 pF on `sb0` to `sb3`, 0.65 to 0.87 pF on `st1` to `st15`, 0.90 pF on `vgn`, 1.06 pF on `vcn`, 0.11 pF on `iref`, 0.06 pF on `irefg`, 9.31 pF in all | same run |
 | layout fault (one unit's drain on the next segment's bus) | caught by LVS | same run |
 | compliance | 0.169 LSB, 2.544 mA at 0.9 V, typical | `signoff run signoff/alec.toml`, same `.ci/run` |
-| noise at 1 MHz | 16.0 pA/rtHz, 0.0990 uA rms integrated, typical | same |
-| function and step settling | 2.543 mA at code 255, 0 code errors, 0.025 us, typical | same |
+| noise at 1 MHz | 16.0 pA/rtHz, 0.0971 uA rms integrated, typical | same |
+| function and step settling | 2.544 mA at code 255, 0 code errors, 0.025 us, typical | same |
 
 The whole-circuit rows of `signoff/alec.toml` simulate the extracted array in place of its
-schematic, and `spice/alec_array.sp` keeps only the estimated load of the output bus.
+schematic, without the 83 dummy units, which carry no current (`build/netlists/alec_sinks.spice`,
+written by `make gds` with `alec/netlist.py`). `spice/alec_array.sp` keeps only the estimated load
+of the output bus.
 
 ## Drawn reference core
 
-![alec_core layout](doc/alec_core_layout.png)
-
 `alec_core` is drawn by `layout/alec_core.py` (`make gds`), which writes `build/gds/alec_core.gds`
-and the picture above. The core is three parts stacked on a channel of Metal3 trunks at its left
+and its picture `doc/alec_core_layout.png`. The core is three parts stacked on a channel of Metal3 trunks at its left
 edge, one trunk a net, with the ports labelled at the top of their trunks.
 
 | Part | Matching |
@@ -303,7 +334,7 @@ core to the specification's `core_tempco` row. Its testbench `benches/core_refer
 core alone in the flat setting, with `iref` into 0.9 V and `icas` into 1.35 V, as a dc sweep from
 -40 to 85 C, and prints the largest change of `iref` from its 27 C value.
 
-The rows below come from the clean-clone `.ci/run` of commit 8cd14b0 of the results table.
+The rows below come from the clean-clone `.ci/run` of commit 1f16b02 of the results table.
 
 | Check | Result (extracted layout) | Run |
 |---|---|---|
@@ -315,6 +346,45 @@ The rows below come from the clean-clone `.ci/run` of commit 8cd14b0 of the resu
 | layout fault (one Q2 unit strapped to `ta`) | caught by LVS | same run |
 | every row of `signoff/alec.toml` | met, with the extracted core in every bench | `signoff run signoff/alec.toml`, same `.ci/run` |
 
+## Drawn bias block
+
+`alec_bias` is drawn by `layout/alec_bias.py` (`make gds`), which writes `build/gds/alec_bias.gds`
+and its picture `doc/alec_bias_layout.png`. The script reads every device, its nets and its size
+from `spice/alec_bias.sp`, so a change of the schematic's devices changes the drawing with it.
+
+| Part | Matching and shielding |
+|---|---|
+| C_f (left) | twelve equal 75 x 75 um cap_cmim units in 4 x 3, their lower plates one `vgn` sheet on Metal5 between `vss` stripes on Metal4 and a `vss` sheet on TopMetal1, inside a `vss` ring on Metal5 |
+| `vcn` filter (right column) | the two 65 x 65 um cap_cmim units of the decoupling at the top of the column, `vss` on their top plates as well |
+| R_f and R_cn (right column, bottom) | ten and two rhigh strips of 0.5 um, each group of one length side by side with a dummy strip at both ends on `vss`; the bypass switch of R_f beside its `vgn` end |
+| cascode bias and `vcn` switch | one row of sg13_hv NMOS over their substrate tie, under one thick-oxide marker |
+
+`vgn` sits behind 1.87 MOhm, so every wire of it runs between `vss` lines on its own layer and
+under or over `vss` metal, and it reaches the C_f sheet on Metal5 between the `vss` shield below and
+the TopMetal1 sheet above. The caps are listed with `vss` first in the schematic, because LVS takes
+the first terminal as the top plate.
+
+The configuration `signoff/alec_bias.toml` (kind analog) holds the drawn block to the
+specification's `filter_noise` row. Its testbench `benches/filter.sp` runs `.noise` at 1 MHz of
+255 array units built of the kit's devices at full scale, their drains held at the segment
+voltages for `out` at 0.9 V, biased through the extracted block from noiseless currents of 40 uA
+into `iref` and 10 uA into `icas`, with four replica units of the kit's devices on `iref` and
+`byp` low. It prints the output density and the shares of R_f and of the replica.
+
+The rows below come from the clean-clone `.ci/run` of commit 1f16b02 of the results table.
+
+| Check | Result (extracted layout) | Run |
+|---|---|---|
+| size | 376.6 x 233.4 um, 87,898 um2 | `make gds`, `signoff run signoff/alec_bias.toml` |
+| DRC, KLayout deck | 0 errors | `signoff run signoff/alec_bias.toml` |
+| LVS, Magic and netgen | match, 30 devices and 6 ports | same run |
+| wiring capacitance, the extraction's couplings summed | 5.06 pF, of which about 4.8 pF from `vgn` to `vss` | same run |
+| filter_noise | 16.0 typical, 14.7 slow_cold, 16.8 fast_hot pA/rtHz (limit 30) | same run |
+| shares of R_f and of the replica in filter_noise | R_f 1.98, 1.46 and 2.67 pA/rtHz (1.5, 0.99 and 2.5%), replica below 0.17 pA/rtHz | same run |
+| layout fault (the gate of R_f's bypass switch on `icas`) | caught by LVS | same run |
+| every row of `signoff/alec.toml` | met, with the extracted bias block in every bench | `signoff run signoff/alec.toml`, same `.ci/run` |
+| planted faults `one_filter_cap` and `triode_as_cascode` | caught by `noise_rf_share` and `compliance` on the redrawn, extracted block | same |
+
 ## Use
 
 Two commands on a fresh machine of the `chip` kind, from the project root:
@@ -323,7 +393,7 @@ Two commands on a fresh machine of the `chip` kind, from the project root:
 |---|---|
 | `make` | builds the Python environment, the gm/ID tables and the decoder, then simulates the whole DAC at typical and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side, printing each log when all have ended |
-| `make gds` | draws the unit array and the core into `build/gds/` and renews their pictures; for the core it also writes the netlist that the benches simulate (`make core` remakes both) |
+| `make gds` | draws the unit array, the core and the bias block into `build/gds/` and renews their pictures; for the array and the core it also writes the netlists that the benches simulate (`make core` remakes the core's) |
 | `make crossings` | runs the shortest benches at the supply, temperature and passive crossings (`crossings/alec_crossings.toml`, outside CI) and writes `doc/crossings.rst`, misses included |
 | `make fs-split` | runs the compliance deck's operating point for 30 seeds with mismatch in one block's devices at a time (outside CI) and writes `doc/fs_split.rst` |
 | `make flow` | runs the decoder through the stock OpenROAD flow into `build/flow` and prints its routing and slack figures |
@@ -346,11 +416,11 @@ SIGNOFF FAIL.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: leaf blocks `alec_core`, `alec_startup`, `alec_bias`, `alec_sinks`, `alec_steer`, `alec_lshift`, `alec_vddlok`, `alec_tcshift`, and the parents `alec_array` and `alec` |
-| `layout/alec_sinks.py`, `layout/alec_core.py` | the drawing scripts of the unit array and the reference core, with the shapes and KLayout steps they share in `layout/drawing.py` |
+| `layout/alec_sinks.py`, `layout/alec_core.py`, `layout/alec_bias.py` | the drawing scripts of the unit array, the reference core and the bias block, with the shapes and KLayout steps they share in `layout/drawing.py` |
 | `rtl/alec_decoder.sv` | binary-to-thermometer decoder, registered on the 50 MHz clock |
 | `flow/` | the decoder's stock OpenROAD flow: configuration, constraints and the script that prints its figures |
 | `benches/` | ngspice decks and their post scripts, the model's bench and decks, the decoder's testbench, reset test and co-simulation wrapper |
-| `alec/` | gm/ID sweeps, sizing, the array placement, the simulated netlist of the drawn core, the measurements that the post scripts use, the model, and the generators of the datasheet and the records |
+| `alec/` | gm/ID sweeps, sizing, the array placement, the simulated netlists of the drawn array and core, the measurements that the post scripts use, the model, and the generators of the datasheet and the records |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/`, `track/` | configurations of the longer runs outside CI |
