@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, pcells, picture, shapes, via, write  # noqa: E402
+from drawing import box, klayout, run, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "alec_bias.sp"
@@ -487,12 +487,4 @@ def draw():
     klayout(__file__, "picture", gds=GDS, png=PICTURE)
 
 
-# klayout -rd puts its values among the globals, and runs the script as __main__ too
-if globals().get("step") == "devices":
-    import ast
-
-    pcells(ast.literal_eval(wanted), out)  # noqa: F821
-elif globals().get("step") == "picture":
-    picture(gds, png, 800, 500)  # noqa: F821
-elif __name__ == "__main__":
-    draw()
+run(globals(), draw, 800, 500)

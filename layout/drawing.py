@@ -34,6 +34,23 @@ def picture(gds, png, width, height):
     view.save_image(png, width, height)
 
 
+def run(values, main, width, height):
+    """The step that `klayout -rd step=...` asked for, or main() when run by Python.
+
+    KLayout puts its -rd values among the script's globals and runs it as __main__ too, so the
+    step is looked for first.
+    """
+    step = values.get("step")
+    if step == "devices":
+        import ast
+
+        pcells(ast.literal_eval(values["wanted"]), values["out"])
+    elif step == "picture":
+        picture(values["gds"], values["png"], width, height)
+    elif values.get("__name__") == "__main__":
+        main()
+
+
 def pcells(wanted, out):
     """Runs inside KLayout: every device variant from the kit's PCells, one at a time."""
     import pya
