@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, run, shapes, via, write  # noqa: E402
+from drawing import box, klayout, mos_gate, run, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "alec_bias.sp"
@@ -95,20 +95,6 @@ def chains(devices):
     return result
 
 
-def gate_contacts(cell, x0, x1, edge, side):
-    """Contacts on a gate's poly beyond one edge of its channel (side +1 above, -1 below); returns
-    the contact row's height and the x span of its metal1 pad."""
-    count = int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
-    span = count * 0.16 + (count - 1) * 0.18
-    first = (x0 + x1 - span) / 2
-    y = edge + side * 0.44
-    box(cell, GATPOLY, x0, min(edge, edge + side * 0.59), x1, max(edge, edge + side * 0.59))
-    for k in range(count):
-        box(cell, CONT, first + k * 0.34, y - 0.08, first + k * 0.34 + 0.16, y + 0.08)
-    box(cell, METAL1, first - 0.05, y - 0.2, first + span + 0.05, y + 0.2)
-    return y, first - 0.05, first + span + 0.05
-
-
 def mos_size(device):
     boxes = shapes(device, ACTIV)
     return max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
@@ -124,11 +110,13 @@ def mos(cell, device, x, y, gate_below=False):
     left, right = [x + (b[0][0] + b[1][0]) / 2 for b in shapes(device, METAL1)[:2]]
     gate = shapes(device, GATPOLY)[0]
     if gate_below:
-        gate_y, pad_x0, _ = gate_contacts(cell, x + gate[0][0], x + gate[1][0], y, -1)
+        pad_x0, pad_y0, _, pad_y1 = mos_gate(cell, x + gate[0][0], x + gate[1][0], y, -1)
+        gate_y = (pad_y0 + pad_y1) / 2
         box(cell, METAL1, pad_x0, gate_y - 0.15, x + width + 0.65, gate_y + 0.15)
         pin = (x + width + 0.5, gate_y)
     else:
-        gate_y, _, pad_x1 = gate_contacts(cell, x + gate[0][0], x + gate[1][0], y + height, 1)
+        _, pad_y0, pad_x1, pad_y1 = mos_gate(cell, x + gate[0][0], x + gate[1][0], y + height, 1)
+        gate_y = (pad_y0 + pad_y1) / 2
         box(cell, METAL1, x - 0.65, gate_y - 0.15, pad_x1, gate_y + 0.15)
         pin = (x - 0.5, gate_y)
     return left, right, pin

@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, run, shapes, via, write  # noqa: E402
+from drawing import box, klayout, mos_gate, run, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_core.gds"
@@ -199,20 +199,6 @@ def mos_fingers(cell, device, fingers, x, y, gap):
         box(cell, METAL1, x0, y, x0 + MOS_STRIP, y + height)
         box(cell, METAL1, x1, y, x1 + MOS_STRIP, y + height)
     return placed
-
-
-def mos_gate(cell, x0, x1, edge, side, count=None):
-    """Contacts on a gate's poly beyond one edge of the activ (side +1 above, -1 below); returns the metal1 pad."""
-    count = count or int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
-    span = count * 0.16 + (count - 1) * 0.18
-    first = (x0 + x1 - span) / 2
-    y = edge + side * 0.44
-    box(cell, GATPOLY, x0, min(edge, edge + side * 0.59), x1, max(edge, edge + side * 0.59))
-    for k in range(count):
-        box(cell, CONT, first + k * 0.34, y - 0.08, first + k * 0.34 + 0.16, y + 0.08)
-    pad = (first - 0.05, y - 0.2, first + span + 0.05, y + 0.2)
-    box(cell, METAL1, *pad)
-    return pad
 
 
 def mos_stack(cell, x, y, bottom, top):

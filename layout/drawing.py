@@ -7,6 +7,7 @@ from pathlib import Path
 
 KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 VIA = 0.19
+GATPOLY, CONT, METAL1 = (5, 0), (6, 0), (8, 0)
 
 
 def klayout(script, step, **values):
@@ -85,6 +86,20 @@ def box(cell, layer, x0, y0, x1, y1):
 
 def via(cell, layer, x, y):
     box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def mos_gate(cell, x0, x1, edge, side, count=None):
+    """Contacts on a gate's poly beyond one edge of the activ (side +1 above, -1 below); returns the metal1 pad."""
+    count = count or int((x1 - x0 - 0.3) / 0.34 + 1e-6) + 1
+    span = count * 0.16 + (count - 1) * 0.18
+    first = (x0 + x1 - span) / 2
+    y = edge + side * 0.44
+    box(cell, GATPOLY, x0, min(edge, edge + side * 0.59), x1, max(edge, edge + side * 0.59))
+    for k in range(count):
+        box(cell, CONT, first + k * 0.34, y - 0.08, first + k * 0.34 + 0.16, y + 0.08)
+    pad = (first - 0.05, y - 0.2, first + span + 0.05, y + 0.2)
+    box(cell, METAL1, *pad)
+    return pad
 
 
 def shapes(cell, layer):
