@@ -59,3 +59,17 @@ bp0 p0 0 v = v(vdd) * {1 - bit0}
 bh1 h1 0 v = v(vdd) * {bit1}
 bp1 p1 0 v = v(vdd) * {1 - bit1}
 .ends
+
+* an array unit and the four-unit replica in the kit's devices, for decks that run the bias block
+* without the drawn array
+.subckt kit_unit drain vgn vcn
+xmsink source vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xmcasc drain vcn source 0 sg13_hv_nmos w=8u l=1.5u ng=1
+.ends
+
+.subckt kit_replica iref vcn
+xu1 iref iref vcn kit_unit
+xu2 iref iref vcn kit_unit
+xu3 iref iref vcn kit_unit
+xu4 iref iref vcn kit_unit
+.ends

@@ -1,5 +1,7 @@
 alec_bias output current noise of the full-scale array at 1 MHz, biased through the gate and cascode filters
 
+.include $ROOT/benches/common.inc
+
 vdd vdd 0 dc {vdd} ac 1
 
 * noiseless reference and cascode bias currents, as the core delivers them
@@ -10,24 +12,12 @@ xbias 0 iref icas byp vgn vcn alec_bias
 
 * four replica units, diode-connected through the cascode
 vreplica iref replica 0
-xmrs1 rs1 replica 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc1 replica vcn rs1 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs2 rs2 replica 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc2 replica vcn rs2 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs3 rs3 replica 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc3 replica vcn rs3 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs4 rs4 replica 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc4 replica vcn rs4 0 sg13_hv_nmos w=8u l=1.5u ng=1
+xreplica replica vcn kit_replica
 
 * array units
-.subckt unit drain vgn vcn
-xmsink source vgn 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmcasc drain vcn source 0 sg13_hv_nmos w=8u l=1.5u ng=1
-.ends
-
 .subckt units2 drain vgn vcn
-xu1 drain vgn vcn unit
-xu2 drain vgn vcn unit
+xu1 drain vgn vcn kit_unit
+xu2 drain vgn vcn kit_unit
 .ends
 
 .subckt units4 drain vgn vcn
@@ -64,7 +54,7 @@ xt15 th vgn vcn units16
 xb3 lb3 vgn vcn units8
 xb2 lb2 vgn vcn units4
 xb1 lb1 vgn vcn units2
-xb0 lb0 vgn vcn unit
+xb0 lb0 vgn vcn kit_unit
 
 * segment nodes at out = 0.9 V less the steering drop, as in the segments bench
 * the binary segments sit on small sources above th, so the whole full-scale current returns through vhold

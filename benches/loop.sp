@@ -9,14 +9,8 @@ xstart vdd 0 ng ta pg pc byp vdd alec_startup
 xbias 0 iref icas byp vgn vcn alec_bias
 
 * the array's four replica units, the load of iref
-xmrs1 rd1 iref 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc1 iref vcn rd1 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs2 rd2 iref 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc2 iref vcn rd2 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs3 rd3 iref 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc3 iref vcn rd3 0 sg13_hv_nmos w=8u l=1.5u ng=1
-xmrs4 rd4 iref 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xmrc4 iref vcn rd4 0 sg13_hv_nmos w=8u l=1.5u ng=1
+xreplica iref vcn kit_replica
+
 vdd vdd 0 {vdd}
 btemp tsense 0 v=temper
 
