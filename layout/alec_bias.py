@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, mos_gate, run, shapes, via, write  # noqa: E402
+from drawing import box, finish, klayout, mos_gate, run, schematic_devices, shapes, via  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "alec_bias.sp"
@@ -38,21 +38,15 @@ TAP_HEIGHT = 0.5
 
 def schematic():
     """Ports and devices of the schematic, each device as name -> (model, nets, sizes in um)."""
-    ports, devices = [], {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.partition(";")[0].split()
-        if not words or words[0].startswith("*") or words[0] in (".ends", ".end"):
-            continue
-        if words[0] == ".subckt":
-            ports = words[2:]
-            continue
-        model = next((k for k, word in enumerate(words) if word in PCELLS), None)
-        if not words[0].startswith("x") or model is None:
-            sys.exit(f"error: {words[0]} is no device the drawing can place")
-        sizes = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words[model + 1:])}
+    ports, found = schematic_devices(SCHEMATIC, PCELLS)
+    devices = {}
+    for name, (model, nets, values) in found.items():
+        if not name.startswith("x") or model is None:
+            sys.exit(f"error: {name} is no device the drawing can place")
+        sizes = {key: float(value.rstrip("u")) for key, value in values.items()}
         if sizes.get("m", 1) != 1 or sizes.get("ng", 1) != 1 or sizes.get("b", 0) != 0:
-            sys.exit(f"error: {words[0]} has several fingers, bends or copies, which the drawing does not place")
-        devices[words[0]] = (words[model], words[1:model], sizes)
+            sys.exit(f"error: {name} has several fingers, bends or copies, which the drawing does not place")
+        devices[name] = (model, nets, sizes)
     return ports, devices
 
 
@@ -467,12 +461,7 @@ def draw():
         box(top, METAL3_PIN, right_edge - 1.0, y - TRACK_WIDTH / 2, right_edge, y + TRACK_WIDTH / 2)
         top.add(gdstk.Label(net, (right_edge - 0.5, y), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
-    write(top, GDS)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"alec_bias: {x1 - x0:.1f} x {y1 - y0:.1f} um, {count} filter caps in {columns} x {rows}")
-
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    klayout(__file__, "picture", gds=GDS, png=PICTURE)
+    finish(__file__, top, GDS, PICTURE, f", {count} filter caps in {columns} x {rows}")
 
 
 run(globals(), draw, 800, 500)

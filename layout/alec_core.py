@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, mos_gate, run, shapes, via, write  # noqa: E402
+from drawing import box, finish, klayout, mos_gate, run, schematic_devices, shapes, via, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_core.gds"
@@ -476,14 +476,8 @@ def resistor_netlist():
     """The part's strips and switches as the schematic has them: name -> (model, nets, parameters)."""
     import re
 
-    devices = {}
-    for line in (ROOT / "spice" / "alec_core.sp").read_text().splitlines():
-        words = line.partition(";")[0].split()
-        if not words or not re.match(r"x(r1|r2a|r2b|s1|sa|sb)_", words[0]):
-            continue
-        model = next(k for k, word in enumerate(words) if word in ("rppd", "rhigh", "sg13_hv_nmos"))
-        devices[words[0]] = (words[model], words[1:model], dict(word.split("=") for word in words[model + 1 :]))
-    return devices
+    _, devices = schematic_devices(ROOT / "spice" / "alec_core.sp", ("rppd", "rhigh", "sg13_hv_nmos"))
+    return {name: device for name, device in devices.items() if re.match(r"x(r1|r2a|r2b|s1|sa|sb)_", name)}
 
 
 def resistor_variant(model, values):
@@ -726,6 +720,8 @@ def draw_part(name):
     """One part with each export stub drawn 2 um further left and labelled on metal2."""
     import gdstk
 
+    if name not in PARTS:
+        sys.exit(f"error: no part {name}; the parts are {', '.join(PARTS)}")
     cell, exports = PARTS[name](kit_cells())
     top_cell = gdstk.Cell(f"alec_core_{name}_alone")
     top_cell.add(gdstk.Reference(cell))
@@ -769,11 +765,7 @@ def draw():
             box(top_cell, METAL3_PIN, x - TRUNK_WIDTH / 2, top - 1.0, x + TRUNK_WIDTH / 2, top)
             top_cell.add(gdstk.Label(net, (x, top - 0.5), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
-    write(top_cell, GDS)
-    (x0, y0), (x1, y1) = top_cell.bounding_box()
-    print(f"alec_core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    klayout(__file__, "picture", gds=GDS, png=PICTURE)
+    finish(__file__, top_cell, GDS, PICTURE)
 
 
 def main():

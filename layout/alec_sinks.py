@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import box, klayout, run, shapes, via, write  # noqa: E402
+from drawing import box, finish, klayout, run, shapes, via  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "alec_sinks.gds"
@@ -190,12 +190,7 @@ def draw():
         box(top_cell, METAL3_PIN, x - BUS_WIDTH / 2, top - 1.0, x + BUS_WIDTH / 2, top)
         top_cell.add(gdstk.Label(net, (x, top - 0.5), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
-    write(top_cell, GDS)
-    (x0, y0), (x1, y1) = top_cell.bounding_box()
-    print(f"alec_sinks: {x1 - x0:.1f} x {y1 - y0:.1f} um, unit pitch {pitch_x} x {pitch_y} um")
-
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    klayout(__file__, "picture", gds=GDS, png=PICTURE)
+    finish(__file__, top_cell, GDS, PICTURE, f", unit pitch {pitch_x} x {pitch_y} um")
 
 
 run(globals(), draw, 900, 1100)

@@ -78,6 +78,34 @@ def write(top_cell, path):
     library.write_gds(str(path))
 
 
+def finish(script, top_cell, gds, png, detail=""):
+    """Writes the block's GDS file, prints its size and renews its picture through the script's picture step."""
+    write(top_cell, gds)
+    (x0, y0), (x1, y1) = top_cell.bounding_box()
+    print(f"{top_cell.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um{detail}")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    klayout(script, "picture", gds=gds, png=png)
+
+
+def schematic_devices(path, models):
+    """Ports and devices of a one-subcircuit schematic, each device as name -> (model, nets,
+    {parameter: text}); a device of none of the models has None as its model and no nets."""
+    ports, devices = [], {}
+    for line in Path(path).read_text().splitlines():
+        words = line.partition(";")[0].split()
+        if not words or words[0].startswith("*") or words[0] in (".ends", ".end"):
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+            continue
+        model = next((k for k, word in enumerate(words) if word in models), None)
+        if model is None:
+            devices[words[0]] = (None, [], {})
+        else:
+            devices[words[0]] = (words[model], words[1:model], dict(word.split("=") for word in words[model + 1:]))
+    return ports, devices
+
+
 def box(cell, layer, x0, y0, x1, y1):
     import gdstk
 
