@@ -252,7 +252,7 @@ whole ``signoff run signoff/alec.toml``.
      - CI runs the flat and top settings, and ``make track`` runs the two middle settings at the
        corners of CI and the rising settings at the crossings, with its table in ``doc/track.rst``.
      - CI time printed by ``.ci/run``, ``make track``
-     - open against the 30-minute aim: the clean-clone .ci/run of commit 1f16b02, with the extracted bias block as well and the array without its dummy units, took 2779 s (46.3 minutes) on 8 cores, its linearity runs 113 to 189 s each and 13017 of the 19934 s summed over the runs of its decks from the times of their files (the command benches left out); that of commit 8cd14b0, with the extracted core as well as the array, took 2961 s (49.4 minutes) on 8 cores, its linearity runs 128 to 197 s each, and that of commit db08d35, with the core's shorted dummies still simulated, 3317 s; the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
+     - open against the 30-minute aim: the clean-clone .ci/run of commit 584b55a took 3027 s (50.5 minutes) on 8 cores with the same circuits, decks and extractions as that of commit 1f16b02, every bench's runs 7 to 17% slower than there (linearity 120 to 202 s a run, 13874 s summed), so the run time of one machine varies by about a tenth from run to run; the clean-clone .ci/run of commit 1f16b02, with the extracted bias block as well and the array without its dummy units, took 2779 s (46.3 minutes) on 8 cores, its linearity runs 113 to 189 s each and 13017 of the 19934 s summed over the runs of its decks from the times of their files (the command benches left out); that of commit 8cd14b0, with the extracted core as well as the array, took 2961 s (49.4 minutes) on 8 cores, its linearity runs 128 to 197 s each, and that of commit db08d35, with the core's shorted dummies still simulated, 3317 s; the clean-clone .ci/run of commit 37b6395 took 2348 s (39.1 minutes) on 8 cores; with the same circuits, decks and worst figures, that of commit f416bc5 took 2769 s (46.2 minutes), its decks' run time summed over runs from their logs' times 19601 s against 16482 s for 37b6395, and that of commit 7c14362 took 2314 s (38.6 minutes). 37b6395 compares with 2631 s for commit a4078bd, 3024 s for commit 7a5c6ad and 3102 s for commit 6c3a2bf, after the linearity deck moved to KLU, the power-ups at code 0 to a deck of their own at a 50 ns step, the restart deck to a 30 ns step and the late-``vddl`` power-up to a deck of its own (design notes); the linearity bench is still 65% of the decks' run time, 10751 of 16482 s summed over runs from their logs' times (``linearity_time``); ``make track`` on commit e4f19dd took 795 s for its spec check on four jobs
    * - R26
      - The rising settings overlapped at the corners. With R1 of rppd alone, a sheet corner moved R2
        against R1 as well as R2's own coefficient, so each setting's corner means spread by 0.029

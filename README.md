@@ -26,7 +26,9 @@ untrimmed. The reference manual is `doc/datasheet.rst`.
 Every figure below comes from one whole `.ci/run` on a clean clone of commit 1f16b02 (2779 s, 46.3
 minutes on 8 cores), with `alec_sinks`, `alec_core` and `alec_bias` as their extracted layouts
 (capacitance only) and every other block as its schematic. The run is over the 30 minutes that CI
-aims at, mostly for the linearity bench (`linearity_time` in `signoff/pending`). Each row was run at the
+aims at, mostly for the linearity bench (`linearity_time` in `signoff/pending`). The same circuits
+and decks took 3027 s (50.5 minutes) in the clean-clone `.ci/run` of commit 584b55a, with every
+figure the same, because each run was 7 to 17% slower on the machine that day. Each row was run at the
 three corners of the specification (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C;
 fast_hot: ff, 3.6 V, 85 C). The rows with samples were run over 30 fixed-seed mismatch samples at
 each corner (the model's yield over 2), and the worst is given. The model rows come from
