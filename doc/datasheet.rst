@@ -71,7 +71,10 @@ Start-up
    A comparison diode of 64 npn13G2 units, fed from `vdd`, injects current into the core's gate
    line until Q1 carries about 10% of its branch current, and releases with hysteresis. A timer
    then holds `byp` high for about 385 us at slow_cold, which bypasses both gate filters so the
-   output settles within the 200 us of the specification after a supply ramp.
+   output settles within the 200 us of the specification after a supply ramp. The comparator acts
+   only on a core that is nearly dead, so after a disturbance that leaves the core running, above
+   or below its operating point, full scale returns with the gate filter's time constant of about
+   200 us.
 
 Bias and filters
    `iref` flows into four replica units, which stand in the middle row of the array inside its
@@ -441,7 +444,7 @@ Rows of ``signoff/alec.toml``
      - at most 200
      - schematic, extracted alec_sinks, alec_bias and alec_core
    * - restart_low
-     - at steady supply, from both branch tops held at 0.5 V with the npns nearly off, until full scale stays within 1% of its operating-point value
+     - at steady supply, released at once from a low state set as initial conditions (both branch tops at 0.5 V with the npns nearly off, pg 0.5 V below vdd, ng at 0.5 V), until full scale stays within 1% of its operating-point value
      - 7.206
      - 8.965
      - 13.59

@@ -297,3 +297,10 @@ whole ``signoff run signoff/alec.toml``.
      - No change of the output stack was needed.
      - project rows ``track_compliance`` and ``track_compliance_samples`` (30 samples at fast_hot)
      - met: ``track_compliance`` 0.169 / 0.192 / 0.255 LSB and ``track_compliance_samples`` at most 0.266 LSB over 30 fast_hot samples (extracted core and array, .ci/run on a clean clone of commit 8cd14b0); full scale at 0.9 V and 85 C reached 3.60 mA in the highest sample (``signoff sim signoff/alec.toml compliance --samples 30 --at tc=3`` on commit 29f1200, 16/64 pair)
+   * - R31
+     - ``restart_low`` described a held state; after a hold with gate lines free, full scale
+       returns only through the gate filter.
+     - low
+     - Text names the deck's released state; the datasheet's Start-up gives that return.
+     - ``restart_low`` text
+     - documents only, not rerun
