@@ -68,13 +68,13 @@ Temperature setting
         - +0.15 %/K
 
 Start-up
-   A comparison diode of 64 npn13G2 units, fed from `vdd`, injects current into the core's gate
-   line until Q1 carries about 10% of its branch current, and releases with hysteresis. A timer
-   then holds `byp` high for about 385 us at slow_cold, which bypasses both gate filters so the
-   output settles within the 200 us of the specification after a supply ramp. The comparator acts
-   only on a core that is nearly dead, so after a disturbance that leaves the core running, above
-   or below its operating point, full scale returns with the gate filter's time constant of about
-   200 us.
+   A comparator compares `ta` with a comparison diode of 64 npn13G2 units fed from `vdd`, and
+   injects current into the core's gate line until Q1 carries about 10% of its branch current,
+   releasing with hysteresis. A timer then holds `byp` high for about 385 us at slow_cold, which
+   bypasses both gate filters so the output settles within the 200 us of the specification after a
+   supply ramp. The comparator acts only on a core that is nearly dead, so after a disturbance that
+   leaves the core running, above or below its operating point, full scale returns with the gate
+   filter's time constant of about 200 us.
 
 Bias and filters
    `iref` flows into four replica units, which stand in the middle row of the array inside its

@@ -113,7 +113,8 @@ whole ``signoff run signoff/alec.toml``.
        start the core unaided, so start-up from the dead states was not shown.
      - medium
      - The detector and its comparison diodes take an always-on bias of about 1 uA from ``vdd``. The
-       restart bench holds the core in each dead state at steady supply and releases it.
+       restart bench sets the core in each dead state as initial conditions at steady supply and
+       releases it at once.
      - project rows ``restart_dead`` and ``restart_low`` at every corner
      - met: 11.4 / 15.4 / 8.55 us from zero current and 8.05 / 12.0 / 6.52 us from the resistor-only state (extracted array, .ci/run on a clean clone of commit 83bc898)
    * - R13
